@@ -1,0 +1,17 @@
+"""Operating points of the CML cells."""
+
+from dataclasses import dataclass
+
+
+@dataclass(frozen=True)
+class OperatingPoint:
+    tail_ua: float      # unit tail current
+    swing_v: float      # single-ended swing
+    iref_ua: float      # reference current into cml_bias
+
+    @property
+    def load_ohm(self):
+        return self.swing_v / (self.tail_ua * 1e-6)
+
+
+nominal = OperatingPoint(tail_ua=200.0, swing_v=0.30, iref_ua=50.0)

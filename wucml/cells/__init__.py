@@ -1,0 +1,54 @@
+"""The cell catalogue: every cell's netlist generator, sticks, ports and drawing."""
+
+from dataclasses import dataclass, field
+from typing import Callable, Optional
+
+from ..stick import Sticks
+
+SUPPLY_PORTS = [("VBN", "input"), ("VBP", "input"), ("VDD", "inout"), ("VSS", "inout")]
+
+
+class UnknownCell(KeyError):
+    def __str__(self):
+        return self.args[0]
+
+
+@dataclass
+class CellSpec:
+    name: str
+    kind: str                         # logic, tap or fill
+    ports: list                       # (name, direction) in the schematic's order
+    module: Callable                  # () -> Hdl21 module
+    draw: Callable                    # (layout, template) -> klayout cell
+    sites: int
+    macro_class: str = "CORE"
+    function: dict = field(default_factory=dict)
+    sticks: Optional[Sticks] = None
+
+    @property
+    def port_names(self):
+        return [name for name, _ in self.ports]
+
+    def lef_pins(self):
+        uses = {"VDD": "POWER", "VSS": "GROUND"}
+        directions = {"input": "INPUT", "output": "OUTPUT", "inout": "INOUT"}
+        return {name: (directions[direction], uses.get(name, "SIGNAL"))
+                for name, direction in self.ports}
+
+
+def catalogue():
+    from . import buf, fill, tap
+    cells = [buf.SPEC, tap.SPEC, *fill.SPECS]
+    return {spec.name: spec for spec in cells}
+
+
+def lookup(cell):
+    name = cell if isinstance(cell, str) else getattr(cell, "name", None)
+    cells = catalogue()
+    if name not in cells:
+        raise UnknownCell(f"unknown cell {name!r}; the library has {', '.join(sorted(cells))}")
+    return cells[name]
+
+
+
+from .buf import cml_buf  # noqa: E402

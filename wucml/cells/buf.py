@@ -1,0 +1,79 @@
+"""CML buffer: PMOS triode loads on VBP, one NMOS pair, tail on VBN."""
+
+import hdl21 as h
+
+from .. import bias, sizing
+from ..draw import draw_logic
+from ..netlist import devices, mos
+from ..stick import parse
+from . import SUPPLY_PORTS, CellSpec
+
+STICKS = """
+cell cml_buf
+sites 14
+strip tail nmos band=tail x=0.50
+  VSS VBN T VBN VSS VBN T VBN VSS VBN T VBN VSS
+strip pair nmos band=pair x=1.62
+  Y_N A T A Y_N A T A_N Y A_N T A_N Y
+strip load pmos band=load x=1.62
+  VDD VBP Y_N VBP VDD VBP Y VBP VDD
+bus VBN vbn
+bus VBP vbp
+bus T c1a
+bus A gate
+bus A_N gate
+bus Y c2a
+bus Y_N c2b
+pin A 6
+pin A_N 7
+pin Y_N 5
+pin Y 6
+"""
+
+PORTS = [("A", "input"), ("A_N", "input"), ("Y", "output"), ("Y_N", "output"), *SUPPLY_PORTS]
+
+
+# Settled in ngspice on the schematic at tt and ss from size_cml's start: its square-law pair
+# (13.8 um) is twice what the short-channel device needs, so the pair is 6 um.
+SIZES = {
+    "load": sizing.Transistor(4.0, 0.13, 2),
+    "pair": sizing.Transistor(6.0, 0.13, 3),
+    "tail": sizing.Transistor(12.0, 0.5, 6),
+}
+
+
+def cml_buf(tail=bias.nominal):
+    if tail != bias.nominal:
+        raise ValueError(f"cml_buf is drawn for bias.nominal only, not {tail}")
+    load, pair, current = SIZES["load"], SIZES["pair"], SIZES["tail"]
+
+    @h.module
+    class cml_buf:
+        A, A_N, VBN, VBP = h.Inputs(4)
+        Y, Y_N = h.Outputs(2)
+        VDD, VSS = h.Inouts(2)
+        T = h.Signal()
+
+        load_y = mos("pmos", load.width, load.length, load.fingers)(d=Y, g=VBP, s=VDD, b=VDD)
+        load_yn = mos("pmos", load.width, load.length, load.fingers)(d=Y_N, g=VBP, s=VDD, b=VDD)
+        pair_a = mos("nmos", pair.width, pair.length, pair.fingers)(d=Y_N, g=A, s=T, b=VSS)
+        pair_an = mos("nmos", pair.width, pair.length, pair.fingers)(d=Y, g=A_N, s=T, b=VSS)
+        tail = mos("nmos", current.width, current.length, current.fingers)(d=T, g=VBN, s=VSS, b=VSS)
+
+    return cml_buf
+
+
+def _draw(layout, template):
+    return draw_logic(layout, SPEC.sticks, devices(cml_buf()), template)
+
+
+SPEC = CellSpec(
+    name="cml_buf",
+    kind="logic",
+    ports=PORTS,
+    module=cml_buf,
+    draw=_draw,
+    sites=14,
+    function={"Y": "A", "Y_N": "~A"},
+    sticks=parse(STICKS, "cml_buf sticks"),
+)

@@ -1,0 +1,59 @@
+"""wucml command line."""
+
+import argparse
+import sys
+
+from . import __version__
+
+
+def _sticks(args):
+    from .cells import lookup
+    from .stick import show
+    spec = lookup(args.cell)
+    if spec.sticks is None:
+        print(f"{spec.name} has no sticks: it is a {spec.kind} cell with no devices of its own")
+        return 0
+    if args.show:
+        print(show(spec.sticks))
+    else:
+        print(f"{spec.name}: {len(spec.sticks.strips)} strips")
+    return 0
+
+
+def _build(args):
+    from .build import build
+    from .cells import catalogue
+    names = sorted(catalogue()) if args.cell == "all" else [args.cell]
+    for name in names:
+        digest = build(name, args.out, kit=args.kit)
+        print(f"{name}: built, shapes {digest[:12]}")
+    return 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="wucml", description="CML cells for IHP SG13G2")
+    parser.add_argument("--version", action="version", version=__version__)
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    sticks = commands.add_parser("sticks", help="print a cell's stick diagram")
+    sticks.add_argument("cell")
+    sticks.add_argument("--show", action="store_true", help="columns, strips and Euler order")
+    sticks.set_defaults(run=_sticks)
+
+    build = commands.add_parser("build", help="write CDL, GDS, LEF and Verilog under build/")
+    build.add_argument("cell", help="a cell name, or all")
+    build.add_argument("--out", default="build")
+    build.add_argument("--kit", default="ihp-sg13g2")
+    build.set_defaults(run=_build)
+
+    args = parser.parse_args(argv)
+    try:
+        return args.run(args)
+    except (KeyError, ValueError, RuntimeError) as error:
+        message = error.args[0] if isinstance(error, KeyError) and error.args else error
+        print(f"wucml {args.command}: {message}", file=sys.stderr)
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,300 @@
+"""Layout of a cell from its sticks: the kit's MOS PCells, gate bars, straps, buses and rails."""
+
+import hashlib
+import os
+import sys
+
+import klayout.db as db
+
+from .stick import SUPPLIES, StickError, devices_of
+from .template import tpl as default_template
+
+_KIT_LIBRARY = None
+
+
+class DrawError(RuntimeError):
+    pass
+
+
+def kit_library():
+    global _KIT_LIBRARY
+    if _KIT_LIBRARY is not None:
+        return _KIT_LIBRARY
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise DrawError("PDK_ROOT is not set; it must hold ihp-sg13g2")
+    python = os.path.join(root, "ihp-sg13g2", "libs.tech", "klayout", "python")
+    if not os.path.isdir(python):
+        raise DrawError(f"PDK_ROOT has no ihp-sg13g2 KLayout library ({python})")
+    for path in (python, os.path.join(python, "pycell4klayout-api", "source", "python")):
+        if path not in sys.path:
+            sys.path.insert(0, path)
+    import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+    library = db.Library.library_by_name("SG13_dev")
+    if library is None:
+        raise DrawError("the kit's PCell library SG13_dev did not load")
+    _KIT_LIBRARY = library
+    return library
+
+
+def new_layout():
+    kit_library()
+    layout = db.Layout()
+    layout.technology_name = "sg13g2"
+    layout.dbu = 0.001
+    return layout
+
+
+class Canvas:
+    """One cell being drawn, with a layer cache and um coordinates."""
+
+    def __init__(self, layout, name, template):
+        self.layout = layout
+        self.cell = layout.create_cell(name)
+        self.tpl = template
+        self._layers = {}
+
+    def layer(self, name):
+        if name not in self._layers:
+            number, datatype = self.tpl.layers[name]
+            self._layers[name] = self.layout.layer(number, datatype)
+        return self._layers[name]
+
+    def box(self, layer, left, bottom, right, top):
+        if right <= left or top <= bottom:
+            raise DrawError(f"{self.cell.name}: empty {layer} box {left, bottom, right, top}")
+        self.cell.shapes(self.layer(layer)).insert(db.DBox(left, bottom, right, top))
+
+    def centred(self, layer, x, y, width, height):
+        self.box(layer, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
+
+    def label(self, metal, text, x, y):
+        self.cell.shapes(self.layer(f"{metal}.text")).insert(db.DText(text, db.DTrans(x, y)))
+
+    def pcell(self, kind, width, length, fingers, x, y):
+        params = {"w": f"{width:.3f}u", "l": f"{length:.3f}u", "ng": fingers}
+        device = self.layout.create_cell(kind, "SG13_dev", params)
+        if device is None:
+            raise DrawError(f"the kit has no PCell {kind}")
+        self.cell.insert(db.DCellInstArray(device.cell_index(), db.DTrans(x, y)))
+        return device
+
+
+# TEMPLATE FURNITURE
+
+def draw_frame(canvas, sites, bias_labels=True):
+    t = canvas.tpl
+    width, height = t.width(sites), t.height
+    canvas.box("prBoundary", 0, 0, width, height)
+    for net, y in t.rail_y.items():
+        canvas.box("Metal1", 0, y - t.rail_half, width, y + t.rail_half)
+        canvas.box("Metal1.pin", 0, y - t.rail_half, width, y + t.rail_half)
+        canvas.label("Metal1", net, width / 2, y)
+    canvas.box("NWell", 0, t.nwell_bottom, width, height + t.nwell_over)
+    canvas.box("pSD", 0, t.psd_band[0], width, t.psd_band[1])
+    for net, y in (("VBN", t.vbn_y), ("VBP", t.vbp_y)):
+        canvas.box("Metal3", 0, y - t.metal2 / 2, width, y + t.metal2 / 2)
+        if bias_labels:
+            canvas.box("Metal3.pin", 0, y - t.metal2 / 2, width, y + t.metal2 / 2)
+            canvas.label("Metal3", net, width / 2, y)
+    return width, height
+
+
+# STRIPS
+
+def _finger_pitch(t, length):
+    return round(length + t.diffusion_extra, 3)
+
+
+def _strip_geometry(strip, sizes, t):
+    """Per diffusion centre x, per column gate centre x, finger width and lengths."""
+    groups = devices_of(strip)
+    widths = set()
+    lengths = []
+    for group in groups:
+        size = sizes.get((strip.kind, group["gate"], frozenset(group["nets"])))
+        if size is None:
+            raise DrawError(f"strip {strip.name}: no netlist device with gate {group['gate']} "
+                            f"between {'/'.join(sorted(group['nets']))}")
+        finger, length = size
+        widths.add(finger)
+        lengths.extend([length] * len(group["columns"]))
+    if len(widths) != 1:
+        raise DrawError(f"strip {strip.name}: fingers of unequal width {sorted(widths)} cannot "
+                        f"share diffusion")
+    centres = [strip.x + 0.15]
+    for length in lengths:
+        centres.append(round(centres[-1] + _finger_pitch(t, length), 3))
+    gates = [round((centres[i] + centres[i + 1]) / 2, 3) for i in range(len(lengths))]
+    return groups, widths.pop(), lengths, centres, gates
+
+
+def draw_strip(canvas, strip, sizes, buses):
+    t = canvas.tpl
+    groups, finger, lengths, centres, gates = _strip_geometry(strip, sizes, t)
+    bottom, top, side = t.band(strip.band, finger)
+
+    # devices, one PCell per column group
+    for group in groups:
+        first = group["columns"][0]
+        count = len(group["columns"])
+        canvas.pcell(strip.kind, finger * count, lengths[first], count, centres[first] - 0.15, bottom)
+
+    # straps from each diffusion towards its bus or rail
+    direction = []
+    for net, x in zip(strip.diffusions, centres):
+        if net in SUPPLIES:
+            target = t.rail_y[net]
+            direction.append("up" if target > top else "down")
+            low, high = (top, target) if target > top else (target, bottom)
+            canvas.box("Metal1", x - t.strap / 2, low, x + t.strap / 2, high)
+            continue
+        target = buses.track(net)
+        if target > top - t.pad[1] / 2:
+            direction.append("up")
+            canvas.box("Metal1", x - t.strap / 2, top - 0.01, x + t.strap / 2, target)
+        elif target < bottom + t.pad[1] / 2:
+            direction.append("down")
+            canvas.box("Metal1", x - t.strap / 2, target, x + t.strap / 2, bottom + 0.01)
+        else:
+            direction.append("none")
+        buses.via1(net, x, target)
+
+    # gate bars and their contacts
+    if side == "above":
+        bar_low, bar_high = top + t.endcap, top + t.endcap + t.bar
+        blocked = "up"
+    else:
+        bar_low, bar_high = bottom - t.endcap - t.bar, bottom - t.endcap
+        blocked = "down"
+    bar_y = (bar_low + bar_high) / 2
+    taken = []
+    for gate in dict.fromkeys(strip.gates):
+        columns = [i for i, name in enumerate(strip.gates) if name == gate]
+        first, last = columns[0], columns[-1]
+        for i in range(first, last + 1):
+            if strip.gates[i] != gate:
+                raise DrawError(f"strip {strip.name}: gate {gate} is split by gate {strip.gates[i]}; "
+                                f"its bar would short them")
+        candidates = [d for d in range(first, last + 2) if direction[d] != blocked]
+        candidates.sort(key=lambda d: (not first < d <= last, d))
+        contact = None
+        for d in candidates:
+            span = (min(gates[first], centres[d]) - t.bar / 2, max(gates[last], centres[d]) + t.bar / 2)
+            if all(span[1] + t.endcap <= low or span[0] >= high + t.endcap for low, high in taken):
+                contact = d
+                break
+        if contact is None:
+            raise DrawError(f"strip {strip.name}: no free diffusion to contact gate {gate} "
+                            f"{'above' if side == 'above' else 'below'} the strip")
+        taken.append(span)
+        canvas.box("GatPoly", span[0], bar_low, span[1], bar_high)
+        x = centres[contact]
+        canvas.centred("Cont", x, bar_y, t.contact, t.contact)
+        canvas.centred("Metal1", x, bar_y, t.gate_pad, t.pad[1])
+        target = buses.track(gate)
+        if abs(target - bar_y) > 1e-6:
+            canvas.box("Metal1", x - t.pad[0] / 2, min(target, bar_y), x + t.pad[0] / 2, max(target, bar_y))
+        buses.via1(gate, x, target)
+    return centres
+
+
+class Buses:
+    """Metal2 buses of a cell: one horizontal bus a net, joined to terminals by Via1."""
+
+    def __init__(self, canvas, sticks):
+        self.canvas = canvas
+        self.sticks = sticks
+        self.points = {}
+
+    def track(self, net):
+        if net not in self.sticks.buses:
+            raise StickError(f"{self.sticks.cell}: net {net} has no bus")
+        return self.canvas.tpl.track_y(self.sticks.buses[net])
+
+    def via1(self, net, x, y):
+        t = self.canvas.tpl
+        self.canvas.centred("Metal1", x, y, *t.pad)
+        for other in self.points.get(net, []):
+            if abs(other - x) < t.via + t.via_space:
+                # a via this close would merge with its neighbour; bridge on Metal1 instead
+                self.canvas.box("Metal1", min(x, other) - t.pad[0] / 2, y - t.pad[1] / 2,
+                                max(x, other) + t.pad[0] / 2, y + t.pad[1] / 2)
+                return
+        self.canvas.centred("Via1", x, y, t.via, t.via)
+        self.points.setdefault(net, []).append(x)
+
+    def draw(self, width):
+        t = self.canvas.tpl
+        end = t.via / 2 + 0.05
+        for net, xs in self.points.items():
+            y = self.track(net)
+            left, right = min(xs) - end, max(xs) + end
+            if right - left < t.bus_min:
+                grow = (t.bus_min - (right - left)) / 2
+                left, right = left - grow, right + grow
+            if net in self.sticks.pins:
+                x = t.metal2_x(self.sticks.pins[net])
+                left, right = min(left, x - t.metal2 / 2), max(right, x + t.metal2 / 2)
+                self.canvas.label("Metal2", net, x, y)
+            if left < 0.105 or right > width - 0.105:
+                raise DrawError(f"{self.sticks.cell}: bus {net} reaches the cell edge "
+                                f"({left:.3f} to {right:.3f} um of {width} um)")
+            self.canvas.box("Metal2", left, y - t.metal2 / 2, right, y + t.metal2 / 2)
+            if net in ("VBN", "VBP"):
+                for x in xs:
+                    self.canvas.centred("Via2", x, y, t.via, t.via)
+
+
+# CELLS
+
+def device_sizes(devices):
+    sizes = {}
+    for name, kind, drain, gate, source, bulk, width, length, count in devices:
+        key = (kind, gate, frozenset((drain, source)))
+        finger = round(width / count, 3)
+        if key in sizes and sizes[key] != (finger, length):
+            raise DrawError(f"devices with gate {gate} between {drain}/{source} differ in size")
+        sizes[key] = (finger, length)
+    return sizes
+
+
+def draw_logic(layout, sticks, devices, template=None):
+    t = template or default_template
+    canvas = Canvas(layout, sticks.cell, t)
+    width, _ = draw_frame(canvas, sticks.sites)
+    sizes = device_sizes(devices)
+    buses = Buses(canvas, sticks)
+    for strip in sticks.strips:
+        draw_strip(canvas, strip, sizes, buses)
+    buses.draw(width)
+    return canvas.cell
+
+
+def draw_cell(module, template=None):
+    from .cells import lookup
+    spec = lookup(module)
+    layout = new_layout()
+    spec.draw(layout, template or default_template)
+    return layout
+
+
+def shape_digest(layout, cell):
+    """SHA-256 over every drawn shape of the flattened cell, in a fixed order."""
+    lines = []
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        region = db.Region(cell.begin_shapes_rec(index))
+        region.merge()
+        boxes = sorted(str(polygon) for polygon in region.each())
+        texts = []
+        iterator = cell.begin_shapes_rec(index)
+        while not iterator.at_end():
+            shape = iterator.shape()
+            if shape.is_text():
+                texts.append(f"{shape.text.string}@{shape.text.transformed(iterator.trans()).trans.disp}")
+            iterator.next()
+        if boxes or texts:
+            lines.append(f"{info.layer}/{info.datatype} " + " ".join(boxes + sorted(texts)))
+    lines.sort()
+    return hashlib.sha256("\n".join(lines).encode()).hexdigest()

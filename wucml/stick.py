@@ -1,0 +1,245 @@
+"""Stick diagrams: diffusion strips in Euler order, parsed, shown and drawn."""
+
+from dataclasses import dataclass, field
+
+SUPPLIES = ("VDD", "VSS")
+KINDS = ("nmos", "pmos")
+
+
+class StickError(ValueError):
+    pass
+
+
+@dataclass
+class Strip:
+    name: str
+    kind: str
+    band: str
+    x: float                        # left edge of the first diffusion, um
+    order: list                     # diffusion, gate, diffusion, gate, ..., diffusion
+    line: int = 0
+
+    @property
+    def diffusions(self):
+        return self.order[0::2]
+
+    @property
+    def gates(self):
+        return self.order[1::2]
+
+    @property
+    def columns(self):
+        return [(self.order[i], self.order[i + 1], self.order[i + 2])
+                for i in range(0, len(self.order) - 2, 2)]
+
+
+@dataclass
+class Sticks:
+    cell: str
+    sites: int
+    strips: list = field(default_factory=list)
+    buses: dict = field(default_factory=dict)      # net -> track name
+    pins: dict = field(default_factory=dict)       # net -> Metal2 track index of its label
+
+    def strip(self, name):
+        for strip in self.strips:
+            if strip.name == name:
+                return strip
+        raise StickError(f"{self.cell}: no strip named {name}")
+
+    def nets(self):
+        found = []
+        for strip in self.strips:
+            for net in strip.order:
+                if net not in found:
+                    found.append(net)
+        return found
+
+
+# PARSER
+
+def parse(text, source="<sticks>"):
+    if text is None or not text.strip():
+        raise StickError(f"{source}: empty stick diagram")
+    cell = None
+    sites = None
+    strips, buses, pins = [], {}, {}
+    current = None
+    for number, raw in enumerate(text.splitlines(), 1):
+        line = raw.split("#", 1)[0].rstrip()
+        if not line.strip():
+            continue
+        where = f"{source}:{number}"
+        words = line.split()
+        indented = line[0] in " \t"
+        if indented:
+            if current is None:
+                raise StickError(f"{where}: net order outside a strip")
+            current.order.extend(words)
+            continue
+        current = None
+        keyword, args = words[0], words[1:]
+        if keyword == "cell":
+            _count(where, keyword, args, 1)
+            cell = args[0]
+        elif keyword == "sites":
+            _count(where, keyword, args, 1)
+            sites = _number(where, args[0], int)
+        elif keyword == "strip":
+            if len(args) < 2:
+                raise StickError(f"{where}: strip needs a name and a kind")
+            name, kind, options = args[0], args[1], _options(where, args[2:])
+            if kind not in KINDS:
+                raise StickError(f"{where}: unknown device kind {kind!r}")
+            for key in ("band", "x"):
+                if key not in options:
+                    raise StickError(f"{where}: strip {name} has no {key}=")
+            current = Strip(name, kind, options.pop("band"), _number(where, options.pop("x"), float),
+                            [], number)
+            if options:
+                raise StickError(f"{where}: unknown strip option {sorted(options)[0]!r}")
+            strips.append(current)
+        elif keyword == "bus":
+            _count(where, keyword, args, 2)
+            if args[0] in buses:
+                raise StickError(f"{where}: second bus for {args[0]}")
+            buses[args[0]] = args[1]
+        elif keyword == "pin":
+            _count(where, keyword, args, 2)
+            pins[args[0]] = _number(where, args[1], int)
+        else:
+            raise StickError(f"{where}: unknown keyword {keyword!r}")
+    if cell is None:
+        raise StickError(f"{source}: no cell line")
+    if sites is None:
+        raise StickError(f"{source}: no sites line")
+    sticks = Sticks(cell, sites, strips, buses, pins)
+    check(sticks, source)
+    return sticks
+
+
+def _count(where, keyword, args, count):
+    if len(args) != count:
+        raise StickError(f"{where}: {keyword} takes {count} value(s), got {len(args)}")
+
+
+def _number(where, text, kind):
+    try:
+        return kind(text)
+    except ValueError:
+        raise StickError(f"{where}: {text!r} is not a number") from None
+
+
+def _options(where, words):
+    options = {}
+    for word in words:
+        if "=" not in word:
+            raise StickError(f"{where}: expected key=value, got {word!r}")
+        key, value = word.split("=", 1)
+        options[key] = value
+    return options
+
+
+def check(sticks, source="<sticks>"):
+    if not sticks.strips:
+        raise StickError(f"{source}: no strips")
+    names = [strip.name for strip in sticks.strips]
+    for name in names:
+        if names.count(name) > 1:
+            raise StickError(f"{source}: strip {name} given twice")
+    for strip in sticks.strips:
+        where = f"{source}:{strip.line}"
+        if len(strip.order) < 3 or len(strip.order) % 2 == 0:
+            raise StickError(f"{where}: strip {strip.name} must alternate diffusion and gate, "
+                             f"starting and ending on a diffusion ({len(strip.order)} nets)")
+        for gate in strip.gates:
+            if gate in SUPPLIES:
+                raise StickError(f"{where}: strip {strip.name} has a gate on {gate}")
+    nets = sticks.nets()
+    for net in nets:
+        if net not in SUPPLIES and net not in sticks.buses:
+            raise StickError(f"{source}: net {net} has no bus")
+    for net in list(sticks.buses) + list(sticks.pins):
+        if net not in nets:
+            raise StickError(f"{source}: {net} is not on any strip")
+    for net, index in sticks.pins.items():
+        if not 0 <= index < sticks.sites:
+            raise StickError(f"{source}: pin {net} on track {index}, outside {sticks.sites} sites")
+
+
+# EULER ORDER
+
+def euler_ok(strip):
+    """True when neighbouring columns share the diffusion between them, as a strip must."""
+    columns = strip.columns
+    return all(left[2] == right[0] for left, right in zip(columns, columns[1:]))
+
+
+def devices_of(strip):
+    """Columns grouped into devices: runs of the same gate whose diffusions alternate two nets."""
+    groups = []
+    for index, (left, gate, right) in enumerate(strip.columns):
+        previous = groups[-1] if groups else None
+        if previous and previous["gate"] == gate and {left, right} == previous["nets"]:
+            previous["columns"].append(index)
+        else:
+            groups.append({"gate": gate, "nets": {left, right}, "columns": [index]})
+    return groups
+
+
+def match_netlist(sticks, devices):
+    """Check the sticks against a netlist: same devices, finger counts and nets.
+
+    devices: (name, kind, d, g, s, b, w, l, ng) tuples. Returns a list of mismatch lines.
+    """
+    fingers = {}
+    for strip in sticks.strips:
+        for left, gate, right in strip.columns:
+            key = (strip.kind, gate, frozenset((left, right)))
+            fingers[key] = fingers.get(key, 0) + 1
+    wanted = {}
+    for name, kind, drain, gate, source, bulk, width, length, count in devices:
+        key = (kind, gate, frozenset((drain, source)))
+        wanted[key] = wanted.get(key, 0) + count
+    problems = []
+    for key in sorted(set(fingers) | set(wanted), key=lambda k: (k[0], k[1], sorted(k[2]))):
+        drawn, netlisted = fingers.get(key, 0), wanted.get(key, 0)
+        if drawn != netlisted:
+            kind, gate, nets = key
+            problems.append(f"{kind} gate {gate} between {'/'.join(sorted(nets))}: "
+                            f"{drawn} finger(s) in the sticks, {netlisted} in the netlist")
+    return problems
+
+
+# SHOW
+
+def show(sticks):
+    lines = [f"cell {sticks.cell}: {sticks.sites} sites, {len(sticks.strips)} strips"]
+    for strip in sticks.strips:
+        lines.append("")
+        lines.append(f"strip {strip.name} ({strip.kind}, band {strip.band}, x = {strip.x} um)")
+        lines.append("  columns:")
+        for index, (left, gate, right) in enumerate(strip.columns):
+            lines.append(f"    {index:2d}  {left:>5} | {gate:^5} | {right:<5}")
+        diffusions = "  ".join(f"{net}" for net in strip.diffusions)
+        lines.append(f"  diffusions: {diffusions}")
+        lines.append(f"  Euler order: {' - '.join(strip.order)}"
+                     f"  ({'shared' if euler_ok(strip) else 'BROKEN'})")
+        for group in devices_of(strip):
+            first, last = group["columns"][0], group["columns"][-1]
+            nets = "/".join(sorted(group["nets"]))
+            lines.append(f"  device: gate {group['gate']}, {nets}, columns {first}-{last}"
+                         f" ({len(group['columns'])} finger{'s' if len(group['columns']) > 1 else ''})")
+    lines.append("")
+    lines.append("buses: " + ", ".join(f"{net} on {track}" for net, track in sticks.buses.items()))
+    if sticks.pins:
+        lines.append("pins:  " + ", ".join(f"{net} at Metal2 track {index}"
+                                         for net, index in sticks.pins.items()))
+    return "\n".join(lines)
+
+
+def to_layout(module, pitch=None):
+    """Draw a cell module's sticks as kit PCells and wires; returns a klayout.db.Layout."""
+    from . import draw
+    from .template import tpl as default
+    return draw.draw_cell(module, pitch or default)
