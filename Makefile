@@ -3,26 +3,55 @@ PY312 ?= /root/.pyenv/versions/3.12.1/bin/python
 VENV := .venv
 VENV_PEX := .venv-pex
 PYTHON := $(VENV)/bin/python
-export PDK_ROOT ?= /opt/pdk
+WUCML := $(PYTHON) -m wucml.cli
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
 export PDK := ihp-sg13g2
+export OMP_NUM_THREADS := 1
 
-.PHONY: all setup build views test pytest signoff clean
+VIEWS := cdl lef verilog
+
+.PHONY: all setup build views check-views test pytest sticks signoff clean
 
 all: setup build
 
 # VENVS
 setup: $(VENV)/.done $(VENV_PEX)/.done
 
-$(VENV)/.done: requirements.txt pyproject.toml
+$(VENV)/.done: requirements.txt requirements-build.txt pyproject.toml
+	rm -rf $(VENV)
 	$(PY311) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --no-deps -r requirements-build.txt
 	$(VENV)/bin/pip install --quiet --no-deps -r requirements.txt
-	$(VENV)/bin/pip install --quiet --no-deps -e .
+	$(VENV)/bin/pip install --quiet --no-deps --no-build-isolation -e .
 	touch $@
 
 $(VENV_PEX)/.done: requirements-pex.txt
+	rm -rf $(VENV_PEX)
 	$(PY312) -m venv $(VENV_PEX)
 	$(VENV_PEX)/bin/pip install --quiet --no-deps -r requirements-pex.txt
 	touch $@
+
+# CELLS
+build: $(VENV)/.done
+	$(WUCML) build all
+
+# Committed copies of the small views, and the template note
+views: build
+	for view in $(VIEWS); do mkdir -p $$view && cp build/$$view/* $$view/; done
+	$(PYTHON) -m wucml.template > doc/template.md
+
+# TESTS
+pytest: $(VENV)/.done
+	$(PYTHON) -m pytest -q
+
+sticks: $(VENV)/.done
+	$(PYTHON) tests/stick_cases.py
+
+signoff: build
+	signoff run signoff/wucml.toml
+
+test: setup build pytest sticks signoff
 
 clean:
 	rm -rf build

@@ -84,6 +84,7 @@ class Canvas:
 
 def draw_frame(canvas, sites, bias_labels=True):
     t = canvas.tpl
+    canvas.sites = sites
     width, height = t.width(sites), t.height
     canvas.box("prBoundary", 0, 0, width, height)
     for net, y in t.rail_y.items():
@@ -133,6 +134,13 @@ def draw_strip(canvas, strip, sizes, buses):
     t = canvas.tpl
     groups, finger, lengths, centres, gates = _strip_geometry(strip, sizes, t)
     bottom, top, side = t.band(strip.band, finger)
+
+    # gates keep clear of the sides, for a fill cell's GatPoly dummy next door
+    width = canvas.tpl.width(canvas.sites)
+    for x, length in zip(gates, lengths):
+        if x - length / 2 < t.gate_keepout - 1e-6 or x + length / 2 > width - t.gate_keepout + 1e-6:
+            raise DrawError(f"strip {strip.name}: a gate at x = {x} um lies within "
+                            f"{t.gate_keepout} um of the cell's side")
 
     # devices, one PCell per column group
     for group in groups:

@@ -165,14 +165,54 @@ def check(sticks, source="<sticks>"):
     for net, index in sticks.pins.items():
         if not 0 <= index < sticks.sites:
             raise StickError(f"{source}: pin {net} on track {index}, outside {sticks.sites} sites")
+        partner = sticks.pins.get(f"{net}_N")
+        if partner is not None and abs(partner - index) != 1:
+            raise StickError(f"{source}: pins {net} and {net}_N must sit on adjacent tracks, "
+                             f"not {index} and {partner}")
 
 
 # EULER ORDER
 
-def euler_ok(strip):
-    """True when neighbouring columns share the diffusion between them, as a strip must."""
-    columns = strip.columns
-    return all(left[2] == right[0] for left, right in zip(columns, columns[1:]))
+def euler_order(fingers):
+    """One diffusion-sharing order for a set of fingers, or None when no single strip holds them.
+
+    fingers: (gate, net, net) tuples, one a finger. The nets are the vertices and the fingers
+    the edges of a multigraph; a strip is an Euler trail through it (Hierholzer), which exists
+    when the graph is connected and has zero or two nets of odd degree.
+    """
+    fingers = list(fingers)
+    if not fingers:
+        return None
+    edges = {}
+    for index, (gate, one, two) in enumerate(fingers):
+        edges.setdefault(one, []).append((index, two))
+        edges.setdefault(two, []).append((index, one))
+    odd = sorted(net for net, ends in edges.items() if len(ends) % 2)
+    if len(odd) not in (0, 2):
+        return None
+    start = odd[0] if odd else sorted(edges)[0]
+    used = [False] * len(fingers)
+    for ends in edges.values():
+        ends.sort(key=lambda end: (fingers[end[0]][0], end[1], end[0]))
+    stack, trail = [(start, None)], []
+    while stack:
+        net, via = stack[-1]
+        ends = edges[net]
+        while ends and used[ends[0][0]]:
+            ends.pop(0)
+        if ends:
+            index, other = ends.pop(0)
+            used[index] = True
+            stack.append((other, index))
+        else:
+            trail.append(stack.pop())
+    if not all(used):
+        return None
+    trail.reverse()
+    order = [trail[0][0]]
+    for net, index in trail[1:]:
+        order.extend([fingers[index][0], net])
+    return order
 
 
 def devices_of(strip):
@@ -223,8 +263,7 @@ def show(sticks):
             lines.append(f"    {index:2d}  {left:>5} | {gate:^5} | {right:<5}")
         diffusions = "  ".join(f"{net}" for net in strip.diffusions)
         lines.append(f"  diffusions: {diffusions}")
-        lines.append(f"  Euler order: {' - '.join(strip.order)}"
-                     f"  ({'shared' if euler_ok(strip) else 'BROKEN'})")
+        lines.append(f"  Euler order: {' - '.join(strip.order)}")
         for group in devices_of(strip):
             first, last = group["columns"][0], group["columns"][-1]
             nets = "/".join(sorted(group["nets"]))

@@ -1,0 +1,172 @@
+Design review
+=============
+
+This is the table of faults that reviews of the wucml plan found, each with the case that fails,
+its severity and the change made to the plan. A row stays in the table after its fix is in place.
+The last column names the test or run in this repository that exercises the case, or the part
+that will bring that test when it lands.
+
+Review of the plan
+------------------
+
+Three reviewers read only the requirements and the plan, before any design work. Each looked for
+one kind of fault: ordinary operation (O), limits, errors and mode changes (L), and budgets (B).
+The plan was changed for every row, and no requirement or limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - O1
+     - ``wucml build cml_latch`` writes a new GDS, then finds the char table older than the
+       layout and never writes specify.
+     - high
+     - Each char table stores a digest of the drawn shapes it was measured on. Build compares
+       that digest with the current layout and never looks at file times.
+     - Covered when Liberty and specify land. Today ``wucml build`` only writes
+       ``build/gds/CELL.digest`` next to each GDS, and nothing compares it yet. The tests to come
+       are a build from a clean clone that writes specify and a changed shape that stops the
+       build.
+   * - O2
+     - A Liberty file made from the spec benches has no setup, hold, transition or pin
+       capacitance, so signoff's liberty and arcs checks fail on ``cml_latch``.
+     - high
+     - A separate Liberty pass drives the declared CML edge over a grid of slew and load, and
+       adds setup, hold and pulse width for the latch and the DFF.
+     - Covered when the Liberty pass and ``cml_latch`` land (signoff liberty and arcs on
+       ``cml_latch``).
+   * - O3
+     - klayout-pex writes subcircuit ports in the layout's order, so characterisation on its
+       netlist ties VDD to an output.
+     - high
+     - Sign-off Liberty is made from the ``signoff extract`` netlist, whose ports follow the
+       schematic. ``wucml char`` reorders the klayout-pex ports by name to the CDL order.
+     - Covered when ``wucml char`` lands (a test on a fixture netlist with reordered ports, and
+       the comparison in ``doc/extraction.md``).
+   * - O4
+     - When generators write the committed views in place, a ``[[rebuilt]]`` pair compares a file
+       with itself and a stale view passes.
+     - high
+     - Generators write only under ``build/``. ``make views`` copies the small views into the
+       committed folders, and every view folder has one ``[[rebuilt]]`` pair.
+     - Covered when ``make views`` and the halved-delay fault land. ``wucml build`` already writes
+       only under ``build/``, and ``signoff/wucml.toml`` pairs cdl, lef and verilog with committed
+       folders. Those folders do not exist yet, so no run has exercised the pairs.
+   * - O5
+     - The plan allowed CI 120 minutes, while the requirement is 60.
+     - medium
+     - The budget is 60 minutes and has a column of 2-core targets.
+     - ``doc/runtime.md``, with 8-core and 2-core figures, renewed by each issue.
+   * - L1
+     - At ss the same VBN gives 200 uA in a two-device stack and only 152 uA in a three-device
+       stack, so ``and2_tail``, ``latch_tail`` and ``latch_swing`` fail.
+     - high
+     - The tail device must hold its current within 5% between the two drain voltages (long L
+       or a cascode). The bias bench prints the tail current at both.
+     - Covered when ``cml_bias``, ``cml_and2`` and ``cml_latch`` land (spec rows ``bias_tail``,
+       ``and2_tail`` and ``latch_tail``).
+   * - L2
+     - IREF into an rppd swing target gives 0.301 V at tt and 0.337 V at ss, outside
+       ``bias_swing``.
+     - high
+     - The swing target must stay inside the ``bias_swing`` limits over the rppd spread, either
+       as a ratio of two like resistors or as a target centred low.
+     - Covered when ``cml_bias`` lands (spec row ``bias_swing`` at ss).
+   * - L3
+     - Inputs on a lower pair never cross a threshold placed at 50% of the upper swing, so the
+       arcs from B, CK and S cannot be measured.
+     - high
+     - Every pin uses one level. A cell shifts the level internally, ahead of each lower pair.
+     - Covered when ``cml_and2`` and ``cml_latch`` land with Liberty (signoff arcs on both).
+   * - L4
+     - The O1 failure, reached through a fresh CI checkout whose file times carry no build
+       order.
+     - high
+     - As O1.
+     - As O1, covered when Liberty and specify land.
+   * - L5
+     - A halved delay planted in a file that the build rewrites is overwritten before any check
+       sees it. The fault list also lacked the LEF-pin fault.
+     - high
+     - Four faults are planted in committed files where a check must catch them, and each names
+       the check that must fail.
+     - Covered when each fault lands with its part: the MUX2 swap with ``cml_mux2``, the tail cut
+       with ``cml_bias``, the halved delay with Liberty and the LEF pin with the committed LEF.
+       ``tests/faults/`` is empty today.
+   * - B1
+     - The step targets add up to 38 minutes before ``signoff run`` on 8 cores, and
+       characterisation alone reaches 72 minutes on 2 cores.
+     - high
+     - The ``signoff extract`` netlists are characterised in parallel, and ``signoff run`` is
+       timed on 2 cores before step 2.
+     - ``doc/runtime.md`` for the steps built so far. The characterisation figures are covered
+       when ``wucml char`` lands.
+   * - B2
+     - Fourteen row cells need 784 abutment junctions.
+     - low
+     - An ordinary signoff run lays at most 500 junctions and notes the rest, which limits
+       coverage but fails nothing. The release run lays all of them.
+     - Covered when the fourteen row cells land (the abutment note in an ordinary run, and the
+       release run). The five cells built today stay below the cap.
+   * - B3
+     - The kit's filler fills only the holes of an EdgeSeal, so a bare demonstrator gets no fill
+       and fails M3.j, TM1.c, TM2.c and GFil.g.
+     - high
+     - A sealring or EdgeSeal frame is placed round the block before fill, and the fill cells
+       carry Activ and GatPoly dummies.
+     - Covered when ``cml_demo1`` lands (signoff drc with density on the demonstrator).
+   * - B4
+     - With VBN from the mirror at ss, the quick divider drew 92 uA and swung 0.05 V.
+     - high
+     - The ss stack budget is stated in numbers, and a headroom bench at ss with the mirror VBN
+       runs before any stacked cell is drawn.
+     - Covered when the headroom bench lands with ``cml_bias`` (``doc/headroom.md``), ahead of
+       ``cml_and2``.
+   * - B5
+     - Each fault reran whole checks over every cell.
+     - medium
+     - Each fault names one item and rebuilds only the cell it patches.
+     - Covered when the faults land, with their time recorded in ``doc/runtime.md``.
+
+Cases from a second review of the plan
+--------------------------------------
+
+These rows were added in issue 4. They were found by reading the plan and the specification, and
+nothing was simulated for them. The 22 ps figure is 37.5% of a linear 60 ps edge from rail to
+rail.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - S1
+     - With one Liberty threshold for every pin, the full-swing CMOS output of ``cml2cmos`` is
+       timed at the CML threshold (1.05 V at tt, 87.5% of VDD). On a 60 ps edge that is about
+       22 ps late for a rising output and 22 ps early for a falling one. Verilog specify copies
+       the error, and the ``cml2cmos_delay`` row still passes because its bench measures at 50%.
+     - high (timing is wrong and no row fails)
+     - Built with ``cml2cmos``. The converter gets a Liberty library of its own per corner, with
+       the input threshold at the CML crossing, output thresholds at 50% and slew thresholds for
+       a full swing.
+     - Covered when ``cml2cmos`` lands. The rule is kept in the ``cml2cmos`` row of
+       ``signoff/pending``.
+   * - S2
+     - The replica bias loop drives VBP to the load gate of every cell in a block, and its
+       stability under that load is never checked. With 100 cells the VBP pole can fall below
+       the loop crossover, and the loop rings.
+     - high (every swing in the block moves)
+     - Built with ``cml_bias``. We state the largest number of cells one ``cml_bias`` may feed
+       and bench the extracted loop with a current step at the smallest and the largest VBP
+       load, at tt and ss. The loop must settle without sustained ringing.
+     - Covered when ``cml_bias`` lands. The rule is kept in the ``cml_bias`` row of
+       ``signoff/pending``.

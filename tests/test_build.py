@@ -1,0 +1,194 @@
+import dataclasses
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from wucml import build, draw, template
+from wucml.cells import catalogue, lookup
+from wucml.stick import StickError, parse
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def run_cli(*args, env=None, cwd=None):
+    return subprocess.run([sys.executable, "-m", "wucml.cli", *args], capture_output=True,
+                          text=True, env=env, cwd=cwd)
+
+
+def kit_env(**changes):
+    env = dict(os.environ)
+    env.setdefault("PDK_ROOT", "/opt/pdk")
+    env["PYTHONPATH"] = str(ROOT)
+    for key, value in changes.items():
+        if value is None:
+            env.pop(key, None)
+        else:
+            env[key] = value
+    return env
+
+
+# BAD INPUT
+@pytest.mark.parametrize("args, words", [
+    (("build", "cml_nothing"), "unknown cell 'cml_nothing'"),
+    (("build", "cml_buf", "--kit", "nokit"), "unknown kit 'nokit'"),
+    (("sticks", "cml_nothing", "--show"), "unknown cell 'cml_nothing'"),
+])
+def test_bad_input_fails_in_one_line_and_writes_nothing(tmp_path, args, words):
+    result = run_cli(*args, "--out", str(tmp_path / "build"), env=kit_env()) if args[0] == "build" \
+        else run_cli(*args, env=kit_env(), cwd=tmp_path)
+    assert result.returncode == 2
+    assert words in result.stderr
+    assert len(result.stderr.strip().splitlines()) == 1
+    assert not (tmp_path / "build").exists()
+
+
+def test_missing_pdk_root_fails(tmp_path):
+    result = run_cli("build", "cml_buf", "--out", str(tmp_path / "build"), env=kit_env(PDK_ROOT=None))
+    assert result.returncode == 2
+    assert "PDK_ROOT is not set" in result.stderr
+    assert not (tmp_path / "build").exists()
+
+
+def test_pdk_root_without_the_kit_fails(tmp_path):
+    result = run_cli("build", "cml_buf", "--out", str(tmp_path / "build"),
+                     env=kit_env(PDK_ROOT=str(tmp_path)))
+    assert result.returncode == 2
+    assert "has no ihp-sg13g2" in result.stderr
+    assert not (tmp_path / "build").exists()
+
+
+# VIEWS
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    os.environ.setdefault("PDK_ROOT", "/opt/pdk")
+    out = tmp_path_factory.mktemp("build")
+    digest = build.build("cml_buf", out)
+    return out, digest
+
+
+def test_build_writes_every_view(built):
+    out, digest = built
+    for path in ("cdl/cml_buf.cdl", "gds/cml_buf.gds", "lef/cml_buf.lef", "lef/wucml_site.lef",
+                 "verilog/cml_buf.v", "gds/cml_buf.digest"):
+        assert (out / path).is_file(), path
+    assert (out / "gds/cml_buf.digest").read_text().strip() == digest
+    lef = (out / "lef/cml_buf.lef").read_text()
+    assert "SIZE 6.72 BY 11.76" in lef
+    for pin in ("A", "A_N", "Y", "Y_N", "VBN", "VBP", "VDD", "VSS"):
+        assert f"PIN {pin}\n" in lef
+    assert ".SUBCKT cml_buf" in (out / "cdl/cml_buf.cdl").read_text()
+    assert "specify" in (out / "verilog/cml_buf.v").read_text()
+
+
+def test_digest_repeats_and_follows_a_moved_shape(built):
+    out, digest = built
+    spec, module, layout, cell = build.render("cml_buf")
+    assert draw.shape_digest(layout, cell) == digest
+
+    moved = dataclasses.replace(template.tpl, gate_pad=0.34)
+    spec, module, layout, cell = build.render("cml_buf", moved)
+    assert draw.shape_digest(layout, cell) != digest
+
+
+def test_every_cell_fits_its_sites():
+    for name, spec in catalogue().items():
+        _, _, layout, cell = build.render(name)
+        box = cell.dbbox()
+        assert box.left >= -1e-9 and box.right <= template.tpl.width(spec.sites) + 1e-9, name
+
+
+# TEMPLATE
+def test_template_note_is_current():
+    assert (ROOT / "doc/template.md").read_text() == template.markdown()
+
+
+def test_height_is_whole_tracks():
+    t = template.tpl
+    assert abs(t.height / t.row_pitch - round(t.height / t.row_pitch)) < 1e-9
+
+
+def test_unknown_track_and_band_fail():
+    with pytest.raises(ValueError, match="unknown track"):
+        template.tpl.track_y("c9z")
+    with pytest.raises(ValueError, match="unknown band"):
+        template.tpl.band("middle", 1.0)
+
+
+@pytest.mark.parametrize("finger", [0.0, 2.01])
+def test_finger_just_past_the_band_fails(finger):
+    with pytest.raises(ValueError, match="finger width"):
+        template.tpl.band("pair", finger)
+
+
+def test_finger_at_the_band_limit_passes():
+    assert template.tpl.band("pair", 2.0) == (4.95, 6.95, "above")
+
+
+# DRAWING LIMITS
+def buf_sticks(**replace):
+    from wucml.cells import buf
+    source = buf.STICKS
+    for old, new in replace.items():
+        assert old in source
+        source = source.replace(old, new)
+    return source
+
+
+def draw_with(text, devices=None):
+    from wucml.cells.buf import cml_buf
+    from wucml.netlist import devices as read_devices
+    layout = draw.new_layout()
+    return draw.draw_logic(layout, parse(text), devices or read_devices(cml_buf()))
+
+
+def test_gate_just_inside_the_keepout_fails():
+    # the tail's first gate sits at 0.84 um; 0.35 um further left it is at 0.49 um
+    with pytest.raises(draw.DrawError, match="within 0.5 um"):
+        draw_with(buf_sticks(**{"band=tail x=0.50": "band=tail x=0.15"}))
+
+
+def test_gate_at_the_keepout_passes():
+    draw_with(buf_sticks(**{"band=tail x=0.50": "band=tail x=0.16"}))
+
+
+def test_pair_pins_apart_fail():
+    with pytest.raises(StickError, match="adjacent tracks"):
+        parse(buf_sticks(**{"pin A_N 7": "pin A_N 8"}))
+
+
+def test_split_gate_fails():
+    text = """
+cell split
+sites 10
+strip pair nmos band=pair x=1.0
+  T A Y_N B T A Y_N
+bus T c1a
+bus A gate
+bus B c2a
+bus Y_N c2b
+"""
+    devices = [("a", "nmos", "Y_N", "A", "T", "VSS", 4.0, 0.13, 2),
+               ("b", "nmos", "T", "B", "Y_N", "VSS", 2.0, 0.13, 1)]
+    with pytest.raises(draw.DrawError, match="split by gate B"):
+        draw_with(text, devices)
+
+
+def test_unequal_fingers_in_one_strip_fail():
+    text = """
+cell unequal
+sites 10
+strip pair nmos band=pair x=1.0
+  Y_N A T A_N Y
+bus T c1a
+bus A gate
+bus A_N gate
+bus Y c2a
+bus Y_N c2b
+"""
+    devices = [("a", "nmos", "Y_N", "A", "T", "VSS", 2.0, 0.13, 1),
+               ("an", "nmos", "Y", "A_N", "T", "VSS", 1.0, 0.13, 1)]
+    with pytest.raises(draw.DrawError, match="unequal width"):
+        draw_with(text, devices)

@@ -1,0 +1,133 @@
+import re
+
+import pytest
+
+import stick_cases
+from wucml import stick
+from wucml.cells import buf
+from wucml.netlist import devices
+
+KNOWN_MISSES = [
+    "bad_bulk_on_vdd",             # sticks carry no bulk
+    "bad_duplicate_pin",           # a second pin line replaces the first
+    "bad_empty",                   # a file of comments reports "no cell line"
+    "bad_gate_split",              # only draw.py refuses a gate split by another gate
+    "bad_pin_on_supply",           # a pin on VSS is never drawn
+    "bad_pmos_in_tail_band",       # bands are not matched to device kinds
+    "bad_strip_past_cell",         # strip x is not checked against the sites
+    "bad_two_nets_one_track",      # buses of two nets on one track may overlap
+    "bad_unequal_finger_width",    # match_netlist ignores w
+    "bad_unknown_band",            # band names are checked by the template only
+    "bad_unknown_track",           # track names are checked by the template only
+    "bad_x_nan",                   # float() reads nan
+    "bad_zero_fingers",            # a device with ng = 0 adds nothing to compare
+    "bad_zero_sites",              # sites has no lower limit
+]
+
+
+@pytest.fixture(scope="module")
+def report():
+    return stick_cases.run()
+
+
+# OUR CASES
+
+def test_cases_are_readable(report):
+    assert report.errors == []
+
+
+def test_good_cases_pass(report):
+    assert [outcome.name for outcome in report.good] == ["good_and2", "good_buf", "good_inverter"]
+    assert report.good_failures == []
+
+
+def test_misses_are_the_known_ones(report):
+    assert report.misses == KNOWN_MISSES
+
+
+def test_report_prints_hit_rate(capsys, report):
+    assert stick_cases.main([]) == 0
+    out = capsys.readouterr().out
+    caught, faulty = len(report.caught), len(report.faulty)
+    assert faulty == len(KNOWN_MISSES) + caught
+    assert f"hit rate: {caught} of {faulty} faulty cases caught" in out
+    assert "misses: " + ", ".join(KNOWN_MISSES) in out
+    for name in KNOWN_MISSES:
+        assert re.search(rf"^MISSED  {name}: ", out, re.MULTILINE)
+
+
+def test_buffer_case_is_the_buffer():
+    case = stick_cases.read_case(stick_cases.CASES / "good_buf.stick")
+    assert stick.show(stick.parse(case.text)) == stick.show(stick.parse(buf.STICKS))
+    assert case.devices == [tuple(device) for device in devices(buf.cml_buf())]
+
+
+# REPORT ON A CASE DIRECTORY OF ITS OWN
+
+GOOD = "cell one\nsites 4\nstrip pull nmos band=pair x=0.5\n  Y A VSS\nbus A gate\nbus Y c2a\n"
+
+
+def write(directory, name, text):
+    (directory / name).write_text(text)
+
+
+def test_caught_and_missed(tmp_path, capsys):
+    write(tmp_path, "good_one.stick", GOOD)
+    write(tmp_path, "bad_caught.stick", "# expect: net Y has no bus\n" + GOOD.replace("bus Y c2a\n", ""))
+    write(tmp_path, "bad_wrong_words.stick", "# expect: no such words\n" + GOOD.replace("bus Y c2a\n", ""))
+    write(tmp_path, "bad_clean.stick", "# expect: anything\n" + GOOD)
+    assert stick_cases.main([str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    assert "caught  bad_caught: bad_caught: net Y has no bus" in out
+    assert 'MISSED  bad_wrong_words: wrong message: bad_wrong_words: net Y has no bus (lacks "no such words")' in out
+    assert "MISSED  bad_clean: passed parse" in out
+    assert "hit rate: 1 of 3 faulty cases caught" in out
+    assert "misses: bad_clean, bad_wrong_words" in out
+
+
+def test_netlist_lines_are_checked(tmp_path):
+    netlist = "# device: pull nmos Y A VSS VSS 1.0 0.13 2\n"
+    write(tmp_path, "bad_fingers.stick", "# expect: 1 finger(s) in the sticks, 2 in the netlist\n" + netlist + GOOD)
+    report = stick_cases.run(tmp_path)
+    assert report.caught == ["bad_fingers"]
+
+
+def test_every_expect_line_must_match(tmp_path):
+    text = "# expect: net Y has no bus\n# expect: second words\n" + GOOD.replace("bus Y c2a\n", "")
+    write(tmp_path, "bad_two.stick", text)
+    assert stick_cases.run(tmp_path).misses == ["bad_two"]
+
+
+@pytest.mark.parametrize("name, text, error", [
+    ("bad_no_expect.stick", GOOD.replace("bus Y c2a\n", ""), "must begin with an '# expect:' line"),
+    ("bad_late_expect.stick", "cell one\n# expect: no cell line\n", "must begin with an '# expect:' line"),
+    ("bad_empty_expect.stick", "# expect:\ncell one\n", "expect line without words"),
+    ("bad_device.stick", "# expect: x\n# device: pull nmos Y A VSS\n", "needs name kind d g s b w l ng"),
+    ("bad_device_size.stick", "# expect: x\n# device: pull nmos Y A VSS VSS 1u 0.13 2\n", "w and l must be numbers"),
+    ("good_expect.stick", "# expect: x\n" + GOOD, "a good case carries an expect line"),
+    ("other.stick", GOOD, "must begin with good_ or bad_"),
+])
+def test_garbled_case_fails_the_run(tmp_path, capsys, name, text, error):
+    write(tmp_path, name, text)
+    assert stick_cases.main([str(tmp_path)]) == 1
+    assert error in capsys.readouterr().out
+
+
+def test_unreadable_case_fails_the_run(tmp_path, capsys):
+    (tmp_path / "bad_bytes.stick").write_bytes(b"# expect: x\n\xff\xfe\n")
+    assert stick_cases.main([str(tmp_path)]) == 1
+    assert "ERROR   bad_bytes.stick: unreadable" in capsys.readouterr().out
+
+
+def test_failing_good_case_fails_the_run(tmp_path, capsys):
+    write(tmp_path, "good_broken.stick", GOOD.replace("bus Y c2a\n", ""))
+    write(tmp_path, "good_mismatch.stick", "# device: pull nmos Y A VSS VSS 1.0 0.13 2\n" + GOOD)
+    assert stick_cases.main([str(tmp_path)]) == 1
+    out = capsys.readouterr().out
+    assert "FAILED  good_broken: StickError: good_broken: net Y has no bus" in out
+    assert "FAILED  good_mismatch: nmos gate A between VSS/Y: 1 finger(s) in the sticks, 2 in the netlist" in out
+
+
+def test_empty_directory_fails_the_run(tmp_path, capsys):
+    assert stick_cases.main([str(tmp_path)]) == 1
+    assert "no .stick cases" in capsys.readouterr().out

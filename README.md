@@ -1,0 +1,50 @@
+# wucml
+
+wucml is a kit of CMOS current-mode logic (CML) cells for IHP SG13G2, written in Python, for
+designers of SerDes front-ends who tape out on open shuttles. Each cell is an Hdl21 module that
+carries a stick diagram. The sticks become layout made of the kit's `sg13_lv_nmos` and
+`sg13_lv_pmos` PCells through klayout.db, and the same source writes CDL, GDS, LEF and Verilog.
+Every logic signal is a differential pair at one CML level: high is VDD and low is VDD minus a
+0.30 V swing. The cells share one template (`doc/template.md`), so they abut in rows that carry
+VDD and VSS on Metal1 and the bias lines VBN and VBP on Metal3.
+
+## Commands
+
+    make          # set-up (two venvs) and the main job: build every cell under build/
+    make test     # the project's tests, the stick cases, then signoff run, whole
+
+`make views` copies the small built views into `cdl/`, `lef/` and `verilog/` and rewrites
+`doc/template.md`. The committed copies must equal the rebuilt ones, or sign-off fails.
+
+## Cells
+
+| cell | function | sites | area (um2) |
+|---|---|---|---|
+| `cml_buf` | Y = A | 14 | 79.03 |
+| `cml_tap` | substrate and NWell ties | 3 | 16.93 |
+| `cml_fill_1`, `cml_fill_4`, `cml_fill_8` | fill, with density dummies in the wider two | 1, 4, 8 | 5.64, 22.58, 45.16 |
+
+Areas are the `area_um2` figures of `signoff run signoff/wucml.toml` on this commit.
+
+    wucml sticks cml_buf --show    # columns, strips and the Euler order of each pull network
+    wucml build cml_buf            # build/cdl, build/gds (with the shape digest), build/lef, build/verilog
+
+From Python, `wucml.cells.cml_buf(tail=wucml.bias.nominal)` gives the Hdl21 module and
+`wucml.stick.to_layout(module, pitch=wucml.template.tpl)` its layout.
+
+## What the project needs
+
+- `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` is signed off;
+  `SIGNOFF OPEN` means every failure is listed in `signoff/pending`, which CI prints.
+- The IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), ngspice, KLayout, Magic, Netgen,
+  Icarus Verilog and OpenROAD on PATH.
+- Python 3.11 and 3.12 (the Makefile names their paths in `PY311` and `PY312`). `.venv` holds
+  hdl21, ihp-hdl21, klayout and pytest, and `.venv-pex` holds klayout-pex. They are kept apart
+  because hdl21 pins protobuf 4 and klayout-pex needs a newer one. Every version is pinned in
+  `requirements*.txt`, and all of them are served by PyPI.
+
+## Layout of the repository
+
+`wucml/` holds the template, hand model, sticks, drawing, cells and view writers. `signoff/`
+holds the configuration, the locked specification and the open items. `doc/` holds the notes,
+`tests/` the project's tests with our own cases in `tests/cases/`.
