@@ -172,7 +172,7 @@ bus Y_N c2b
 """
     devices = [("a", "nmos", "Y_N", "A", "T", "VSS", 4.0, 0.13, 2),
                ("b", "nmos", "T", "B", "Y_N", "VSS", 2.0, 0.13, 1)]
-    with pytest.raises(draw.DrawError, match="split by gate B"):
+    with pytest.raises(StickError, match="gate A split by another gate"):
         draw_with(text, devices)
 
 
@@ -192,3 +192,9 @@ bus Y_N c2b
                ("an", "nmos", "Y", "A_N", "T", "VSS", 1.0, 0.13, 1)]
     with pytest.raises(draw.DrawError, match="unequal width"):
         draw_with(text, devices)
+
+
+def test_two_buses_on_one_track_fail():
+    text = (ROOT / "tests/cases/sticks/bad_two_nets_one_track.stick").read_text()
+    with pytest.raises(draw.DrawError, match="meet on Metal2"):
+        draw_with(text)

@@ -32,7 +32,9 @@ def sticks():
 
 
 def resize(name, count):
-    return [device[:8] + (count,) if device[0] == name else device for device in NETLIST]
+    # keeps the finger width, so that only the count differs
+    return [device[:6] + (round(device[6] / device[8] * count, 3), device[7], count)
+            if device[0] == name else device for device in NETLIST]
 
 
 def fingers_of(order):
@@ -263,6 +265,11 @@ def test_drain_and_source_unordered(sticks):
     assert match_netlist(sticks, swapped) == []
 
 
+def test_unequal_finger_width_on_a_strip(sticks):
+    netlist = [device[:6] + (4.5, 0.13, 3) if device[0] == "pair_an" else device for device in NETLIST]
+    assert match_netlist(sticks, netlist) == ["strip pair holds fingers of unequal width 1.5, 2.0 um"]
+
+
 def test_device_split_in_two(sticks):
     split = resize("pair_a", 2) + [("pair_a2", "nmos", "T", "A", "Y_N", "VSS", 2.0, 0.13, 1)]
     assert match_netlist(sticks, split) == []
@@ -284,8 +291,9 @@ def test_sticks_short_of_a_finger():
 
 @pytest.mark.parametrize("first, second", [("pair_a", "pair_an"), ("pair_an", "pair_a")])
 def test_unequal_counts_in_both_orders(sticks, first, second):
-    netlist = [device[:8] + ({first: 2, second: 4}[device[0]],) if device[0] in (first, second) else device
-               for device in NETLIST]
+    counts = {first: 2, second: 4}
+    netlist = [device[:6] + (2.0 * counts[device[0]], device[7], counts[device[0]])
+               if device[0] in counts else device for device in NETLIST]
     problems = match_netlist(sticks, netlist)
     assert len(problems) == 2
     assert problems == sorted(problems)
@@ -313,16 +321,11 @@ def test_empty_netlist_reports_every_device(sticks):
     assert len(match_netlist(sticks, [])) == 5
 
 
-@pytest.mark.xfail(strict=True, raises=pytest.fail.Exception,
-                   reason="match_netlist adds ng without a check, so a device with ng = 0 "
-                   "that is not in the sticks passes")
 def test_device_without_fingers(sticks):
-    with pytest.raises(StickError, match="spare"):
+    with pytest.raises(StickError, match="spare has 0 fingers"):
         match_netlist(sticks, NETLIST + [("spare", "nmos", "Y", "B", "T", "VSS", 2.0, 0.13, 0)])
 
 
-@pytest.mark.xfail(strict=True, raises=TypeError,
-                   reason="match_netlist iterates devices unchecked; None gives a TypeError")
 def test_missing_netlist(sticks):
     with pytest.raises(StickError):
         match_netlist(sticks, None)
@@ -357,25 +360,18 @@ def test_show_single_finger_without_pins():
 
 # GARBLED VALUES THAT PARSE ACCEPTS
 
-@pytest.mark.xfail(strict=True, raises=pytest.fail.Exception,
-                   reason="_number uses float(), which reads nan and inf")
 @pytest.mark.parametrize("x", ["nan", "inf"])
 def test_strip_x_not_finite(x):
-    with pytest.raises(StickError, match="not a number"):
+    with pytest.raises(StickError, match="not a finite number"):
         parse(INVERTER.replace("x=0.50", f"x={x}"))
 
 
-@pytest.mark.xfail(strict=True, raises=pytest.fail.Exception,
-                   reason="sites is read as any int, with no lower limit")
 @pytest.mark.parametrize("sites", [0, -2])
 def test_sites_below_one(sites):
     with pytest.raises(StickError, match="sites"):
         parse(INVERTER.replace("sites 6", f"sites {sites}"))
 
 
-@pytest.mark.xfail(strict=True, raises=pytest.fail.Exception,
-                   reason="cell, sites and pin lines and strip options overwrite an "
-                   "earlier value without an error, unlike bus")
 @pytest.mark.parametrize("old, new", [
     ("pin Y 3", "pin Y 3\npin Y 4"),
     ("cell inv_like", "cell inv_like\ncell other"),

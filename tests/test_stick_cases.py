@@ -8,20 +8,7 @@ from wucml.cells import buf
 from wucml.netlist import devices
 
 KNOWN_MISSES = [
-    "bad_bulk_on_vdd",             # sticks carry no bulk
-    "bad_duplicate_pin",           # a second pin line replaces the first
-    "bad_empty",                   # a file of comments reports "no cell line"
-    "bad_gate_split",              # only draw.py refuses a gate split by another gate
-    "bad_pin_on_supply",           # a pin on VSS is never drawn
-    "bad_pmos_in_tail_band",       # bands are not matched to device kinds
-    "bad_strip_past_cell",         # strip x is not checked against the sites
-    "bad_two_nets_one_track",      # buses of two nets on one track may overlap
-    "bad_unequal_finger_width",    # match_netlist ignores w
-    "bad_unknown_band",            # band names are checked by the template only
-    "bad_unknown_track",           # track names are checked by the template only
-    "bad_x_nan",                   # float() reads nan
-    "bad_zero_fingers",            # a device with ng = 0 adds nothing to compare
-    "bad_zero_sites",              # sites has no lower limit
+    "bad_two_nets_one_track",      # bus overlap needs drawn x spans; draw.py refuses it
 ]
 
 

@@ -180,10 +180,6 @@ def draw_strip(canvas, strip, sizes, buses):
     for gate in dict.fromkeys(strip.gates):
         columns = [i for i, name in enumerate(strip.gates) if name == gate]
         first, last = columns[0], columns[-1]
-        for i in range(first, last + 1):
-            if strip.gates[i] != gate:
-                raise DrawError(f"strip {strip.name}: gate {gate} is split by gate {strip.gates[i]}; "
-                                f"its bar would short them")
         candidates = [d for d in range(first, last + 2) if direction[d] != blocked]
         candidates.sort(key=lambda d: (not first < d <= last, d))
         contact = None
@@ -235,6 +231,7 @@ class Buses:
     def draw(self, width):
         t = self.canvas.tpl
         end = t.via / 2 + 0.05
+        spans = []
         for net, xs in self.points.items():
             y = self.track(net)
             left, right = min(xs) - end, max(xs) + end
@@ -248,6 +245,12 @@ class Buses:
             if left < 0.105 or right > width - 0.105:
                 raise DrawError(f"{self.sticks.cell}: bus {net} reaches the cell edge "
                                 f"({left:.3f} to {right:.3f} um of {width} um)")
+            for other, other_y, other_left, other_right in spans:
+                if abs(other_y - y) < t.metal2 + t.metal2_space and \
+                        left < other_right + t.metal2_space and other_left < right + t.metal2_space:
+                    raise DrawError(f"{self.sticks.cell}: buses {other} and {net} meet on Metal2 "
+                                    f"near x = {max(left, other_left):.3f} um")
+            spans.append((net, y, left, right))
             self.canvas.box("Metal2", left, y - t.metal2 / 2, right, y + t.metal2 / 2)
             if net in ("VBN", "VBP"):
                 for x in xs:

@@ -1,9 +1,12 @@
 """Stick diagrams: diffusion strips in Euler order, parsed, shown and drawn."""
 
+import math
 from dataclasses import dataclass, field
 
 SUPPLIES = ("VDD", "VSS")
 KINDS = ("nmos", "pmos")
+BANDS = {"tail": "nmos", "pair": "nmos", "load": "pmos"}
+BULK = {"nmos": "VSS", "pmos": "VDD"}
 
 
 class StickError(ValueError):
@@ -59,7 +62,7 @@ class Sticks:
 # PARSER
 
 def parse(text, source="<sticks>"):
-    if text is None or not text.strip():
+    if text is None or not any(line.split("#", 1)[0].strip() for line in text.splitlines()):
         raise StickError(f"{source}: empty stick diagram")
     cell = None
     sites = None
@@ -81,10 +84,16 @@ def parse(text, source="<sticks>"):
         keyword, args = words[0], words[1:]
         if keyword == "cell":
             _count(where, keyword, args, 1)
+            if cell is not None:
+                raise StickError(f"{where}: second cell line")
             cell = args[0]
         elif keyword == "sites":
             _count(where, keyword, args, 1)
+            if sites is not None:
+                raise StickError(f"{where}: second sites line")
             sites = _number(where, args[0], int)
+            if sites < 1:
+                raise StickError(f"{where}: sites must be 1 or more, got {sites}")
         elif keyword == "strip":
             if len(args) < 2:
                 raise StickError(f"{where}: strip needs a name and a kind")
@@ -106,6 +115,8 @@ def parse(text, source="<sticks>"):
             buses[args[0]] = args[1]
         elif keyword == "pin":
             _count(where, keyword, args, 2)
+            if args[0] in pins:
+                raise StickError(f"{where}: second pin for {args[0]}")
             pins[args[0]] = _number(where, args[1], int)
         else:
             raise StickError(f"{where}: unknown keyword {keyword!r}")
@@ -125,9 +136,12 @@ def _count(where, keyword, args, count):
 
 def _number(where, text, kind):
     try:
-        return kind(text)
+        value = kind(text)
     except ValueError:
         raise StickError(f"{where}: {text!r} is not a number") from None
+    if not math.isfinite(value):
+        raise StickError(f"{where}: {text!r} is not a finite number")
+    return value
 
 
 def _options(where, words):
@@ -136,6 +150,8 @@ def _options(where, words):
         if "=" not in word:
             raise StickError(f"{where}: expected key=value, got {word!r}")
         key, value = word.split("=", 1)
+        if key in options:
+            raise StickError(f"{where}: option {key} given twice")
         options[key] = value
     return options
 
@@ -147,14 +163,31 @@ def check(sticks, source="<sticks>"):
     for name in names:
         if names.count(name) > 1:
             raise StickError(f"{source}: strip {name} given twice")
+    from .template import tpl
+    width = tpl.width(sticks.sites)
     for strip in sticks.strips:
         where = f"{source}:{strip.line}"
+        if strip.band not in BANDS:
+            raise StickError(f"{where}: strip {strip.name} in unknown band {strip.band!r}; "
+                             f"the template has {', '.join(BANDS)}")
+        if BANDS[strip.band] != strip.kind:
+            raise StickError(f"{where}: strip {strip.name} puts {strip.kind} in the "
+                             f"{strip.band} band, which holds {BANDS[strip.band]}")
         if len(strip.order) < 3 or len(strip.order) % 2 == 0:
             raise StickError(f"{where}: strip {strip.name} must alternate diffusion and gate, "
                              f"starting and ending on a diffusion ({len(strip.order)} nets)")
+        if not 0 <= strip.x < width:
+            raise StickError(f"{where}: strip {strip.name} starts at x = {strip.x} um, outside "
+                             f"the {width} um cell")
         for gate in strip.gates:
             if gate in SUPPLIES:
                 raise StickError(f"{where}: strip {strip.name} has a gate on {gate}")
+        runs = [gate for index, gate in enumerate(strip.gates)
+                if index == 0 or strip.gates[index - 1] != gate]
+        for gate in runs:
+            if runs.count(gate) > 1:
+                raise StickError(f"{where}: strip {strip.name} has gate {gate} split by another "
+                                 f"gate; its bar would short them")
     nets = sticks.nets()
     for net in nets:
         if net not in SUPPLIES and net not in sticks.buses:
@@ -162,6 +195,14 @@ def check(sticks, source="<sticks>"):
     for net in list(sticks.buses) + list(sticks.pins):
         if net not in nets:
             raise StickError(f"{source}: {net} is not on any strip")
+    for net, track in sticks.buses.items():
+        try:
+            tpl.track_y(track)
+        except ValueError as error:
+            raise StickError(f"{source}: bus {net}: {error}") from None
+    for net in sticks.pins:
+        if net in SUPPLIES:
+            raise StickError(f"{source}: {net} is a rail, not a pin on a Metal2 track")
     for net, index in sticks.pins.items():
         if not 0 <= index < sticks.sites:
             raise StickError(f"{source}: pin {net} on track {index}, outside {sticks.sites} sites")
@@ -232,16 +273,29 @@ def match_netlist(sticks, devices):
 
     devices: (name, kind, d, g, s, b, w, l, ng) tuples. Returns a list of mismatch lines.
     """
-    fingers = {}
+    if devices is None:
+        raise StickError(f"{sticks.cell}: no netlist to compare the sticks with")
+    fingers, strips_of = {}, {}
     for strip in sticks.strips:
         for left, gate, right in strip.columns:
             key = (strip.kind, gate, frozenset((left, right)))
             fingers[key] = fingers.get(key, 0) + 1
-    wanted = {}
+            strips_of.setdefault(key, set()).add(strip.name)
+    wanted, finger_width = {}, {}
+    problems = []
     for name, kind, drain, gate, source, bulk, width, length, count in devices:
+        if not isinstance(count, int) or count < 1:
+            raise StickError(f"{sticks.cell}: device {name} has {count!r} fingers")
+        if bulk != BULK.get(kind):
+            problems.append(f"{kind} {name} has its body on {bulk}, not {BULK.get(kind)}")
         key = (kind, gate, frozenset((drain, source)))
         wanted[key] = wanted.get(key, 0) + count
-    problems = []
+        for strip in strips_of.get(key, ()):
+            finger_width.setdefault(strip, set()).add(round(width / count, 3))
+    for strip, widths in sorted(finger_width.items()):
+        if len(widths) > 1:
+            problems.append(f"strip {strip} holds fingers of unequal width "
+                            f"{', '.join(str(w) for w in sorted(widths))} um")
     for key in sorted(set(fingers) | set(wanted), key=lambda k: (k[0], k[1], sorted(k[2]))):
         drawn, netlisted = fingers.get(key, 0), wanted.get(key, 0)
         if drawn != netlisted:
