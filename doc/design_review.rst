@@ -54,9 +54,9 @@ The plan was changed for every row, and no requirement or limit was eased.
      - high
      - Generators write only under ``build/``. ``make views`` copies the small views into the
        committed folders, and every view folder has one ``[[rebuilt]]`` pair.
-     - Covered when ``make views`` and the halved-delay fault land. ``wucml build`` already writes
-       only under ``build/``, and ``signoff/wucml.toml`` pairs cdl, lef and verilog with committed
-       folders. Those folders do not exist yet, so no run has exercised the pairs.
+     - signoff rebuilt, which compares the committed ``cdl/``, ``lef/`` and ``verilog/`` with
+       the copies ``wucml build`` writes under ``build/``. The Liberty and char pairs, and the
+       halved-delay fault that proves the Liberty pair, come with Liberty.
    * - O5
      - The plan allowed CI 120 minutes, while the requirement is 60.
      - medium
@@ -95,9 +95,10 @@ The plan was changed for every row, and no requirement or limit was eased.
      - high
      - Four faults are planted in committed files where a check must catch them, and each names
        the check that must fail.
-     - Covered when each fault lands with its part: the MUX2 swap with ``cml_mux2``, the tail cut
-       with ``cml_bias``, the halved delay with Liberty and the LEF pin with the committed LEF.
-       ``tests/faults/`` is empty today.
+     - signoff faults, for the LEF-pin fault (``tests/faults/lef_pin_moved.patch``, which must
+       fail ``lef:cml_buf/pins`` on the committed LEF). The other three land with their parts:
+       the MUX2 swap with ``cml_mux2``, the tail cut with ``cml_bias`` and the halved delay with
+       Liberty.
    * - B1
      - The step targets add up to 38 minutes before ``signoff run`` on 8 cores, and
        characterisation alone reaches 72 minutes on 2 cores.
@@ -131,7 +132,8 @@ The plan was changed for every row, and no requirement or limit was eased.
      - Each fault reran whole checks over every cell.
      - medium
      - Each fault names one item and rebuilds only the cell it patches.
-     - Covered when the faults land, with their time recorded in ``doc/runtime.md``.
+     - ``doc/runtime.md`` records the faults step. The LEF-pin fault needs no build, and each
+       later fault names a build of its own cell only.
 
 Cases from a second review of the plan
 --------------------------------------

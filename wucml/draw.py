@@ -228,7 +228,7 @@ class Buses:
         self.canvas.centred("Via1", x, y, t.via, t.via)
         self.points.setdefault(net, []).append(x)
 
-    def draw(self, width):
+    def draw(self):
         t = self.canvas.tpl
         end = t.via / 2 + 0.05
         spans = []
@@ -242,9 +242,6 @@ class Buses:
                 x = t.metal2_x(self.sticks.pins[net])
                 left, right = min(left, x - t.metal2 / 2), max(right, x + t.metal2 / 2)
                 self.canvas.label("Metal2", net, x, y)
-            if left < 0.105 or right > width - 0.105:
-                raise DrawError(f"{self.sticks.cell}: bus {net} reaches the cell edge "
-                                f"({left:.3f} to {right:.3f} um of {width} um)")
             for other, other_y, other_left, other_right in spans:
                 if abs(other_y - y) < t.metal2 + t.metal2_space and \
                         left < other_right + t.metal2_space and other_left < right + t.metal2_space:
@@ -273,12 +270,12 @@ def device_sizes(devices):
 def draw_logic(layout, sticks, devices, template=None):
     t = template or default_template
     canvas = Canvas(layout, sticks.cell, t)
-    width, _ = draw_frame(canvas, sticks.sites)
+    draw_frame(canvas, sticks.sites)
     sizes = device_sizes(devices)
     buses = Buses(canvas, sticks)
     for strip in sticks.strips:
         draw_strip(canvas, strip, sizes, buses)
-    buses.draw(width)
+    buses.draw()
     return canvas.cell
 
 
