@@ -123,7 +123,7 @@ def _strip_geometry(strip, sizes, t):
     if len(widths) != 1:
         raise DrawError(f"strip {strip.name}: fingers of unequal width {sorted(widths)} cannot "
                         f"share diffusion")
-    centres = [strip.x + 0.15]
+    centres = [strip.x + t.contact_column]
     for length in lengths:
         centres.append(round(centres[-1] + _finger_pitch(t, length), 3))
     gates = [round((centres[i] + centres[i + 1]) / 2, 3) for i in range(len(lengths))]
@@ -146,7 +146,8 @@ def draw_strip(canvas, strip, sizes, buses):
     for group in groups:
         first = group["columns"][0]
         count = len(group["columns"])
-        canvas.pcell(strip.kind, finger * count, lengths[first], count, centres[first] - 0.15, bottom)
+        canvas.pcell(strip.kind, finger * count, lengths[first], count,
+                     centres[first] - t.contact_column, bottom)
 
     # straps from each diffusion towards its bus or rail
     direction = []
@@ -190,7 +191,7 @@ def draw_strip(canvas, strip, sizes, buses):
                 break
         if contact is None:
             raise DrawError(f"strip {strip.name}: no free diffusion to contact gate {gate} "
-                            f"{'above' if side == 'above' else 'below'} the strip")
+                            f"{side} the strip")
         taken.append(span)
         canvas.box("GatPoly", span[0], bar_low, span[1], bar_high)
         x = centres[contact]

@@ -61,6 +61,7 @@ class Template:
     bus_min: float = 0.75             # shortest Metal2 bus, for M2.d
     gate_keepout: float = 0.50        # gates from the cell's sides
     diffusion_extra: float = 0.38     # PCell finger pitch less the gate length
+    contact_column: float = 0.15      # PCell contact column centre from the Activ's end
     layers: dict = field(default_factory=lambda: dict(LAYERS))
 
     @property
