@@ -6,7 +6,7 @@ import pytest
 
 from wucml import stick
 from wucml.cells import buf
-from wucml.stick import StickError, devices_of, euler_order, match_netlist, parse, show
+from wucml.stick import StickError, devices_of, euler_order, match_netlist, netlist_orders, parse, show
 
 NETLIST = [
     ("load_y", "pmos", "Y", "VBP", "VDD", "VDD", 4.0, 0.13, 2),
@@ -399,3 +399,18 @@ def test_to_layout_of_buffer():
     assert cell is not None
     width = cell.dbbox().width()
     assert math.isclose(width, wucml.template.tpl.width(14), abs_tol=1e-3)
+
+
+def test_netlist_orders_of_the_buffer(sticks):
+    def multiset(fingers):
+        return sorted((gate, tuple(sorted((left, right)))) for gate, left, right in fingers)
+
+    orders = netlist_orders(sticks, NETLIST)
+    assert set(orders) == {"tail", "pair", "load"}
+    for name, order in orders.items():
+        drawn = [(gate, left, right) for left, gate, right in sticks.strip(name).columns]
+        assert multiset(fingers_of(order)) == multiset(drawn)
+
+
+def test_netlist_orders_without_the_devices(sticks):
+    assert netlist_orders(sticks, []) == {"tail": None, "pair": None, "load": None}

@@ -1,3 +1,1 @@
-"""CMOS current-mode logic cells for IHP SG13G2."""
-
 __version__ = "0.1.0"

@@ -1,5 +1,3 @@
-"""Operating points of the CML cells."""
-
 from dataclasses import dataclass
 
 

@@ -1,5 +1,3 @@
-"""wucml build: CDL, GDS, LEF, Verilog and the shape digest of a cell, under build/."""
-
 import os
 import shutil
 import tempfile

@@ -1,5 +1,3 @@
-"""wucml command line."""
-
 import argparse
 import sys
 
@@ -8,13 +6,18 @@ from . import __version__
 
 def _sticks(args):
     from .cells import lookup
-    from .stick import show
+    from .netlist import devices
+    from .stick import netlist_orders, show
     spec = lookup(args.cell)
     if spec.sticks is None:
         print(f"{spec.name} has no sticks: it is a {spec.kind} cell with no devices of its own")
         return 0
     if args.show:
         print(show(spec.sticks))
+        print("\nEuler orders found from the netlist's fingers:")
+        orders = netlist_orders(spec.sticks, devices(spec.module()))
+        for strip, order in orders.items():
+            print(f"  {strip}: {' - '.join(order) if order else 'none, the fingers need more than one strip'}")
     else:
         print(f"{spec.name}: {len(spec.sticks.strips)} strips")
     return 0

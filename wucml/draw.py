@@ -1,5 +1,3 @@
-"""Layout of a cell from its sticks: the kit's MOS PCells, gate bars, straps, buses and rails."""
-
 import hashlib
 import os
 import sys

@@ -1,5 +1,3 @@
-"""Stick diagrams: diffusion strips in Euler order, parsed, shown and drawn."""
-
 import math
 from dataclasses import dataclass, field
 
@@ -237,7 +235,7 @@ def euler_order(fingers):
         ends.sort(key=lambda end: (fingers[end[0]][0], end[1], end[0]))
     stack, trail = [(start, None)], []
     while stack:
-        net, via = stack[-1]
+        net = stack[-1][0]
         ends = edges[net]
         while ends and used[ends[0][0]]:
             ends.pop(0)
@@ -254,6 +252,19 @@ def euler_order(fingers):
     for net, index in trail[1:]:
         order.extend([fingers[index][0], net])
     return order
+
+
+def netlist_orders(sticks, devices):
+    """For each strip, an Euler order of the netlist's fingers that the strip draws."""
+    orders = {}
+    for strip in sticks.strips:
+        keys = {(gate, frozenset((left, right))) for left, gate, right in strip.columns}
+        fingers = []
+        for name, kind, drain, gate, source, bulk, width, length, count in devices:
+            if kind == strip.kind and (gate, frozenset((drain, source))) in keys:
+                fingers.extend([(gate, drain, source)] * count)
+        orders[strip.name] = euler_order(fingers)
+    return orders
 
 
 def devices_of(strip):

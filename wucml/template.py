@@ -1,5 +1,3 @@
-"""Physical template of every wucml cell: site, rails, tracks, wells and layers."""
-
 from dataclasses import dataclass, field
 
 # LAYERS (IHP SG13G2 GDS numbers)

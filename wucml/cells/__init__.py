@@ -1,5 +1,3 @@
-"""The cell catalogue: every cell's netlist generator, sticks, ports and drawing."""
-
 from dataclasses import dataclass, field
 from typing import Callable, Optional
 

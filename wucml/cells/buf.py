@@ -1,5 +1,3 @@
-"""CML buffer: PMOS triode loads on VBP, one NMOS pair, tail on VBN."""
-
 import hdl21 as h
 
 from .. import bias, sizing

@@ -1,5 +1,3 @@
-"""Fill cells: rails, wells and bias tracks carried through, with density dummies where they fit."""
-
 import hdl21 as h
 
 from ..draw import Canvas, draw_frame

@@ -1,5 +1,3 @@
-"""Well and substrate taps for the tapless row cells."""
-
 import hdl21 as h
 
 from ..draw import Canvas, draw_frame
