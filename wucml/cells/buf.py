@@ -31,8 +31,10 @@ pin Y 6
 PORTS = [("A", "input"), ("A_N", "input"), ("Y", "output"), ("Y_N", "output"), *SUPPLY_PORTS]
 
 
-# Settled in ngspice on the schematic at tt and ss from size_cml's start: its square-law pair
-# (13.8 um) is twice what the short-channel device needs, so the pair is 6 um.
+# Sizes settled from size_cml's start with benches/buf_sizing.sp, on the schematic with an
+# ideal mirror bias: 25.8 ps and 0.28 V of swing at tt (VBP 0.36 V), 28.5 ps and 0.29 V at ss
+# (VBP 0.20 V). The square-law pair of size_cml (13.8 um) is twice what the short-channel
+# device needs, so the pair is 6 um.
 SIZES = {
     "load": sizing.Transistor(4.0, 0.13, 2),
     "pair": sizing.Transistor(6.0, 0.13, 3),
