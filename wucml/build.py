@@ -5,9 +5,8 @@ from pathlib import Path
 
 import klayout.db as db
 
-from . import draw, stick
+from . import draw
 from .cells import lookup
-from .netlist import devices
 from .template import tpl as default_template
 from .views.cdl import write_cdl
 from .views.lef import write_lef, write_site_lef
@@ -35,10 +34,6 @@ def render(name, template=default_template):
     """Every view of one cell as text or a layout, written nowhere."""
     spec = lookup(name)
     module = spec.module()
-    if spec.sticks is not None:
-        problems = stick.match_netlist(spec.sticks, devices(module))
-        if problems:
-            raise BuildError(f"{name}: sticks and netlist differ: " + "; ".join(problems))
     layout = draw.new_layout()
     cell = spec.draw(layout, template)
     cell.flatten(True)

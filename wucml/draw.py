@@ -4,7 +4,7 @@ import sys
 
 import klayout.db as db
 
-from .stick import SUPPLIES, StickError, devices_of
+from .stick import SUPPLIES, StickError, devices_of, match_netlist
 from .template import tpl as default_template
 
 _KIT_LIBRARY = None
@@ -108,24 +108,15 @@ def _finger_pitch(t, length):
 def _strip_geometry(strip, sizes, t):
     """Per diffusion centre x, per column gate centre x, finger width and lengths."""
     groups = devices_of(strip)
-    widths = set()
     lengths = []
     for group in groups:
-        size = sizes.get((strip.kind, group["gate"], frozenset(group["nets"])))
-        if size is None:
-            raise DrawError(f"strip {strip.name}: no netlist device with gate {group['gate']} "
-                            f"between {'/'.join(sorted(group['nets']))}")
-        finger, length = size
-        widths.add(finger)
+        finger, length = sizes[(strip.kind, group["gate"], frozenset(group["nets"]))]
         lengths.extend([length] * len(group["columns"]))
-    if len(widths) != 1:
-        raise DrawError(f"strip {strip.name}: fingers of unequal width {sorted(widths)} cannot "
-                        f"share diffusion")
     centres = [strip.x + t.contact_column]
     for length in lengths:
         centres.append(round(centres[-1] + _finger_pitch(t, length), 3))
     gates = [round((centres[i] + centres[i + 1]) / 2, 3) for i in range(len(lengths))]
-    return groups, widths.pop(), lengths, centres, gates
+    return groups, finger, lengths, centres, gates
 
 
 def draw_strip(canvas, strip, sizes, buses):
@@ -268,6 +259,9 @@ def device_sizes(devices):
 
 def draw_logic(layout, sticks, devices, template=None):
     t = template or default_template
+    problems = match_netlist(sticks, devices)
+    if problems:
+        raise DrawError(f"{sticks.cell}: sticks and netlist differ: " + "; ".join(problems))
     canvas = Canvas(layout, sticks.cell, t)
     draw_frame(canvas, sticks.sites)
     sizes = device_sizes(devices)

@@ -33,8 +33,8 @@ PORTS = [("A", "input"), ("A_N", "input"), ("Y", "output"), ("Y_N", "output"), *
 
 # Sizes settled from size_cml's start with benches/buf_sizing.sp, on the schematic with an
 # ideal mirror bias: 25.8 ps and 0.28 V of swing at tt (VBP 0.36 V), 28.5 ps and 0.29 V at ss
-# (VBP 0.20 V). The square-law pair of size_cml (13.8 um) is twice what the short-channel
-# device needs, so the pair is 6 um.
+# (VBP 0.20 V). size_cml's square-law pair is 13.8 um; with wn set to 8u the bench gives
+# 31.5 ps at tt, and with 4u only 0.24 V of swing, so the pair is 6 um.
 SIZES = {
     "load": sizing.Transistor(4.0, 0.13, 2),
     "pair": sizing.Transistor(6.0, 0.13, 3),

@@ -24,7 +24,8 @@ VDD and VSS on Metal1 and the bias lines VBN and VBP on Metal3.
 | `cml_tap` | substrate and NWell ties | 3 | 16.93 |
 | `cml_fill_1`, `cml_fill_4`, `cml_fill_8` | fill, with density dummies in the wider two | 1, 4, 8 | 5.64, 22.58, 45.16 |
 
-Areas are the `area_um2` figures of `signoff run signoff/wucml.toml` on this commit.
+Areas are the `area_um2` figures of `signoff run signoff/wucml.toml` in the CI run of commit
+9e1b747 (`doc/runtime.md`). No layout has changed since.
 
     wucml sticks cml_buf --show    # columns, strips and the Euler order of each pull network
     wucml build cml_buf            # build/cdl, build/gds (with the shape digest), build/lef, build/verilog

@@ -18,7 +18,7 @@ with `make STEP`, timed with the shell clock to the second.
 | `make signoff`, `signoff run` whole | 17 | 31 | 25 min |
 | total | 106 | 111 | 55 min |
 
-The set-up time is mostly pip downloading wheels, so it follows the network more than the cores,
-which is why the 2-core run was the faster one there. In the 2-core sign-off, abutment took 26 s,
+The set-up step is pip fetching and installing the pinned wheels. The 2-core run was the faster
+one there, and we did not measure how much of that step is network time. In the 2-core sign-off, abutment took 26 s,
 drc 20 s and logic 18 s. `signoff extract`, the spec benches, Liberty and the demonstrator are not
 built yet and take no time in this run. The one fault (`lef_pin_moved`) took 2 s on both.
