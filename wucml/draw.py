@@ -4,7 +4,7 @@ import sys
 
 import klayout.db as db
 
-from .stick import SUPPLIES, StickError, devices_of, match_netlist
+from .stick import SUPPLIES, StickError, devices_of, match_netlist, match_resistors
 from .template import tpl as default_template
 
 _KIT_LIBRARY = None
@@ -167,25 +167,33 @@ def draw_strip(canvas, strip, sizes, buses):
         blocked = "down"
     bar_y = (bar_low + bar_high) / 2
     taken = []
+    # a long gate leaves room for its contact pad between the straps on either side
+    clear = t.gate_pad / 2 + t.strap / 2 + t.metal1_space
     for gate in dict.fromkeys(strip.gates):
         columns = [i for i, name in enumerate(strip.gates) if name == gate]
         first, last = columns[0], columns[-1]
-        candidates = [d for d in range(first, last + 2) if direction[d] != blocked]
-        candidates.sort(key=lambda d: (not first < d <= last, d))
-        contact = None
-        for d in candidates:
-            span = (min(gates[first], centres[d]) - t.bar / 2, max(gates[last], centres[d]) + t.bar / 2)
+        candidates = [centres[d] for d in sorted(
+            (d for d in range(first, last + 2) if direction[d] != blocked),
+            key=lambda d: (not first < d <= last, d))]
+        candidates += [gates[i] for i in columns if _finger_pitch(t, lengths[i]) / 2 >= clear]
+        x = None
+        for place in candidates:
+            span = (min(gates[first], place) - t.bar / 2, max(gates[last], place) + t.bar / 2)
             if all(span[1] + t.endcap <= low or span[0] >= high + t.endcap for low, high in taken):
-                contact = d
+                x = place
                 break
-        if contact is None:
+        if x is None:
             raise DrawError(f"strip {strip.name}: no free diffusion to contact gate {gate} "
                             f"{side} the strip")
         taken.append(span)
         canvas.box("GatPoly", span[0], bar_low, span[1], bar_high)
-        x = centres[contact]
         canvas.centred("Cont", x, bar_y, t.contact, t.contact)
         canvas.centred("Metal1", x, bar_y, t.gate_pad, t.pad[1])
+        if gate in SUPPLIES:
+            # a gate held on, strapped straight to its rail
+            rail = t.rail_y[gate]
+            canvas.box("Metal1", x - t.pad[0] / 2, min(rail, bar_y), x + t.pad[0] / 2, max(rail, bar_y))
+            continue
         target = buses.track(gate)
         if abs(target - bar_y) > 1e-6:
             canvas.box("Metal1", x - t.pad[0] / 2, min(target, bar_y), x + t.pad[0] / 2, max(target, bar_y))
@@ -257,9 +265,70 @@ def device_sizes(devices):
     return sizes
 
 
-def draw_logic(layout, sticks, devices, template=None):
+# RESISTORS
+
+# The rppd PCell stands upright: body from y = 0 to l, heads below and above, Metal1 of each
+# head centred 0.28 um beyond the body.
+RPPD_HEAD = 0.28
+RPPD_HEAD_SIZE = (0.46, 0.30)
+RPPD_SKIPPED = {(8, 2), (63, 0)}        # the PCell's own pin shapes and labels
+
+
+def draw_resistor(canvas, resistor, size, buses, base):
+    """One rppd with its lower head on the y = base line; returns the heads' centres."""
+    t = canvas.tpl
+    width, length = size
+    params = {"w": f"{width:.3f}u", "l": f"{length:.3f}u", "b": 0}
+    device = canvas.layout.create_cell("rppd", "SG13_dev", params)
+    if device is None:
+        raise DrawError("the kit has no PCell rppd")
+    body = base + RPPD_HEAD
+    dbu = canvas.layout.dbu
+    move = db.Trans(round(resistor.x / dbu), round(body / dbu))
+    for index in canvas.layout.layer_indexes():
+        info = canvas.layout.get_info(index)
+        if (info.layer, info.datatype) in RPPD_SKIPPED:
+            continue
+        region = db.Region(device.begin_shapes_rec(index))
+        if not region.is_empty():
+            canvas.cell.shapes(index).insert(region.transformed(move))
+    x = round(resistor.x + width / 2, 3)
+    heads = {"bottom": (x, round(base, 3)), "top": (x, round(body + length + RPPD_HEAD, 3))}
+    half = RPPD_HEAD_SIZE[1] / 2
+    for side, (net, (hx, hy)) in zip(("bottom", "top"),
+                                     ((resistor.bottom, heads["bottom"]), (resistor.top, heads["top"]))):
+        if net in SUPPLIES:
+            target = t.rail_y[net]
+        elif net in buses.sticks.buses:
+            target = buses.track(net)
+        else:
+            continue
+        if (side == "top" and target < hy - 1e-6) or (side == "bottom" and target > hy + 1e-6):
+            raise DrawError(f"{buses.sticks.cell}: resistor {resistor.name} would run {net} "
+                            f"across its own body")
+        if abs(target - hy) > 1e-6:
+            canvas.box("Metal1", hx - t.pad[0] / 2, min(target, hy - half),
+                       hx + t.pad[0] / 2, max(target, hy + half))
+        if net not in SUPPLIES:
+            buses.via1(net, hx, target)
+    return heads
+
+
+def draw_jumpers(canvas, sticks, heads):
+    for net, ends in sticks.jumpers().items():
+        (side, one), (_, other) = ends
+        (x1, y), (x2, _) = heads[one.name][side], heads[other.name][side]
+        left, right = sorted((x1, x2))
+        for name, places in heads.items():
+            if name not in (one.name, other.name) and left < places[side][0] < right:
+                raise DrawError(f"{sticks.cell}: the jumper of {net} crosses resistor {name}")
+        width, height = RPPD_HEAD_SIZE
+        canvas.box("Metal1", left - width / 2, y - height / 2, right + width / 2, y + height / 2)
+
+
+def draw_logic(layout, sticks, devices, template=None, resistors=()):
     t = template or default_template
-    problems = match_netlist(sticks, devices)
+    problems = match_netlist(sticks, devices) + match_resistors(sticks, resistors)
     if problems:
         raise DrawError(f"{sticks.cell}: sticks and netlist differ: " + "; ".join(problems))
     canvas = Canvas(layout, sticks.cell, t)
@@ -268,16 +337,12 @@ def draw_logic(layout, sticks, devices, template=None):
     buses = Buses(canvas, sticks)
     for strip in sticks.strips:
         draw_strip(canvas, strip, sizes, buses)
+    listed = {resistor.name: (resistor.w_um, resistor.l_um) for resistor in resistors}
+    heads = {resistor.name: draw_resistor(canvas, resistor, listed[resistor.name], buses, t.vbn_y)
+             for resistor in sticks.resistors}
+    draw_jumpers(canvas, sticks, heads)
     buses.draw()
     return canvas.cell
-
-
-def draw_cell(module, template=None):
-    from .cells import lookup
-    spec = lookup(module)
-    layout = new_layout()
-    spec.draw(layout, template or default_template)
-    return layout
 
 
 def shape_digest(layout, cell):

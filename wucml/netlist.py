@@ -3,17 +3,20 @@ from typing import NamedTuple
 
 import hdl21 as h
 from hdl21.prefix import MICRO
-from ihp_hdl21.pdk_data import IhpMosParams
-from ihp_hdl21.primitives import LV_NMOS, LV_PMOS
+from ihp_hdl21.pdk_data import IhpMosParams, IhpResParams
+from ihp_hdl21.primitives import LV_NMOS, LV_PMOS, RPPD
 
 # KIT DEVICES
 KINDS = {"nmos": LV_NMOS, "pmos": LV_PMOS}
 SUBCIRCUITS = {device.name: kind for kind, device in KINDS.items()}
+RESISTORS = {RPPD.name: RPPD}
 DOMAIN = LV_NMOS.domain
 PINS = ("d", "g", "s", "b")
+RESISTOR_PINS = ("p", "n", "b")
 
 MIN_L_UM = 0.13         # LV core devices
 MIN_FINGER_UM = 0.15    # wmin of the kit's model
+MIN_RPPD_UM = 0.5       # Wmin and Lmin of the kit's rppd PCell
 
 
 class Device(NamedTuple):
@@ -26,6 +29,16 @@ class Device(NamedTuple):
     w_um: float     # total over all fingers
     l_um: float
     ng: int
+
+
+class Resistor(NamedTuple):
+    name: str
+    kind: str
+    p: str
+    n: str
+    b: str
+    w_um: float
+    l_um: float
 
 
 class NetlistError(ValueError):
@@ -69,6 +82,17 @@ def mos(kind, w_um, l_um, ng):
     return KINDS[kind](params)
 
 
+def rppd(w_um, l_um):
+    """A kit rppd resistor, ready to be connected as rppd(...)(p=, n=, b=)."""
+    for what, value in (("w", w_um), ("l", l_um)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)):
+            raise NetlistError(f"rppd: {what} must be a number of um, got {value!r}")
+        if value < MIN_RPPD_UM:
+            raise NetlistError(f"rppd: {what} = {value} um is below the minimum of {MIN_RPPD_UM} um")
+        _nanometres(value, f"rppd: {what}")
+    return RPPD(IhpResParams(w=_micrometres(w_um), l=_micrometres(l_um), m=1))
+
+
 def _to_um(value, what):
     # ihp_hdl21 documents bare sizes as um, but the netlist passes them on and SPICE reads
     # metres, so we only accept sizes that carry a prefix
@@ -94,26 +118,51 @@ def _net(instance, pin):
     return target.name
 
 
-def devices(module):
-    """Every device of a flat module of kit MOS, in declaration order."""
+def _kit_instances(module):
     for group in ("instarrays", "instbundles"):
         if getattr(module, group):
             raise NetlistError(f"module {module.name}: instance arrays and bundles are not supported")
-
-    result = []
+    known = sorted(SUBCIRCUITS) + sorted(RESISTORS)
     for instance in module.instances.values():
-        where = f"instance {instance.name}"
         call = instance.of
         external = getattr(call, "module", None)
         if (
             not isinstance(call, h.ExternalModuleCall)
             or external.domain != DOMAIN
-            or external.name not in SUBCIRCUITS
+            or external.name not in known
         ):
             name = getattr(external, "name", None) or getattr(getattr(call, "prim", call), "name", call)
             raise NetlistError(
-                f"{where} is of unknown kind {name}, expected one of {sorted(SUBCIRCUITS)}"
+                f"instance {instance.name} is of unknown kind {name}, expected one of {known}"
             )
+        yield instance, call, external.name
+
+
+def resistors(module):
+    """Every kit resistor of a flat module, in declaration order."""
+    result = []
+    for instance, call, kind in _kit_instances(module):
+        if kind not in RESISTORS:
+            continue
+        where = f"instance {instance.name}"
+        params = call.params
+        if _to_count(params.m, f"{where}: m") != 1:
+            raise NetlistError(f"{where}: m must be 1, draw segments in series instead")
+        w_um = _to_um(params.w, f"{where}: w")
+        l_um = _to_um(params.l, f"{where}: l")
+        nets = [_net(instance, pin) for pin in RESISTOR_PINS]
+        result.append(Resistor(instance.name, kind, *nets, w_um, l_um))
+    return result
+
+
+def devices(module):
+    """Every MOS device of a flat module of kit devices, in declaration order."""
+    result = []
+    for instance, call, kind in _kit_instances(module):
+        if kind not in SUBCIRCUITS:
+            continue
+        where = f"instance {instance.name}"
+        external = call.module
 
         params = call.params
         if _to_count(params.m, f"{where}: m") != 1:

@@ -35,12 +35,22 @@ class Strip:
 
 
 @dataclass
+class Resistor:
+    name: str                       # the netlist instance it draws
+    x: float                        # left edge of the body, um
+    top: str                        # net at the upper head
+    bottom: str                     # net at the lower head
+    line: int = 0
+
+
+@dataclass
 class Sticks:
     cell: str
     sites: int
     strips: list = field(default_factory=list)
     buses: dict = field(default_factory=dict)      # net -> track name
     pins: dict = field(default_factory=dict)       # net -> Metal2 track index of its label
+    resistors: list = field(default_factory=list)
 
     def strip(self, name):
         for strip in self.strips:
@@ -54,7 +64,21 @@ class Sticks:
             for net in strip.order:
                 if net not in found:
                     found.append(net)
+        for resistor in self.resistors:
+            for net in (resistor.bottom, resistor.top):
+                if net not in found:
+                    found.append(net)
         return found
+
+    def jumpers(self):
+        """Nets that only join two resistor heads on the same side, with no bus."""
+        heads = {}
+        for resistor in self.resistors:
+            heads.setdefault(resistor.top, []).append(("top", resistor))
+            heads.setdefault(resistor.bottom, []).append(("bottom", resistor))
+        on_strips = {net for strip in self.strips for net in strip.order}
+        return {net: ends for net, ends in heads.items()
+                if net not in SUPPLIES and net not in self.buses and net not in on_strips}
 
 
 # PARSER
@@ -64,7 +88,7 @@ def parse(text, source="<sticks>"):
         raise StickError(f"{source}: empty stick diagram")
     cell = None
     sites = None
-    strips, buses, pins = [], {}, {}
+    strips, buses, pins, resistors = [], {}, {}, []
     current = None
     for number, raw in enumerate(text.splitlines(), 1):
         line = raw.split("#", 1)[0].rstrip()
@@ -106,6 +130,17 @@ def parse(text, source="<sticks>"):
             if options:
                 raise StickError(f"{where}: unknown strip option {sorted(options)[0]!r}")
             strips.append(current)
+        elif keyword == "resistor":
+            if len(args) < 1:
+                raise StickError(f"{where}: resistor needs a name")
+            name, options = args[0], _options(where, args[1:])
+            for key in ("x", "top", "bottom"):
+                if key not in options:
+                    raise StickError(f"{where}: resistor {name} has no {key}=")
+            resistors.append(Resistor(name, _number(where, options.pop("x"), float),
+                                      options.pop("top"), options.pop("bottom"), number))
+            if options:
+                raise StickError(f"{where}: unknown resistor option {sorted(options)[0]!r}")
         elif keyword == "bus":
             _count(where, keyword, args, 2)
             if args[0] in buses:
@@ -122,7 +157,7 @@ def parse(text, source="<sticks>"):
         raise StickError(f"{source}: no cell line")
     if sites is None:
         raise StickError(f"{source}: no sites line")
-    sticks = Sticks(cell, sites, strips, buses, pins)
+    sticks = Sticks(cell, sites, strips, buses, pins, resistors)
     check(sticks, source)
     return sticks
 
@@ -178,7 +213,7 @@ def check(sticks, source="<sticks>"):
             raise StickError(f"{where}: strip {strip.name} starts at x = {strip.x} um, outside "
                              f"the {width} um cell")
         for gate in strip.gates:
-            if gate in SUPPLIES:
+            if gate in SUPPLIES and (gate, strip.kind, strip.band) != ("VDD", "nmos", "pair"):
                 raise StickError(f"{where}: strip {strip.name} has a gate on {gate}")
         runs = [gate for index, gate in enumerate(strip.gates)
                 if index == 0 or strip.gates[index - 1] != gate]
@@ -186,9 +221,11 @@ def check(sticks, source="<sticks>"):
             if runs.count(gate) > 1:
                 raise StickError(f"{where}: strip {strip.name} has gate {gate} split by another "
                                  f"gate; its bar would short them")
+    _check_resistors(sticks, source, width)
     nets = sticks.nets()
+    jumpers = sticks.jumpers()
     for net in nets:
-        if net not in SUPPLIES and net not in sticks.buses:
+        if net not in SUPPLIES and net not in sticks.buses and net not in jumpers:
             raise StickError(f"{source}: net {net} has no bus")
     for net in list(sticks.buses) + list(sticks.pins):
         if net not in nets:
@@ -208,6 +245,24 @@ def check(sticks, source="<sticks>"):
         if partner is not None and abs(partner - index) != 1:
             raise StickError(f"{source}: pins {net} and {net}_N must sit on adjacent tracks, "
                              f"not {index} and {partner}")
+
+
+def _check_resistors(sticks, source, width):
+    names = [resistor.name for resistor in sticks.resistors]
+    for resistor in sticks.resistors:
+        where = f"{source}:{resistor.line}"
+        if names.count(resistor.name) > 1:
+            raise StickError(f"{where}: resistor {resistor.name} given twice")
+        if not 0 <= resistor.x < width:
+            raise StickError(f"{where}: resistor {resistor.name} starts at x = {resistor.x} um, "
+                             f"outside the {width} um cell")
+        if resistor.top == resistor.bottom:
+            raise StickError(f"{where}: resistor {resistor.name} has {resistor.top} at both heads")
+    for net, ends in sticks.jumpers().items():
+        sides = {side for side, _ in ends}
+        if len(ends) != 2 or len(sides) != 1:
+            raise StickError(f"{source}: net {net} has no bus, so it must join exactly two "
+                             f"resistor heads on one side")
 
 
 # EULER ORDER
@@ -279,6 +334,26 @@ def devices_of(strip):
     return groups
 
 
+def match_resistors(sticks, resistors):
+    """Check the drawn resistors against the netlist's, by instance name and nets."""
+    problems = []
+    drawn = {resistor.name: resistor for resistor in sticks.resistors}
+    listed = {resistor.name: resistor for resistor in resistors}
+    for name in sorted(set(drawn) | set(listed)):
+        if name not in listed:
+            problems.append(f"resistor {name} is in the sticks, not in the netlist")
+        elif name not in drawn:
+            problems.append(f"resistor {name} is in the netlist, not in the sticks")
+        else:
+            one, other = drawn[name], listed[name]
+            if {one.top, one.bottom} != {other.p, other.n}:
+                problems.append(f"resistor {name} joins {one.bottom}/{one.top} in the sticks, "
+                                f"{other.p}/{other.n} in the netlist")
+            if other.b != "VSS":
+                problems.append(f"resistor {name} has its body on {other.b}, not VSS")
+    return problems
+
+
 def match_netlist(sticks, devices):
     """Check the sticks against a netlist: same devices, finger counts and nets.
 
@@ -334,6 +409,10 @@ def show(sticks):
             nets = "/".join(sorted(group["nets"]))
             lines.append(f"  device: gate {group['gate']}, {nets}, columns {first}-{last}"
                          f" ({len(group['columns'])} finger{'s' if len(group['columns']) > 1 else ''})")
+    for resistor in sticks.resistors:
+        lines.append("")
+        lines.append(f"resistor {resistor.name} (rppd, x = {resistor.x} um): "
+                     f"{resistor.bottom} below, {resistor.top} above")
     lines.append("")
     lines.append("buses: " + ", ".join(f"{net} on {track}" for net, track in sticks.buses.items()))
     if sticks.pins:
@@ -342,8 +421,24 @@ def show(sticks):
     return "\n".join(lines)
 
 
+# LAYOUT
+
+# Cells register their drawing here when they are defined, so that neither this module nor
+# draw.py has to import the cells.
+_DRAWERS = {}
+
+
+def register(name, drawer):
+    _DRAWERS[name] = drawer
+
+
 def to_layout(module, pitch=None):
     """Draw a cell module's sticks as kit PCells and wires; returns a klayout.db.Layout."""
     from . import draw
     from .template import tpl as default
-    return draw.draw_cell(module, pitch or default)
+    name = module if isinstance(module, str) else getattr(module, "name", None)
+    if name not in _DRAWERS:
+        raise StickError(f"no drawing is registered for {name!r}; make the module with wucml.cells")
+    layout = draw.new_layout()
+    _DRAWERS[name](layout, pitch or default)
+    return layout

@@ -55,6 +55,7 @@ class Template:
     pad: tuple = (0.21, 0.29)         # Metal1 or Metal2 around a via, x by y
     metal2: float = 0.20
     metal2_space: float = 0.21        # M2.b
+    metal1_space: float = 0.18        # M1.b
     gate_pad: float = 0.32            # Metal1 over a gate contact, wide enough for M1.d alone
     bus_min: float = 0.75             # shortest Metal2 bus, for M2.d
     gate_keepout: float = 0.50        # gates from the cell's sides

@@ -1,7 +1,7 @@
 from dataclasses import dataclass, field
 from typing import Callable, Optional
 
-from ..stick import Sticks
+from ..stick import Sticks, register
 
 SUPPLY_PORTS = [("VBN", "input"), ("VBP", "input"), ("VDD", "inout"), ("VSS", "inout")]
 
@@ -23,6 +23,9 @@ class CellSpec:
     function: dict = field(default_factory=dict)
     sticks: Optional[Sticks] = None
 
+    def __post_init__(self):
+        register(self.name, self.draw)
+
     @property
     def port_names(self):
         return [name for name, _ in self.ports]
@@ -35,8 +38,8 @@ class CellSpec:
 
 
 def catalogue():
-    from . import buf, fill, tap
-    cells = [buf.SPEC, tap.SPEC, *fill.SPECS]
+    from . import bias, buf, fill, tap
+    cells = [bias.SPEC, buf.SPEC, tap.SPEC, *fill.SPECS]
     return {spec.name: spec for spec in cells}
 
 
@@ -49,4 +52,5 @@ def lookup(cell):
 
 
 
+from .bias import cml_bias  # noqa: E402
 from .buf import cml_buf  # noqa: E402

@@ -8,16 +8,19 @@ from . import SUPPLY_PORTS, CellSpec
 
 STICKS = """
 cell cml_buf
-sites 14
+sites 18
 strip tail nmos band=tail x=0.50
-  VSS VBN T VBN VSS VBN T VBN VSS VBN T VBN VSS
+  VSS VBN TT VBN VSS VBN TT VBN VSS VBN TT VBN VSS VBN TT VBN VSS
 strip pair nmos band=pair x=1.62
   Y_N A T A Y_N A T A_N Y A_N T A_N Y
+strip series nmos band=pair x=5.60
+  TT VDD T VDD TT
 strip load pmos band=load x=1.62
   VDD VBP Y_N VBP VDD VBP Y VBP VDD
 bus VBN vbn
 bus VBP vbp
-bus T c1a
+bus TT c1a
+bus T c1c
 bus A gate
 bus A_N gate
 bus Y c2a
@@ -35,30 +38,35 @@ PORTS = [("A", "input"), ("A_N", "input"), ("Y", "output"), ("Y_N", "output"), *
 # ideal mirror bias: 25.8 ps and 0.28 V of swing at tt (VBP 0.36 V), 28.5 ps and 0.29 V at ss
 # (VBP 0.20 V). size_cml's square-law pair is 13.8 um; with wn set to 8u the bench gives
 # 31.5 ps at tt, and with 4u only 0.24 V of swing, so the pair is 6 um.
+# The series device, gate on VDD, holds the tail drain near the node of a three-device cell
+# (0.24 V at ss, 0.36 V at tt on the schematic), because no tail of a sensible size keeps its
+# current within 5% between 0.25 V and 0.37 V.
 SIZES = {
     "load": sizing.Transistor(4.0, 0.13, 2),
     "pair": sizing.Transistor(6.0, 0.13, 3),
-    "tail": sizing.Transistor(12.0, 0.5, 6),
+    "series": sizing.Transistor(4.0, 0.13, 2),
+    "tail": sizing.Transistor(16.0, 0.5, 8),
 }
 
 
 def cml_buf(tail=bias.nominal):
     if tail != bias.nominal:
         raise ValueError(f"cml_buf is drawn for bias.nominal only, not {tail}")
-    load, pair, current = SIZES["load"], SIZES["pair"], SIZES["tail"]
+    load, pair, series, current = SIZES["load"], SIZES["pair"], SIZES["series"], SIZES["tail"]
 
     @h.module
     class cml_buf:
         A, A_N, VBN, VBP = h.Inputs(4)
         Y, Y_N = h.Outputs(2)
         VDD, VSS = h.Inouts(2)
-        T = h.Signal()
+        T, TT = h.Signals(2)
 
         load_y = mos("pmos", load.width, load.length, load.fingers)(d=Y, g=VBP, s=VDD, b=VDD)
         load_yn = mos("pmos", load.width, load.length, load.fingers)(d=Y_N, g=VBP, s=VDD, b=VDD)
         pair_a = mos("nmos", pair.width, pair.length, pair.fingers)(d=Y_N, g=A, s=T, b=VSS)
         pair_an = mos("nmos", pair.width, pair.length, pair.fingers)(d=Y, g=A_N, s=T, b=VSS)
-        tail = mos("nmos", current.width, current.length, current.fingers)(d=T, g=VBN, s=VSS, b=VSS)
+        hold = mos("nmos", series.width, series.length, series.fingers)(d=T, g=VDD, s=TT, b=VSS)
+        tail = mos("nmos", current.width, current.length, current.fingers)(d=TT, g=VBN, s=VSS, b=VSS)
 
     return cml_buf
 
@@ -73,7 +81,7 @@ SPEC = CellSpec(
     ports=PORTS,
     module=cml_buf,
     draw=_draw,
-    sites=14,
+    sites=18,
     function={"Y": "A", "Y_N": "~A"},
     sticks=parse(STICKS, "cml_buf sticks"),
 )

@@ -45,8 +45,11 @@ def write_verilog(cell, ports, function):
         if name not in outputs:
             raise ValueError(f"{cell}: function given for {name}, which is not an output")
 
+    # an output given None is an analog level (a bias voltage) that the model leaves undriven
+    analog = [output for output in outputs if function[output] is None]
+    logic = [output for output in outputs if function[output] is not None]
     used = set()
-    for output in outputs:
+    for output in logic:
         used.update(expression_inputs(cell, output, function[output], directions))
 
     # Only the true side of a pair drives the model.
@@ -75,9 +78,12 @@ def write_verilog(cell, ports, function):
     lines.append(");")
 
     # LOGIC
-    if outputs:
+    if logic:
         lines.append("")
-        lines += [f"    assign {output} = {function[output].strip()};" for output in outputs]
+        lines += [f"    assign {output} = {function[output].strip()};" for output in logic]
+    if analog:
+        lines.append("")
+        lines.append(f"    // {', '.join(analog)}: analog levels, not modelled (high impedance)")
     lines += [
         "",
         "    // The specify block with delays is added once the cell's Liberty is characterised.",
