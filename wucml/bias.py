@@ -13,3 +13,6 @@ class OperatingPoint:
 
 
 nominal = OperatingPoint(tail_ua=200.0, swing_v=0.30, iref_ua=50.0)
+
+# Unit cells (two loads on VBP, one tail on VBN, as in cml_buf) that one cml_bias may feed
+MOST_CELLS = 64

@@ -19,7 +19,7 @@ strip replica nmos band=pair x=0.50
   R VDD RT VDD R VDD RT VDD RTT VDD RT
 strip input nmos band=pair x=3.90
   S R D1 R S TGT D2 TGT S
-strip sink nmos band=pair x=10.94
+strip sink nmos band=pair x=10.14
   N N VSS N VBP N VSS N N
 strip rload pmos band=load x=1.90
   R VBP VDD VBP R
@@ -28,17 +28,17 @@ strip source pmos band=load x=3.90
 strip mirror pmos band=load x=8.30
   N D2 VDD D2 D2 D2 VDD D2 N
 strip decap pmos band=load x=13.60
-  VDD VBP VDD VBP VDD VBP VDD VBP VDD
+  VDD VBP VDD VBP VDD VBP VDD VBP VDD VBP VDD VBP VDD VBP VDD VBP VDD
 resistor filter_b x=15.70 bottom=VBN top=F1
 resistor filter_a x=17.14 bottom=IREF top=F1
 resistor drop_a x=18.58 bottom=IREF top=C1
 resistor drop_b x=20.02 bottom=C2 top=C1
 resistor drop_c x=21.46 bottom=C2 top=X
-resistor lower_c x=26.20 bottom=VSS top=B2
-resistor lower_b x=27.64 bottom=B1 top=B2
-resistor lower_a x=29.08 bottom=B1 top=TGT
-resistor upper_b x=30.52 bottom=A1 top=TGT
-resistor upper_a x=31.96 bottom=A1 top=VDD
+resistor lower_c x=26.78 bottom=VSS top=B2
+resistor lower_b x=28.22 bottom=B1 top=B2
+resistor lower_a x=29.66 bottom=B1 top=TGT
+resistor upper_b x=31.10 bottom=A1 top=TGT
+resistor upper_a x=32.54 bottom=A1 top=VDD
 bus VBN vbn
 bus IREF vbn
 bus VBP vbp
@@ -64,9 +64,9 @@ SIZES = {
     "reference": sizing.Transistor(4.0, 0.5, 2),
     "amp_tail": sizing.Transistor(2.0, 0.5, 1),
     "amp_input": sizing.Transistor(4.0, 0.5, 2),
-    "amp_load": sizing.Transistor(4.0, 0.5, 2),
+    "amp_load": sizing.Transistor(4.0, 0.3, 2),
     "amp_sink": sizing.Transistor(4.0, 0.5, 2),
-    "decap": sizing.Transistor(8.0, 2.0, 4),
+    "decap": sizing.Transistor(16.0, 2.0, 8),
 }
 RESISTOR_WIDTH = 0.5
 RESISTOR_LENGTHS = {"filter": 2.0, "drop": 2.38, "upper": 2.4, "lower": 4.8}
@@ -76,7 +76,6 @@ RESISTORS = [
     ("upper_a", "VDD", "A1"), ("upper_b", "A1", "TGT"),
     ("lower_a", "TGT", "B1"), ("lower_b", "B1", "B2"), ("lower_c", "B2", "VSS"),
 ]
-MOST_CELLS = 64         # unit cells (two loads and one tail each) that one cml_bias feeds
 
 
 def cml_bias(tail=bias.nominal):
