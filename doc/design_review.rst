@@ -68,15 +68,21 @@ The plan was changed for every row, and no requirement or limit was eased.
      - high
      - The tail device must hold its current within 5% between the two drain voltages (long L
        or a cascode). The bias bench prints the tail current at both.
-     - Covered when ``cml_bias``, ``cml_and2`` and ``cml_latch`` land (spec rows ``bias_tail``,
-       ``and2_tail`` and ``latch_tail``).
+     - Partly covered. The ``bias`` bench prints ``bias.tail_ua`` with the tail drain at 0.25 V
+       and at 0.37 V, and the ``bias_tail`` row holds at tt and ss in the sign-off run of the
+       commit that adds ``cml_bias`` (``doc/bias.md``). No tail of a sensible size stays within
+       5% between those two voltages, so ``cml_buf`` holds its tail drain at the three-device
+       value with a series device, and the project's ``buf_tail_match`` row compares its tail
+       with a unit tail at that value. ``and2_tail`` and ``latch_tail`` are covered when those
+       cells land.
    * - L2
      - IREF into an rppd swing target gives 0.301 V at tt and 0.337 V at ss, outside
        ``bias_swing``.
      - high
      - The swing target must stay inside the ``bias_swing`` limits over the rppd spread, either
        as a ratio of two like resistors or as a target centred low.
-     - Covered when ``cml_bias`` lands (spec row ``bias_swing`` at ss).
+     - Spec row ``bias_swing`` at tt and ss in the sign-off run of the commit that adds
+       ``cml_bias``. The target is a ratio of VDD set by an rppd divider (``doc/bias.md``).
    * - L3
      - Inputs on a lower pair never cross a threshold placed at 50% of the upper swing, so the
        arcs from B, CK and S cannot be measured.
@@ -170,5 +176,67 @@ rail.
      - Built with ``cml_bias``. We state the largest number of cells one ``cml_bias`` may feed
        and bench the extracted loop with a current step at the smallest and the largest VBP
        load, at tt and ss. The loop must settle without sustained ringing.
-     - Covered when ``cml_bias`` lands. The rule is kept in the ``cml_bias`` row of
-       ``signoff/pending``.
+     - The project's spec rows ``bias_overshoot`` and ``bias_settle`` on the extracted ``bias``
+       bench, with VBP and VBN loaded by one ``cml_buf`` and by 64, at tt and ss, in the sign-off
+       run of the commit that adds ``cml_bias``. The open-loop study in ``doc/bias.md`` gives the
+       crossover and phase margin at both loads.
+
+Round 2 of the plan's review
+----------------------------
+
+One reviewer read the requirements, the revised plan and the specification, and worked cases at
+ss on the schematic, with ideal 200 uA tails and 1.5 kohm loads unless stated and no wiring. The
+plan was changed for every row, and no requirement or limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - The AND2's lower arc at ss into one ``cml_buf`` takes 66 ps with a 24 um lower pair and
+       ideal shifted edges, 115 ps through a unit shift stage and 81 ps with a 12 um pair. A 6 um
+       pair is fast but leaves 0.238 V of swing. The limit is 60 ps.
+     - high
+     - The headroom study must meet swing, tail and the lower arc, shift included, together at
+       ss, paying in current where it must, before the AND2 is drawn.
+     - Covered when the headroom study lands (``doc/headroom.md`` bench at ss and the spec row
+       ``and2_delay_lower``).
+   * - R2
+     - 4:1 mirror tails at ss give 147 to 165 uA at 0.15 V and 178 to 192 uA at 0.25 V. The
+       AND2's tail node sits near 0.23 to 0.27 V and the buffer's at 0.37 V, so the AND2's tail
+       runs about 10% below the buffer's.
+     - high
+     - Budget the tail at its 5% knee (0.25 V), with shift plus lower-pair VGS at most 0.83 V at
+       ss and no cascode. Two-device cells may hold their tail drain at the three-device value.
+     - ``bias.tail_ua`` at 0.25 V and 0.37 V (spec row ``bias_tail``), ``buf_tail`` and the
+       project's ``buf_tail_match`` at tt and ss, in the sign-off run of the commit that adds
+       ``cml_bias``. ``cml_buf`` holds its tail drain with a series device whose gate is on VDD.
+   * - R3
+     - A resistive shift with a feed-forward capacitor needs about 250 fF a side (170 um2 of
+       cmim on Metal5 and TopMetal1), and its standing current through the driver's load makes
+       the pin level depend on fanout.
+     - medium
+     - The option is dropped.
+     - Covered when the headroom study lands (``doc/headroom.md`` lists it as rejected, with the
+       numbers).
+   * - R4
+     - A shift stage with PMOS loads on VBP whose source sits 0.15 V below VDD carries about
+       90 uA at ss, because the load saturates, not its 200 uA tail.
+     - high
+     - Shift-stage loads and drop are rppd, so shift and swing are ratios of like resistors
+       times the mirrored current.
+     - Covered when the headroom study lands (shift-stage swing and output low benched at ss in
+       ``doc/headroom.md``).
+   * - R5
+     - IREF is a current, so a ratio of like resistors only divides VDD. Set to 0.300 V at tt,
+       it reads 0.270 V at ss, on the floor. IREF times rppd rises about 12% at ss.
+     - medium
+     - State the form and centre it: a VDD ratio near 0.315 V at tt, or IREF times rppd near
+       0.282 V. 12 mV each side is left for offsets.
+     - Spec row ``bias_swing`` at tt and ss in the sign-off run of the commit that adds
+       ``cml_bias``. ``cml_bias`` uses a VDD ratio (``doc/bias.md``).

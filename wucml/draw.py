@@ -4,7 +4,7 @@ import sys
 
 import klayout.db as db
 
-from .stick import SUPPLIES, StickError, devices_of, match_netlist, match_resistors
+from .stick import RPPD_MARGIN, SUPPLIES, StickError, devices_of, match_netlist, match_resistors
 from .template import tpl as default_template
 
 _KIT_LIBRARY = None
@@ -282,6 +282,10 @@ def draw_resistor(canvas, resistor, size, buses, base):
     device = canvas.layout.create_cell("rppd", "SG13_dev", params)
     if device is None:
         raise DrawError("the kit has no PCell rppd")
+    right = resistor.x + width + RPPD_MARGIN
+    if right > canvas.tpl.width(canvas.sites) + 1e-6:
+        raise DrawError(f"{canvas.cell.name}: resistor {resistor.name} reaches x = {right:.3f} um, "
+                        f"past the cell's right edge")
     body = base + RPPD_HEAD
     dbu = canvas.layout.dbu
     move = db.Trans(round(resistor.x / dbu), round(body / dbu))
@@ -317,7 +321,10 @@ def draw_resistor(canvas, resistor, size, buses, base):
 def draw_jumpers(canvas, sticks, heads):
     for net, ends in sticks.jumpers().items():
         (side, one), (_, other) = ends
-        (x1, y), (x2, _) = heads[one.name][side], heads[other.name][side]
+        (x1, y), (x2, y2) = heads[one.name][side], heads[other.name][side]
+        if abs(y - y2) > 1e-6:
+            raise DrawError(f"{sticks.cell}: the jumper of {net} joins heads at y = {y} and {y2} um; "
+                            f"give the two resistors one length")
         left, right = sorted((x1, x2))
         for name, places in heads.items():
             if name not in (one.name, other.name) and left < places[side][0] < right:

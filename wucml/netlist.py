@@ -1,3 +1,4 @@
+import math
 from decimal import Decimal
 from typing import NamedTuple
 
@@ -46,6 +47,8 @@ class NetlistError(ValueError):
 
 
 def _nanometres(value, what):
+    if not math.isfinite(value):
+        raise NetlistError(f"{what} = {value} um is not a finite size")
     nm = round(value * 1000)
     if abs(value * 1000 - nm) > 1e-6:
         raise NetlistError(f"{what} = {value} um is not a whole number of nanometres")
@@ -82,14 +85,18 @@ def mos(kind, w_um, l_um, ng):
     return KINDS[kind](params)
 
 
-def rppd(w_um, l_um):
-    """A kit rppd resistor, ready to be connected as rppd(...)(p=, n=, b=)."""
+def _check_resistor(w_um, l_um, where):
     for what, value in (("w", w_um), ("l", l_um)):
         if isinstance(value, bool) or not isinstance(value, (int, float)):
-            raise NetlistError(f"rppd: {what} must be a number of um, got {value!r}")
+            raise NetlistError(f"{where}: {what} must be a number of um, got {value!r}")
+        _nanometres(value, f"{where}: {what}")
         if value < MIN_RPPD_UM:
-            raise NetlistError(f"rppd: {what} = {value} um is below the minimum of {MIN_RPPD_UM} um")
-        _nanometres(value, f"rppd: {what}")
+            raise NetlistError(f"{where}: {what} = {value} um is below the minimum of {MIN_RPPD_UM} um")
+
+
+def rppd(w_um, l_um):
+    """A kit rppd resistor, ready to be connected as rppd(...)(p=, n=, b=)."""
+    _check_resistor(w_um, l_um, "rppd")
     return RPPD(IhpResParams(w=_micrometres(w_um), l=_micrometres(l_um), m=1))
 
 
@@ -150,6 +157,7 @@ def resistors(module):
             raise NetlistError(f"{where}: m must be 1, draw segments in series instead")
         w_um = _to_um(params.w, f"{where}: w")
         l_um = _to_um(params.l, f"{where}: l")
+        _check_resistor(w_um, l_um, where)
         nets = [_net(instance, pin) for pin in RESISTOR_PINS]
         result.append(Resistor(instance.name, kind, *nets, w_um, l_um))
     return result

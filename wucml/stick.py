@@ -5,6 +5,8 @@ SUPPLIES = ("VDD", "VSS")
 KINDS = ("nmos", "pmos")
 BANDS = {"tail": "nmos", "pair": "nmos", "load": "pmos"}
 BULK = {"nmos": "VSS", "pmos": "VDD"}
+RPPD_MARGIN = 0.2           # um, the rppd PCell's implant and block layers beyond its body
+RPPD_MIN_WIDTH = 0.5
 
 
 class StickError(ValueError):
@@ -238,6 +240,8 @@ def check(sticks, source="<sticks>"):
     for net in sticks.pins:
         if net in SUPPLIES:
             raise StickError(f"{source}: {net} is a rail, not a pin on a Metal2 track")
+        if net not in sticks.buses:
+            raise StickError(f"{source}: pin {net} has no bus to carry its label")
     for net, index in sticks.pins.items():
         if not 0 <= index < sticks.sites:
             raise StickError(f"{source}: pin {net} on track {index}, outside {sticks.sites} sites")
@@ -253,7 +257,8 @@ def _check_resistors(sticks, source, width):
         where = f"{source}:{resistor.line}"
         if names.count(resistor.name) > 1:
             raise StickError(f"{where}: resistor {resistor.name} given twice")
-        if not 0 <= resistor.x < width:
+        # the rppd PCell reaches RPPD_MARGIN beyond its body on both sides
+        if not RPPD_MARGIN <= resistor.x <= width - RPPD_MARGIN - RPPD_MIN_WIDTH:
             raise StickError(f"{where}: resistor {resistor.name} starts at x = {resistor.x} um, "
                              f"outside the {width} um cell")
         if resistor.top == resistor.bottom:

@@ -1,5 +1,7 @@
 from dataclasses import dataclass, field
 
+from .bias import MOST_CELLS
+
 # LAYERS (IHP SG13G2 GDS numbers)
 LAYERS = {
     "Activ": (1, 0),
@@ -159,6 +161,12 @@ def markdown(t=tpl):
         f"({t.swing} V at the nominal operating point). Every signal is a pair (`A`/`A_N`, `Y`/`Y_N`). "
         "A cell whose input drives a lower pair shifts that input inside the cell, ahead of the pair, "
         "so any output can drive any input.",
+        "",
+        "## Bias",
+        "",
+        f"VBN and VBP come from one `cml_bias` in the row or block. One `cml_bias` feeds at most {MOST_CELLS} "
+        "unit cells, a unit being two PMOS loads on VBP and one tail on VBN, as in `cml_buf`. A cell with "
+        "more loads or tails counts as that many units. The limit and its reasons are in `doc/bias.md`.",
         "",
         "## Bands and tracks",
         "",

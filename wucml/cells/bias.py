@@ -15,30 +15,30 @@ strip otail nmos band=tail x=8.30
   VSS VBN S
 strip ref nmos band=tail x=23.20
   VSS IREF X IREF VSS
-strip replica nmos band=pair x=0.50
-  R VDD RT VDD R VDD RT VDD RTT VDD RT
-strip input nmos band=pair x=3.90
+strip replica nmos band=pair x=0.59
+  RT VDD R VDD RT VDD R VDD RT VDD RTT VDD RT
+strip input nmos band=pair x=4.30
   S R D1 R S TGT D2 TGT S
 strip sink nmos band=pair x=10.14
   N N VSS N VBP N VSS N N
-strip rload pmos band=load x=1.90
+strip rload pmos band=load x=2.10
   R VBP VDD VBP R
 strip source pmos band=load x=3.90
   VBP D1 VDD D1 D1 D1 VDD D1 VBP
 strip mirror pmos band=load x=8.30
   N D2 VDD D2 D2 D2 VDD D2 N
-strip decap pmos band=load x=13.60
+strip decap pmos band=load x=13.12
   VDD VBP VDD VBP VDD VBP VDD VBP VDD VBP VDD VBP VDD VBP VDD VBP VDD
 resistor filter_b x=15.70 bottom=VBN top=F1
 resistor filter_a x=17.14 bottom=IREF top=F1
 resistor drop_a x=18.58 bottom=IREF top=C1
 resistor drop_b x=20.02 bottom=C2 top=C1
 resistor drop_c x=21.46 bottom=C2 top=X
-resistor lower_c x=26.78 bottom=VSS top=B2
-resistor lower_b x=28.22 bottom=B1 top=B2
-resistor lower_a x=29.66 bottom=B1 top=TGT
-resistor upper_b x=31.10 bottom=A1 top=TGT
-resistor upper_a x=32.54 bottom=A1 top=VDD
+resistor lower_c x=26.30 bottom=VSS top=B2
+resistor lower_b x=27.74 bottom=B1 top=B2
+resistor lower_a x=29.18 bottom=B1 top=TGT
+resistor upper_b x=30.62 bottom=A1 top=TGT
+resistor upper_a x=32.06 bottom=A1 top=VDD
 bus VBN vbn
 bus IREF vbn
 bus VBP vbp

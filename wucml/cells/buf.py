@@ -12,10 +12,10 @@ sites 18
 strip tail nmos band=tail x=0.50
   VSS VBN TT VBN VSS VBN TT VBN VSS VBN TT VBN VSS VBN TT VBN VSS
 strip pair nmos band=pair x=1.62
-  Y_N A T A Y_N A T A_N Y A_N T A_N Y
-strip series nmos band=pair x=5.60
+  T A Y_N A T A Y_N A T A_N Y A_N T A_N Y A_N T
+strip series nmos band=pair x=6.66
   TT VDD T VDD TT
-strip load pmos band=load x=1.62
+strip load pmos band=load x=2.64
   VDD VBP Y_N VBP VDD VBP Y VBP VDD
 bus VBN vbn
 bus VBP vbp
@@ -37,13 +37,15 @@ PORTS = [("A", "input"), ("A_N", "input"), ("Y", "output"), ("Y_N", "output"), *
 # Sizes settled from size_cml's start with benches/buf_sizing.sp, on the schematic with an
 # ideal mirror bias: 25.8 ps and 0.28 V of swing at tt (VBP 0.36 V), 28.5 ps and 0.29 V at ss
 # (VBP 0.20 V). size_cml's square-law pair is 13.8 um; with wn set to 8u the bench gives
-# 31.5 ps at tt, and with 4u only 0.24 V of swing, so the pair is 6 um.
+# 31.5 ps at tt, and with 4u only 0.24 V of swing. With 6 um, a chain of eight buffers fed by
+# cml_bias lost swing at ss from stage to stage down to 0.250 V, the limit. An 8 um pair holds
+# 0.284 V there (0.311 V at tt) for 31 ps a stage, so the pair is 8 um.
 # The series device, gate on VDD, holds the tail drain near the node of a three-device cell
 # (0.24 V at ss, 0.36 V at tt on the schematic), because no tail of a sensible size keeps its
 # current within 5% between 0.25 V and 0.37 V.
 SIZES = {
     "load": sizing.Transistor(4.0, 0.13, 2),
-    "pair": sizing.Transistor(6.0, 0.13, 3),
+    "pair": sizing.Transistor(8.0, 0.13, 4),
     "series": sizing.Transistor(4.0, 0.13, 2),
     "tail": sizing.Transistor(16.0, 0.5, 8),
 }

@@ -7,6 +7,10 @@ Every wucml row cell sits on the site `wucml_site`, 0.48 um wide (the Metal2 and
 
 Every logic pin of every cell uses one CML level: high is VDD and low is VDD minus the swing (0.3 V at the nominal operating point). Every signal is a pair (`A`/`A_N`, `Y`/`Y_N`). A cell whose input drives a lower pair shifts that input inside the cell, ahead of the pair, so any output can drive any input.
 
+## Bias
+
+VBN and VBP come from one `cml_bias` in the row or block. One `cml_bias` feeds at most 64 unit cells, a unit being two PMOS loads on VBP and one tail on VBN, as in `cml_buf`. A cell with more loads or tails counts as that many units. The limit and its reasons are in `doc/bias.md`.
+
 ## Bands and tracks
 
 Heights are from the cell's bottom edge, in um. Fingers narrower than the band are drawn against its gate side.
