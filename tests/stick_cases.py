@@ -7,10 +7,12 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from wucml import stick  # noqa: E402
+from wucml.netlist import Resistor  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases" / "sticks"
 EXPECT = "# expect:"
 DEVICE = "# device:"
+RESISTOR = "# resistor:"
 
 
 class CaseError(Exception):
@@ -23,6 +25,7 @@ class Case:
     text: str
     expects: list
     devices: list
+    resistors: list = field(default_factory=list)
 
     @property
     def good(self):
@@ -67,6 +70,16 @@ def _device(where, words):
         raise CaseError(f"{where}: w and l must be numbers and ng a whole number") from None
 
 
+def _resistor(where, words):
+    if len(words) != 7:
+        raise CaseError(f"{where}: a resistor line needs name kind p n b w l, got {len(words)} words")
+    name, kind, one, other, body, width, length = words
+    try:
+        return Resistor(name, kind, one, other, body, float(width), float(length))
+    except ValueError:
+        raise CaseError(f"{where}: resistor w and l must be numbers") from None
+
+
 def read_case(path):
     path = Path(path)
     name = path.name.removesuffix(".stick")
@@ -77,7 +90,7 @@ def read_case(path):
     except (OSError, UnicodeDecodeError) as error:
         raise CaseError(f"{path.name}: unreadable ({error})") from None
 
-    expects, devices = [], []
+    expects, devices, resistors = [], [], []
     lines = text.splitlines()
     for number, line in enumerate(lines, 1):
         where = f"{path.name}:{number}"
@@ -89,8 +102,10 @@ def read_case(path):
             expects.append(words)
         elif line.startswith(DEVICE):
             devices.append(_device(where, line[len(DEVICE):].split()))
+        elif line.startswith(RESISTOR):
+            resistors.append(_resistor(where, line[len(RESISTOR):].split()))
 
-    case = Case(name, text, expects, devices)
+    case = Case(name, text, expects, devices, resistors)
     if case.good and expects:
         raise CaseError(f"{path.name}: a good case carries an expect line")
     if not case.good and not (lines and lines[0].startswith(EXPECT)):
@@ -109,11 +124,18 @@ def _judge(case, message):
     return Outcome(case.name, True, flat)
 
 
+def _netlisted(case):
+    return bool(case.devices or case.resistors)
+
+
 def _checks(case):
-    """The error message of parse or match_netlist, or None when both pass."""
+    """The error message of parse or the netlist match, or None when they pass.
+
+    Device and resistor lines together make the netlist, so a case with either is matched on both.
+    """
     sticks = stick.parse(case.text, case.name)
-    if case.devices:
-        problems = stick.match_netlist(sticks, case.devices)
+    if _netlisted(case):
+        problems = stick.match_netlist(sticks, case.devices) + stick.match_resistors(sticks, case.resistors)
         if problems:
             return " | ".join(problems)
     return None
@@ -127,7 +149,8 @@ def run_faulty(case):
     except Exception as error:
         return Outcome(case.name, False, f"crashed with {type(error).__name__}: {error}")
     if message is None:
-        return Outcome(case.name, False, "passed parse and match_netlist" if case.devices else "passed parse")
+        passed = "passed parse and match_netlist" if _netlisted(case) else "passed parse"
+        return Outcome(case.name, False, passed)
     return _judge(case, message)
 
 
@@ -138,7 +161,7 @@ def run_good(case):
         return Outcome(case.name, False, f"{type(error).__name__}: {error}")
     if message is not None:
         return Outcome(case.name, False, message)
-    return Outcome(case.name, True, "passed parse and match_netlist" if case.devices else "passed parse")
+    return Outcome(case.name, True, "passed parse and match_netlist" if _netlisted(case) else "passed parse")
 
 
 def run(directory=CASES):

@@ -76,7 +76,7 @@ def test_build_writes_every_view(built):
         assert (out / path).is_file(), path
     assert (out / "gds/cml_buf.digest").read_text().strip() == digest
     lef = (out / "lef/cml_buf.lef").read_text()
-    assert "SIZE 6.72 BY 11.76" in lef
+    assert "SIZE 8.64 BY 11.76" in lef
     for pin in ("A", "A_N", "Y", "Y_N", "VBN", "VBP", "VDD", "VSS"):
         assert f"PIN {pin}\n" in lef
     assert ".SUBCKT cml_buf" in (out / "cdl/cml_buf.cdl").read_text()

@@ -7,10 +7,10 @@ from pathlib import Path
 import hdl21 as h
 import pytest
 from hdl21.prefix import µ
-from ihp_hdl21.pdk_data import IhpMosHvParams, IhpMosParams
-from ihp_hdl21.primitives import HV_NMOS, LV_NMOS
+from ihp_hdl21.pdk_data import IhpMosHvParams, IhpMosParams, IhpResParams
+from ihp_hdl21.primitives import HV_NMOS, LV_NMOS, RPPD
 
-from wucml.netlist import Device, NetlistError, devices, mos
+from wucml.netlist import Device, NetlistError, devices, mos, rppd
 from wucml.views.cdl import write_cdl
 
 PORTS = ["A", "A_N", "Y", "Y_N", "VBN", "VBP", "VDD", "VSS"]
@@ -181,6 +181,25 @@ def test_unconnected_pin_fails():
     module.n = mos("nmos", 1, 0.13, 1)(d=module.a, g=module.a, s=module.a)
     with pytest.raises(NetlistError, match="instance n: pin b is not connected"):
         devices(module)
+
+
+# RESISTORS
+def test_resistor_is_written(cml_buf):
+    cml_buf.damp = rppd(0.5, 2.38)(p=cml_buf.T, n=cml_buf.VSS, b=cml_buf.VSS)
+    _, _, instances = parse_subckt(write_cdl(cml_buf, PORTS))
+    assert instances["xdamp"] == ("rppd", ["T", "VSS", "VSS"], {"w": "'0.5u'", "l": "'2.38u'", "m": "'1'"})
+
+
+def test_resistor_multiplier_fails(cml_buf):
+    cml_buf.damp = RPPD(IhpResParams(w=0.5 * µ, l=2 * µ, m=2))(p=cml_buf.T, n=cml_buf.VSS, b=cml_buf.VSS)
+    with pytest.raises(NetlistError, match="instance damp: m must be 1"):
+        write_cdl(cml_buf, PORTS)
+
+
+def test_bare_resistor_size_fails(cml_buf):
+    cml_buf.damp = RPPD(IhpResParams())(p=cml_buf.T, n=cml_buf.VSS, b=cml_buf.VSS)
+    with pytest.raises(NetlistError, match="instance damp: w = .* has no unit prefix"):
+        write_cdl(cml_buf, PORTS)
 
 
 # PORT LIST

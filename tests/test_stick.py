@@ -2,18 +2,22 @@ import math
 import os
 from collections import Counter
 
+import hdl21 as h
 import pytest
 
-from wucml import stick
-from wucml.cells import buf
-from wucml.stick import StickError, devices_of, euler_order, match_netlist, netlist_orders, parse, show
+from wucml import draw, stick
+from wucml.cells import bias, buf
+from wucml.netlist import Resistor, devices, resistors
+from wucml.stick import (StickError, devices_of, euler_order, match_netlist, match_resistors, netlist_orders,
+                          parse, show)
 
 NETLIST = [
     ("load_y", "pmos", "Y", "VBP", "VDD", "VDD", 4.0, 0.13, 2),
     ("load_yn", "pmos", "Y_N", "VBP", "VDD", "VDD", 4.0, 0.13, 2),
-    ("pair_a", "nmos", "Y_N", "A", "T", "VSS", 6.0, 0.13, 3),
-    ("pair_an", "nmos", "Y", "A_N", "T", "VSS", 6.0, 0.13, 3),
-    ("tail", "nmos", "T", "VBN", "VSS", "VSS", 12.0, 0.5, 6),
+    ("pair_a", "nmos", "Y_N", "A", "T", "VSS", 8.0, 0.13, 4),
+    ("pair_an", "nmos", "Y", "A_N", "T", "VSS", 8.0, 0.13, 4),
+    ("hold", "nmos", "T", "VDD", "TT", "VSS", 4.0, 0.13, 2),
+    ("tail", "nmos", "TT", "VBN", "VSS", "VSS", 16.0, 0.5, 8),
 ]
 
 INVERTER = """
@@ -24,6 +28,24 @@ strip pull nmos band=pair x=0.50
 bus A gate
 bus Y c2a
 """
+
+DIVIDER = """
+cell divider
+sites 12
+strip pull nmos band=pair x=0.50
+  Y A VSS
+resistor upper x=2.00 bottom=M top=Y
+resistor middle x=3.44 bottom=M top=N
+resistor lower x=4.88 bottom=VSS top=N
+bus A gate
+bus Y c2a
+"""
+
+DIVIDER_NETLIST = [
+    Resistor("upper", "rppd", "Y", "M", "VSS", 0.5, 2.0),
+    Resistor("middle", "rppd", "M", "N", "VSS", 0.5, 2.0),
+    Resistor("lower", "rppd", "N", "VSS", "VSS", 0.5, 2.0),
+]
 
 
 @pytest.fixture
@@ -53,39 +75,43 @@ def assert_strip_order(order, fingers):
 # PARSE
 
 def test_buffer_strips(sticks):
-    assert (sticks.cell, sticks.sites) == ("cml_buf", 14)
+    assert (sticks.cell, sticks.sites) == ("cml_buf", 18)
     assert [(s.name, s.kind, s.band, s.x) for s in sticks.strips] == [
         ("tail", "nmos", "tail", 0.5),
         ("pair", "nmos", "pair", 1.62),
-        ("load", "pmos", "load", 1.62),
+        ("series", "nmos", "pair", 6.66),
+        ("load", "pmos", "load", 2.64),
     ]
-    assert [s.line for s in sticks.strips] == [4, 6, 8]
+    assert [s.line for s in sticks.strips] == [4, 6, 8, 10]
 
 
 def test_buffer_columns(sticks):
     assert sticks.strip("pair").columns == [
-        ("Y_N", "A", "T"), ("T", "A", "Y_N"), ("Y_N", "A", "T"),
-        ("T", "A_N", "Y"), ("Y", "A_N", "T"), ("T", "A_N", "Y"),
+        ("T", "A", "Y_N"), ("Y_N", "A", "T"), ("T", "A", "Y_N"), ("Y_N", "A", "T"),
+        ("T", "A_N", "Y"), ("Y", "A_N", "T"), ("T", "A_N", "Y"), ("Y", "A_N", "T"),
     ]
     assert sticks.strip("load").columns == [
         ("VDD", "VBP", "Y_N"), ("Y_N", "VBP", "VDD"), ("VDD", "VBP", "Y"), ("Y", "VBP", "VDD"),
     ]
-    assert len(sticks.strip("tail").columns) == 6
+    assert sticks.strip("series").columns == [("TT", "VDD", "T"), ("T", "VDD", "TT")]
+    assert len(sticks.strip("tail").columns) == 8
 
 
 def test_buffer_diffusions_and_gates(sticks):
-    assert sticks.strip("tail").diffusions == ["VSS", "T", "VSS", "T", "VSS", "T", "VSS"]
-    assert sticks.strip("tail").gates == ["VBN"] * 6
-    assert sticks.strip("pair").diffusions == ["Y_N", "T", "Y_N", "T", "Y", "T", "Y"]
-    assert sticks.strip("pair").gates == ["A"] * 3 + ["A_N"] * 3
+    assert sticks.strip("tail").diffusions == ["VSS", "TT"] * 4 + ["VSS"]
+    assert sticks.strip("tail").gates == ["VBN"] * 8
+    assert sticks.strip("pair").diffusions == ["T", "Y_N", "T", "Y_N", "T", "Y", "T", "Y", "T"]
+    assert sticks.strip("pair").gates == ["A"] * 4 + ["A_N"] * 4
+    assert sticks.strip("series").diffusions == ["TT", "T", "TT"]
+    assert sticks.strip("series").gates == ["VDD", "VDD"]
     assert sticks.strip("load").diffusions == ["VDD", "Y_N", "VDD", "Y", "VDD"]
 
 
 def test_buffer_buses_and_pins(sticks):
-    assert sticks.buses == {"VBN": "vbn", "VBP": "vbp", "T": "c1a", "A": "gate", "A_N": "gate",
-                            "Y": "c2a", "Y_N": "c2b"}
+    assert sticks.buses == {"VBN": "vbn", "VBP": "vbp", "TT": "c1a", "T": "c1c", "A": "gate",
+                            "A_N": "gate", "Y": "c2a", "Y_N": "c2b"}
     assert sticks.pins == {"A": 6, "A_N": 7, "Y_N": 5, "Y": 6}
-    assert sticks.nets() == ["VSS", "VBN", "T", "Y_N", "A", "A_N", "Y", "VDD", "VBP"]
+    assert sticks.nets() == ["VSS", "VBN", "TT", "T", "A", "Y_N", "A_N", "Y", "VDD", "VBP"]
 
 
 def test_buffer_spec_holds_its_sticks():
@@ -162,25 +188,212 @@ def test_differential_pin_alone():
     assert parse(text).pins == {"Y": 3}
 
 
-@pytest.mark.parametrize("supply", ["VSS", "VDD"])
-def test_gate_on_supply(supply):
-    with pytest.raises(StickError, match=f"strip pull has a gate on {supply}"):
-        parse(INVERTER.replace("  Y A VSS", f"  Y {supply} VSS"))
+RAIL_GATE = """
+cell rail_gate
+sites 6
+strip pull {kind} band={band} x=0.50
+  Y {rail} T
+bus Y c2a
+bus T c1a
+"""
+
+
+# only an nmos in the pair band may be held on, by a gate on VDD
+@pytest.mark.parametrize("rail, kind, band, good", [
+    ("VDD", "nmos", "pair", True),
+    ("VDD", "nmos", "tail", False),
+    ("VDD", "pmos", "load", False),
+    ("VSS", "nmos", "pair", False),
+    ("VSS", "nmos", "tail", False),
+    ("VSS", "pmos", "load", False),
+])
+def test_gate_on_a_rail(rail, kind, band, good):
+    text = RAIL_GATE.format(rail=rail, kind=kind, band=band)
+    if good:
+        assert parse(text).strip("pull").gates == [rail]
+    else:
+        with pytest.raises(StickError, match=f"strip pull has a gate on {rail}$"):
+            parse(text)
+
+
+def test_gate_on_vss_among_others():
+    with pytest.raises(StickError, match="strip pull has a gate on VSS"):
+        parse(INVERTER.replace("  Y A VSS", "  Y A VSS VSS Y"))
 
 
 def test_supplies_need_no_bus():
     assert "VSS" not in parse(INVERTER).buses
 
 
+# RESISTORS
+
+def divider(*changes):
+    text = DIVIDER
+    for old, new in changes:
+        assert old in text
+        text = text.replace(old, new)
+    return text
+
+
+def test_divider_resistors():
+    sticks = parse(DIVIDER, "divider")
+    assert [(r.name, r.x, r.bottom, r.top, r.line) for r in sticks.resistors] == [
+        ("upper", 2.0, "M", "Y", 6),
+        ("middle", 3.44, "M", "N", 7),
+        ("lower", 4.88, "VSS", "N", 8),
+    ]
+    assert sticks.nets() == ["Y", "A", "VSS", "M", "N"]
+
+
+def test_divider_jumpers():
+    jumpers = parse(DIVIDER).jumpers()
+    assert {net: [(side, r.name) for side, r in ends] for net, ends in jumpers.items()} == {
+        "M": [("bottom", "upper"), ("bottom", "middle")],
+        "N": [("top", "middle"), ("top", "lower")],
+    }
+
+
+def test_bused_net_is_no_jumper():
+    sticks = parse(divider(("bus Y c2a", "bus Y c2a\nbus M c1a")))
+    assert set(sticks.jumpers()) == {"N"}
+
+
+def test_show_divider():
+    lines = show(parse(DIVIDER)).splitlines()
+    assert "resistor upper (rppd, x = 2.0 um): M below, Y above" in lines
+    assert "resistor lower (rppd, x = 4.88 um): VSS below, N above" in lines
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("resistor upper x=2.00 bottom=M top=Y", "resistor", "divider:6: resistor needs a name$"),
+    ("x=2.00 ", "", "divider:6: resistor upper has no x=$"),
+    (" top=Y", "", "divider:6: resistor upper has no top=$"),
+    ("bottom=M top=Y", "top=Y", "divider:6: resistor upper has no bottom=$"),
+    ("top=Y", "top=Y w=0.5", "divider:6: unknown resistor option 'w'$"),
+    ("top=Y", "top=Y top=N", "divider:6: option top given twice$"),
+    ("top=Y", "top=Y 0.5", "divider:6: expected key=value, got '0.5'$"),
+    ("x=2.00", "x=2u", "divider:6: '2u' is not a number$"),
+    ("x=2.00", "x=nan", "divider:6: 'nan' is not a finite number$"),
+    ("resistor middle", "resistor upper", "divider:6: resistor upper given twice$"),
+    ("bottom=M top=Y", "bottom=Y top=Y", "divider:6: resistor upper has Y at both heads$"),
+    ("bottom=VSS top=N", "bottom=VSS top=VSS", "divider:8: resistor lower has VSS at both heads$"),
+])
+def test_bad_resistor_line(old, new, message):
+    with pytest.raises(StickError, match=message):
+        parse(divider((old, new)), "divider")
+
+
+@pytest.mark.parametrize("x, good", [(0.19, False), (0.2, True), (5.06, True), (5.07, False)])
+def test_resistor_x_against_the_cell(x, good):
+    text = divider(("x=2.00", f"x={x}"))
+    if good:
+        assert parse(text).resistors[0].x == x
+    else:
+        with pytest.raises(StickError, match=f"resistor upper starts at x = {x} um, outside the 5.76 um cell"):
+            parse(text)
+
+
+JUMPER_RULE = "net {net} has no bus, so it must join exactly two resistor heads on one side"
+
+
+@pytest.mark.parametrize("old, new, net", [
+    # on one head only
+    ("bottom=VSS top=N", "bottom=VSS top=Y", "N"),
+    # on three heads
+    ("bus A gate", "resistor spare x=1.00 bottom=M top=Y\nbus A gate", "M"),
+    # one head below, the other above
+    ("bottom=M top=Y", "bottom=Y top=M", "M"),
+    ("bottom=VSS top=N", "bottom=N top=VSS", "N"),
+])
+def test_jumper_rule(old, new, net):
+    with pytest.raises(StickError, match=JUMPER_RULE.format(net=net)):
+        parse(divider((old, new)))
+
+
+def test_strip_net_without_bus_is_no_jumper():
+    with pytest.raises(StickError, match="net Y has no bus$"):
+        parse(divider(("bus Y c2a\n", "")))
+
+
+def test_pin_on_a_jumper_fails():
+    with pytest.raises(StickError):
+        parse(DIVIDER + "pin M 3\n")
+
+
+# RESISTOR MATCH
+
+def test_clean_resistors():
+    sticks = parse(DIVIDER)
+    assert match_resistors(sticks, DIVIDER_NETLIST) == []
+    assert match_resistors(sticks, DIVIDER_NETLIST[::-1]) == []
+
+
+def test_resistor_ends_unordered():
+    # rppd is symmetric, so p and n may face either head
+    flipped = [r._replace(p=r.n, n=r.p) for r in DIVIDER_NETLIST]
+    assert match_resistors(parse(DIVIDER), flipped) == []
+
+
+def test_resistor_missing_from_netlist():
+    assert match_resistors(parse(DIVIDER), DIVIDER_NETLIST[:2]) == [
+        "resistor lower is in the sticks, not in the netlist",
+    ]
+
+
+def test_resistor_missing_from_sticks():
+    spare = Resistor("spare", "rppd", "Y", "VSS", "VSS", 0.5, 2.0)
+    assert match_resistors(parse(DIVIDER), DIVIDER_NETLIST + [spare]) == [
+        "resistor spare is in the netlist, not in the sticks",
+    ]
+
+
+def test_resistor_renamed():
+    netlist = [r._replace(name="top") if r.name == "upper" else r for r in DIVIDER_NETLIST]
+    assert match_resistors(parse(DIVIDER), netlist) == [
+        "resistor top is in the netlist, not in the sticks",
+        "resistor upper is in the sticks, not in the netlist",
+    ]
+
+
+def test_no_netlist_resistors():
+    assert len(match_resistors(parse(DIVIDER), [])) == 3
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_resistor_nets_swapped(order):
+    upper, middle, lower = DIVIDER_NETLIST
+    netlist = [upper._replace(p="M", n="N"), middle._replace(p="Y", n="M"), lower][::order]
+    assert match_resistors(parse(DIVIDER), netlist) == [
+        "resistor middle joins M/N in the sticks, Y/M in the netlist",
+        "resistor upper joins M/Y in the sticks, M/N in the netlist",
+    ]
+
+
+@pytest.mark.parametrize("body", ["VDD", "Y"])
+def test_resistor_body_off_vss(body):
+    netlist = [r._replace(b=body) if r.name == "middle" else r for r in DIVIDER_NETLIST]
+    assert match_resistors(parse(DIVIDER), netlist) == [f"resistor middle has its body on {body}, not VSS"]
+
+
+def test_bias_sticks_match_its_netlist():
+    module = bias.cml_bias()
+    assert match_netlist(bias.SPEC.sticks, devices(module)) == []
+    assert match_resistors(bias.SPEC.sticks, resistors(module)) == []
+    assert len(bias.SPEC.sticks.resistors) == 10
+
+
 # DEVICES
 
 def test_devices_of_buffer(sticks):
     assert devices_of(sticks.strip("tail")) == [
-        {"gate": "VBN", "nets": {"T", "VSS"}, "columns": [0, 1, 2, 3, 4, 5]},
+        {"gate": "VBN", "nets": {"TT", "VSS"}, "columns": list(range(8))},
+    ]
+    assert devices_of(sticks.strip("series")) == [
+        {"gate": "VDD", "nets": {"TT", "T"}, "columns": [0, 1]},
     ]
     assert devices_of(sticks.strip("pair")) == [
-        {"gate": "A", "nets": {"Y_N", "T"}, "columns": [0, 1, 2]},
-        {"gate": "A_N", "nets": {"Y", "T"}, "columns": [3, 4, 5]},
+        {"gate": "A", "nets": {"Y_N", "T"}, "columns": [0, 1, 2, 3]},
+        {"gate": "A_N", "nets": {"Y", "T"}, "columns": [4, 5, 6, 7]},
     ]
     # same gate, new diffusion pair: a second device
     assert devices_of(sticks.strip("load")) == [
@@ -212,7 +425,7 @@ def test_three_fingers_a_side():
     assert {order[0], order[-1]} == {"Y", "Y_N"}
 
 
-@pytest.mark.parametrize("name", ["tail", "pair", "load"])
+@pytest.mark.parametrize("name", ["tail", "pair", "series", "load"])
 def test_buffer_strips_have_an_order(sticks, name):
     fingers = [(gate, left, right) for left, gate, right in sticks.strip(name).columns]
     assert_strip_order(euler_order(fingers), fingers)
@@ -266,19 +479,19 @@ def test_drain_and_source_unordered(sticks):
 
 
 def test_unequal_finger_width_on_a_strip(sticks):
-    netlist = [device[:6] + (4.5, 0.13, 3) if device[0] == "pair_an" else device for device in NETLIST]
+    netlist = [device[:6] + (6.0, 0.13, 4) if device[0] == "pair_an" else device for device in NETLIST]
     assert match_netlist(sticks, netlist) == ["strip pair holds fingers of unequal width 1.5, 2.0 um"]
 
 
 def test_device_split_in_two(sticks):
-    split = resize("pair_a", 2) + [("pair_a2", "nmos", "T", "A", "Y_N", "VSS", 2.0, 0.13, 1)]
+    split = resize("pair_a", 3) + [("pair_a2", "nmos", "T", "A", "Y_N", "VSS", 2.0, 0.13, 1)]
     assert match_netlist(sticks, split) == []
 
 
-@pytest.mark.parametrize("count", [2, 4])
+@pytest.mark.parametrize("count", [3, 5])
 def test_fingers_off_by_one(sticks, count):
     assert match_netlist(sticks, resize("pair_a", count)) == [
-        f"nmos gate A between T/Y_N: 3 finger(s) in the sticks, {count} in the netlist",
+        f"nmos gate A between T/Y_N: 4 finger(s) in the sticks, {count} in the netlist",
     ]
 
 
@@ -291,34 +504,34 @@ def test_sticks_short_of_a_finger():
 
 @pytest.mark.parametrize("first, second", [("pair_a", "pair_an"), ("pair_an", "pair_a")])
 def test_unequal_counts_in_both_orders(sticks, first, second):
-    counts = {first: 2, second: 4}
+    counts = {first: 3, second: 5}
     netlist = [device[:6] + (2.0 * counts[device[0]], device[7], counts[device[0]])
                if device[0] in counts else device for device in NETLIST]
     problems = match_netlist(sticks, netlist)
     assert len(problems) == 2
     assert problems == sorted(problems)
     expected = {"pair_a": "nmos gate A between T/Y_N", "pair_an": "nmos gate A_N between T/Y"}
-    assert f"{expected[first]}: 3 finger(s) in the sticks, 2 in the netlist" in problems
-    assert f"{expected[second]}: 3 finger(s) in the sticks, 4 in the netlist" in problems
+    assert f"{expected[first]}: 4 finger(s) in the sticks, 3 in the netlist" in problems
+    assert f"{expected[second]}: 4 finger(s) in the sticks, 5 in the netlist" in problems
 
 
 def test_device_missing_from_netlist(sticks):
     assert match_netlist(sticks, [d for d in NETLIST if d[0] != "tail"]) == [
-        "nmos gate VBN between T/VSS: 6 finger(s) in the sticks, 0 in the netlist",
+        "nmos gate VBN between TT/VSS: 8 finger(s) in the sticks, 0 in the netlist",
     ]
 
 
 def test_gate_swapped(sticks):
-    netlist = [("pair_a", "nmos", "Y_N", "A_N", "T", "VSS", 6.0, 0.13, 3) if d[0] == "pair_a" else d
+    netlist = [("pair_a", "nmos", "Y_N", "A_N", "T", "VSS", 8.0, 0.13, 4) if d[0] == "pair_a" else d
                for d in NETLIST]
     assert match_netlist(sticks, netlist) == [
-        "nmos gate A between T/Y_N: 3 finger(s) in the sticks, 0 in the netlist",
-        "nmos gate A_N between T/Y_N: 0 finger(s) in the sticks, 3 in the netlist",
+        "nmos gate A between T/Y_N: 4 finger(s) in the sticks, 0 in the netlist",
+        "nmos gate A_N between T/Y_N: 0 finger(s) in the sticks, 4 in the netlist",
     ]
 
 
 def test_empty_netlist_reports_every_device(sticks):
-    assert len(match_netlist(sticks, [])) == 5
+    assert len(match_netlist(sticks, [])) == 6
 
 
 def test_device_without_fingers(sticks):
@@ -335,18 +548,21 @@ def test_missing_netlist(sticks):
 
 def test_show_buffer(sticks):
     text = show(sticks)
-    assert text.splitlines()[0] == "cell cml_buf: 14 sites, 3 strips"
+    assert text.splitlines()[0] == "cell cml_buf: 18 sites, 4 strips"
     for line in [
         "strip pair (nmos, band pair, x = 1.62 um)",
         "  columns:",
-        "     0    Y_N |   A   | T    ",
-        "     3      T |  A_N  | Y    ",
-        "  diffusions: Y_N  T  Y_N  T  Y  T  Y",
-        "  Euler order: Y_N - A - T - A - Y_N - A - T - A_N - Y - A_N - T - A_N - Y",
-        "  device: gate A, T/Y_N, columns 0-2 (3 fingers)",
-        "  device: gate VBN, T/VSS, columns 0-5 (6 fingers)",
+        "     0      T |   A   | Y_N  ",
+        "     4      T |  A_N  | Y    ",
+        "  diffusions: T  Y_N  T  Y_N  T  Y  T  Y  T",
+        "  Euler order: T - A - Y_N - A - T - A - Y_N - A - T - A_N - Y - A_N - T - A_N - Y - A_N - T",
+        "  device: gate A, T/Y_N, columns 0-3 (4 fingers)",
+        "  device: gate VBN, TT/VSS, columns 0-7 (8 fingers)",
+        "strip series (nmos, band pair, x = 6.66 um)",
+        "  device: gate VDD, T/TT, columns 0-1 (2 fingers)",
         "  device: gate VBP, VDD/Y, columns 2-3 (2 fingers)",
-        "buses: VBN on vbn, VBP on vbp, T on c1a, A on gate, A_N on gate, Y on c2a, Y_N on c2b",
+        "buses: VBN on vbn, VBP on vbp, TT on c1a, T on c1c, A on gate, A_N on gate, Y on c2a, "
+        "Y_N on c2b",
         "pins:  A at Metal2 track 6, A_N at Metal2 track 7, Y_N at Metal2 track 5, Y at Metal2 track 6",
     ]:
         assert line in text.splitlines()
@@ -398,7 +614,27 @@ def test_to_layout_of_buffer():
     cell = layout.cell("cml_buf")
     assert cell is not None
     width = cell.dbbox().width()
-    assert math.isclose(width, wucml.template.tpl.width(14), abs_tol=1e-3)
+    assert math.isclose(width, wucml.template.tpl.width(18), abs_tol=1e-3)
+
+
+def test_to_layout_by_name_and_by_module():
+    by_name = stick.to_layout("cml_bias")
+    by_module = stick.to_layout(bias.cml_bias())
+    one, other = by_name.cell("cml_bias"), by_module.cell("cml_bias")
+    assert math.isclose(one.dbbox().width(), 33.6, abs_tol=1e-3)
+    assert draw.shape_digest(by_name, one) == draw.shape_digest(by_module, other)
+    assert stick.to_layout("cml_buf").cell("cml_buf") is not None
+
+
+@pytest.mark.parametrize("cell, shown", [("cml_nothing", "'cml_nothing'"), (None, "None"), (42, "None")])
+def test_to_layout_of_an_unregistered_cell(cell, shown):
+    with pytest.raises(StickError, match=f"no drawing is registered for {shown}"):
+        stick.to_layout(cell)
+
+
+def test_to_layout_of_an_unregistered_module():
+    with pytest.raises(StickError, match="no drawing is registered for 'cml_nothing'"):
+        stick.to_layout(h.Module(name="cml_nothing"))
 
 
 def test_netlist_orders_of_the_buffer(sticks):
@@ -406,11 +642,11 @@ def test_netlist_orders_of_the_buffer(sticks):
         return sorted((gate, tuple(sorted((left, right)))) for gate, left, right in fingers)
 
     orders = netlist_orders(sticks, NETLIST)
-    assert set(orders) == {"tail", "pair", "load"}
+    assert set(orders) == {"tail", "pair", "series", "load"}
     for name, order in orders.items():
         drawn = [(gate, left, right) for left, gate, right in sticks.strip(name).columns]
         assert multiset(fingers_of(order)) == multiset(drawn)
 
 
 def test_netlist_orders_without_the_devices(sticks):
-    assert netlist_orders(sticks, []) == {"tail": None, "pair": None, "load": None}
+    assert netlist_orders(sticks, []) == {"tail": None, "pair": None, "series": None, "load": None}

@@ -4,8 +4,8 @@ import pytest
 
 import stick_cases
 from wucml import stick
-from wucml.cells import buf
-from wucml.netlist import devices
+from wucml.cells import bias, buf
+from wucml.netlist import devices, resistors
 
 KNOWN_MISSES = [
     "bad_two_nets_one_track",      # bus overlap needs drawn x spans; draw.py refuses it
@@ -24,7 +24,9 @@ def test_cases_are_readable(report):
 
 
 def test_good_cases_pass(report):
-    assert [outcome.name for outcome in report.good] == ["good_and2", "good_buf", "good_inverter"]
+    assert [outcome.name for outcome in report.good] == [
+        "good_and2", "good_bias", "good_buf", "good_divider", "good_inverter",
+    ]
     assert report.good_failures == []
 
 
@@ -47,6 +49,24 @@ def test_buffer_case_is_the_buffer():
     case = stick_cases.read_case(stick_cases.CASES / "good_buf.stick")
     assert stick.show(stick.parse(case.text)) == stick.show(stick.parse(buf.STICKS))
     assert case.devices == [tuple(device) for device in devices(buf.cml_buf())]
+    assert case.resistors == []
+
+
+def test_bias_case_is_the_bias():
+    case = stick_cases.read_case(stick_cases.CASES / "good_bias.stick")
+    module = bias.cml_bias()
+    assert stick.show(stick.parse(case.text)) == stick.show(stick.parse(bias.STICKS))
+    assert case.devices == [tuple(device) for device in devices(module)]
+    assert case.resistors == resistors(module)
+
+
+def test_resistor_lines_are_read():
+    case = stick_cases.read_case(stick_cases.CASES / "good_divider.stick")
+    assert [(r.name, r.p, r.n, r.b, r.w_um, r.l_um) for r in case.resistors] == [
+        ("upper", "Y", "M", "VSS", 0.5, 2.0),
+        ("middle", "M", "N", "VSS", 0.5, 2.0),
+        ("lower", "N", "VSS", "VSS", 0.5, 2.0),
+    ]
 
 
 # REPORT ON A CASE DIRECTORY OF ITS OWN
@@ -79,6 +99,35 @@ def test_netlist_lines_are_checked(tmp_path):
     assert report.caught == ["bad_fingers"]
 
 
+DIVIDER = """cell divider
+sites 12
+strip pull nmos band=pair x=0.50
+  Y A VSS
+resistor upper x=2.00 bottom=VSS top=Y
+bus A gate
+bus Y c2a
+"""
+PULL = "# device: pull nmos Y A VSS VSS 1.0 0.13 1\n"
+UPPER = "# resistor: upper rppd Y VSS VSS 0.5 2.0\n"
+
+
+def test_resistor_lines_are_checked(tmp_path):
+    write(tmp_path, "good_divider.stick", PULL + UPPER + DIVIDER)
+    write(tmp_path, "bad_body.stick", "# expect: resistor upper has its body on VDD, not VSS\n" + PULL
+          + UPPER.replace("VSS VSS", "VSS VDD") + DIVIDER)
+    report = stick_cases.run(tmp_path)
+    assert report.good_failures == [] and report.caught == ["bad_body"]
+
+
+# device and resistor lines are one netlist, so either alone leaves the other side empty
+def test_device_lines_alone_leave_no_resistors(tmp_path):
+    write(tmp_path, "bad_devices_only.stick", "# expect: resistor upper is in the sticks, not in the netlist\n"
+          + PULL + DIVIDER)
+    write(tmp_path, "bad_resistors_only.stick", "# expect: 1 finger(s) in the sticks, 0 in the netlist\n"
+          + UPPER + DIVIDER)
+    assert stick_cases.run(tmp_path).caught == ["bad_devices_only", "bad_resistors_only"]
+
+
 def test_every_expect_line_must_match(tmp_path):
     text = "# expect: net Y has no bus\n# expect: second words\n" + GOOD.replace("bus Y c2a\n", "")
     write(tmp_path, "bad_two.stick", text)
@@ -91,6 +140,11 @@ def test_every_expect_line_must_match(tmp_path):
     ("bad_empty_expect.stick", "# expect:\ncell one\n", "expect line without words"),
     ("bad_device.stick", "# expect: x\n# device: pull nmos Y A VSS\n", "needs name kind d g s b w l ng"),
     ("bad_device_size.stick", "# expect: x\n# device: pull nmos Y A VSS VSS 1u 0.13 2\n", "w and l must be numbers"),
+    ("bad_resistor.stick", "# expect: x\n# resistor: upper rppd Y VSS VSS 0.5\n", "needs name kind p n b w l, got 6"),
+    ("bad_resistor_long.stick", "# expect: x\n# resistor: upper rppd Y VSS VSS 0.5 2 1\n",
+     "needs name kind p n b w l, got 8"),
+    ("bad_resistor_size.stick", "# expect: x\n# resistor: upper rppd Y VSS VSS 0.5 2u\n",
+     "resistor w and l must be numbers"),
     ("good_expect.stick", "# expect: x\n" + GOOD, "a good case carries an expect line"),
     ("other.stick", GOOD, "must begin with good_ or bad_"),
 ])

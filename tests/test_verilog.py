@@ -1,8 +1,10 @@
 import shutil
 import subprocess
+from pathlib import Path
 
 import pytest
 
+from wucml.cells import bias
 from wucml.views.verilog import write_verilog
 
 BUFFER_PORTS = [("A", "input"), ("A_N", "input"), ("Y", "output"), ("Y_N", "output"), ("VDD", "inout"), ("VSS", "inout")]
@@ -149,3 +151,49 @@ def test_bad_ports_fail():
         write_verilog("cml_buf", [("VDD", "inout"), ("VSS", "input")], {})
     with pytest.raises(ValueError, match=r"cml_buf: supply VDD must be an inout port"):
         write_verilog("cml_buf", [("VSS", "inout")], {})
+
+
+# ANALOG OUTPUTS
+BIAS_PORTS = [("IREF", "input"), ("VBN", "output"), ("VBP", "output"), ("VDD", "inout"), ("VSS", "inout")]
+
+
+def test_analog_outputs_are_declared_not_driven():
+    text = write_verilog("cml_bias", BIAS_PORTS, {"VBN": None, "VBP": None})
+    lines = text.splitlines()
+    assert "    output VBN," in lines and "    output VBP," in lines
+    assert "    // VBN, VBP: analog levels, not modelled (high impedance)" in lines
+    assert "assign" not in text
+
+
+def test_analog_output_beside_a_logic_output():
+    ports = [("A", "input"), ("Y", "output"), ("VREF", "output"), *SUPPLY_PORTS]
+    lines = write_verilog("cml_mixed", ports, {"Y": "A", "VREF": None}).splitlines()
+    assert [line for line in lines if "assign" in line] == ["    assign Y = A;"]
+    assert "    // VREF: analog levels, not modelled (high impedance)" in lines
+    assert lines.index("    assign Y = A;") < lines.index("    // VREF: analog levels, not modelled (high impedance)")
+
+
+def test_committed_bias_model_is_current():
+    committed = Path(__file__).resolve().parents[1] / "verilog" / "cml_bias.v"
+    assert committed.read_text() == write_verilog("cml_bias", bias.PORTS, bias.SPEC.function)
+
+
+def test_bias_model_compiles_without_warnings(tmp_path):
+    text = write_verilog("cml_bias", BIAS_PORTS, {"VBN": None, "VBP": None})
+    iverilog_run(tmp_path, {"cml_bias.v": text})
+
+
+def test_analog_output_still_needs_an_entry():
+    with pytest.raises(ValueError, match=r"cml_bias: output VBP has no function"):
+        write_verilog("cml_bias", BIAS_PORTS, {"VBN": None})
+
+
+def test_none_for_an_input_fails():
+    with pytest.raises(ValueError, match=r"cml_bias: function given for IREF, which is not an output"):
+        write_verilog("cml_bias", BIAS_PORTS, {"VBN": None, "VBP": None, "IREF": None})
+
+
+def test_logic_function_reading_an_analog_output_fails():
+    ports = [("A", "input"), ("Y", "output"), ("VREF", "output"), *SUPPLY_PORTS]
+    with pytest.raises(ValueError, match=r"cml_mixed: function of Y names VREF, which is not a logic input"):
+        write_verilog("cml_mixed", ports, {"Y": "A & VREF", "VREF": None})

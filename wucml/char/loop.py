@@ -156,25 +156,28 @@ def main(argv=None):
         cells = [int(count) for count in args.cells.split(",")]
         decap = SIZES["decap"]
         load = UNIT["load"]
-        print("| corner | cells | crossover (MHz) | phase margin (deg) | DC loop gain | hand crossover (MHz) |")
-        print("|---|---|---|---|---|---|")
+        print("| corner | cells | crossover (MHz) | phase margin (deg) | DC loop gain | replica gain "
+              "| input gm (mS) | hand crossover (MHz) | cml_bias supply (uA) |")
+        print("|---|---|---|---|---|---|---|---|---|")
         for corner in corners:
             for count in cells:
                 with tempfile.TemporaryDirectory() as workdir:
                     figures = simulate(deck(bias_netlist, buf_netlist, count, corner), workdir)
-                    gm = gm_input(bias_netlist, buf_netlist, corner, workdir)
+                    gm, supply = gm_input(bias_netlist, corner, workdir)
                 farads = vbp_farads(count, (load.width, load.length), (decap.width, decap.length))
                 hand = hand_crossover(gm, figures["replica_gain"], farads)
                 print(f"| {corner} | {count} | {figures['crossover_hz'] / 1e6:.0f} | "
-                      f"{figures['phase_margin_deg']:.0f} | {figures['dc_gain']:.0f} | {hand / 1e6:.0f} |")
+                      f"{figures['phase_margin_deg']:.0f} | {figures['dc_gain']:.0f} | "
+                      f"{figures['replica_gain']:.2f} | {gm * 1e3:.3f} | {hand / 1e6:.0f} | {supply:.0f} |")
     except (OSError, ValueError, LoopError) as error:
         print(f"loop: {error}", file=sys.stderr)
         return 2
     return 0
 
 
-def gm_input(bias_netlist, buf_netlist, corner, workdir):
-    """Transconductance of the amplifier's replica input, summed over its fingers."""
+def gm_input(bias_netlist, corner, workdir):
+    """Transconductance of the amplifier's replica input, summed over its fingers, and the
+    cell's supply current, both at the operating point."""
     names = [words[0] for words in (line.split() for line in bias_netlist.splitlines())
              if len(words) >= 6 and words[0][0] in "xX" and words[5] == "sg13_lv_nmos"
              and words[2].lower() == "r" and {words[1].lower(), words[3].lower()} == {"d1", "s"}]
@@ -197,7 +200,8 @@ set num_threads=1
 op
 {probes}
 let gm_total = {total}
-print gm_total
+let supply_ua = -1e6 * i(vdd)
+print gm_total supply_ua
 .endc
 .end
 """
@@ -206,11 +210,14 @@ print gm_total
     env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     result = subprocess.run(["ngspice", "-b", path.name], cwd=workdir, env=env,
                             capture_output=True, text=True, timeout=600)
+    figures = {}
     for line in result.stdout.splitlines():
         match = FIGURE.match(line)
-        if match and match.group(1).lower() == "gm_total":
-            return float(match.group(2))
-    raise LoopError("ngspice printed no gm_total")
+        if match:
+            figures[match.group(1).lower()] = float(match.group(2))
+    if "gm_total" not in figures or "supply_ua" not in figures:
+        raise LoopError("ngspice printed no gm_total or supply_ua")
+    return figures["gm_total"], figures["supply_ua"]
 
 
 if __name__ == "__main__":

@@ -20,18 +20,21 @@ VDD and VSS on Metal1 and the bias lines VBN and VBP on Metal3.
 
 | cell | function | sites | area (um2) |
 |---|---|---|---|
-| `cml_buf` | Y = A | 14 | 79.03 |
+| `cml_bias` | IREF (50 uA) in, VBN and VBP out | 70 | 395.14 |
+| `cml_buf` | Y = A | 18 | 101.61 |
 | `cml_tap` | substrate and NWell ties | 3 | 16.93 |
 | `cml_fill_1`, `cml_fill_4`, `cml_fill_8` | fill, with density dummies in the wider two | 1, 4, 8 | 5.64, 22.58, 45.16 |
 
-Areas are the `area_um2` figures of `signoff run signoff/wucml.toml` in the CI run of commit
-9e1b747 (`doc/runtime.md`). No layout has changed since.
+Areas are the `area_um2` figures of `signoff run signoff/wucml.toml` at commit e915511. One
+`cml_bias` feeds at most 64 unit cells (`doc/bias.md`). The benches in `benches/` are plain
+ngspice decks that sign-off runs on the extracted cells at tt and ss.
 
     wucml sticks cml_buf --show    # columns, strips and the Euler order of each pull network
     wucml build cml_buf            # build/cdl, build/gds (with the shape digest), build/lef, build/verilog
 
 From Python, `wucml.cells.cml_buf(tail=wucml.bias.nominal)` gives the Hdl21 module and
-`wucml.stick.to_layout(module, pitch=wucml.template.tpl)` its layout.
+`wucml.stick.to_layout(module, pitch=wucml.template.tpl)` its layout. `python -m wucml.char.loop`
+prints the open-loop gain of the bias loop on the extracted netlists (`doc/bias.md`).
 
 ## What the project needs
 
