@@ -69,8 +69,8 @@ The plan was changed for every row, and no requirement or limit was eased.
      - The tail device must hold its current within 5% between the two drain voltages (long L
        or a cascode). The bias bench prints the tail current at both.
      - Partly covered. The ``bias`` bench prints ``bias.tail_ua`` with the tail drain at 0.25 V
-       and at 0.37 V, and the ``bias_tail`` row holds at tt and ss in the sign-off run of the
-       commit that adds ``cml_bias`` (``doc/bias.md``). No tail of a sensible size stays within
+       and at 0.37 V, and the ``bias_tail`` row holds at tt and ss in the sign-off run of commit
+       e915511 (``doc/bias.md``). No tail of a sensible size stays within
        5% between those two voltages, so ``cml_buf`` holds its tail drain at the three-device
        value with a series device, and the project's ``buf_tail_match`` row compares its tail
        with a unit tail at that value. ``and2_tail`` and ``latch_tail`` are covered when those
@@ -81,8 +81,8 @@ The plan was changed for every row, and no requirement or limit was eased.
      - high
      - The swing target must stay inside the ``bias_swing`` limits over the rppd spread, either
        as a ratio of two like resistors or as a target centred low.
-     - Spec row ``bias_swing`` at tt and ss in the sign-off run of the commit that adds
-       ``cml_bias``. The target is a ratio of VDD set by an rppd divider (``doc/bias.md``).
+     - Spec row ``bias_swing`` at tt and ss in the sign-off run of commit
+       e915511. The target is a ratio of VDD set by an rppd divider (``doc/bias.md``).
    * - L3
      - Inputs on a lower pair never cross a threshold placed at 50% of the upper swing, so the
        arcs from B, CK and S cannot be measured.
@@ -178,7 +178,7 @@ rail.
        load, at tt and ss. The loop must settle without sustained ringing.
      - The project's spec rows ``bias_overshoot`` and ``bias_settle`` on the extracted ``bias``
        bench, with VBP and VBN loaded by one ``cml_buf`` and by 64, at tt and ss, in the sign-off
-       run of the commit that adds ``cml_bias``. The open-loop study in ``doc/bias.md`` gives the
+       run of commit e915511. The open-loop study in ``doc/bias.md`` gives the
        crossover and phase margin at both loads.
 
 Round 2 of the plan's review
@@ -214,8 +214,8 @@ plan was changed for every row, and no requirement or limit was eased.
      - Budget the tail at its 5% knee (0.25 V), with shift plus lower-pair VGS at most 0.83 V at
        ss and no cascode. Two-device cells may hold their tail drain at the three-device value.
      - ``bias.tail_ua`` at 0.25 V and 0.37 V (spec row ``bias_tail``), ``buf_tail`` and the
-       project's ``buf_tail_match`` at tt and ss, in the sign-off run of the commit that adds
-       ``cml_bias``. ``cml_buf`` holds its tail drain with a series device whose gate is on VDD.
+       project's ``buf_tail_match`` at tt and ss, in the sign-off run of commit
+       e915511. ``cml_buf`` holds its tail drain with a series device whose gate is on VDD.
    * - R3
      - A resistive shift with a feed-forward capacitor needs about 250 fF a side (170 um2 of
        cmim on Metal5 and TopMetal1), and its standing current through the driver's load makes
@@ -238,5 +238,5 @@ plan was changed for every row, and no requirement or limit was eased.
      - medium
      - State the form and centre it: a VDD ratio near 0.315 V at tt, or IREF times rppd near
        0.282 V. 12 mV each side is left for offsets.
-     - Spec row ``bias_swing`` at tt and ss in the sign-off run of the commit that adds
-       ``cml_bias``. ``cml_bias`` uses a VDD ratio (``doc/bias.md``).
+     - Spec row ``bias_swing`` at tt and ss in the sign-off run of commit
+       e915511. ``cml_bias`` uses a VDD ratio (``doc/bias.md``).
