@@ -10,7 +10,7 @@ PULL = [("pull", "nmos", "Y", "A", "VSS", "VSS", 1.0, 0.13, 1)]
 
 DIVIDER = """
 cell divider
-sites 12
+sites 13
 strip pull nmos band=pair x=0.50
   Y A VSS
 resistor upper x=2.00 bottom=M top=Y
@@ -108,11 +108,26 @@ def test_resistor_across_its_own_body(bottom, top, net):
         drop(bottom, top)
 
 
+# the implant reaches 0.2 um past the body and keeps 0.5 um from either side of the 6.24 um cell
+@pytest.mark.parametrize("x, good", [(0.69, False), (0.70, True), (5.04, True), (5.05, False)])
+def test_resistor_keeps_clear_of_the_sides(x, good):
+    if x < 3:
+        text = DIVIDER.replace("upper x=2.00", f"upper x={x}")
+    else:
+        text = DIVIDER.replace("upper x=2.00", "upper x=2.40").replace("middle x=3.44", "middle x=3.84")
+        text = text.replace("lower x=4.88", f"lower x={x}")
+    if good:
+        render(text, resistors=DIVIDER_NETLIST)
+    else:
+        with pytest.raises(draw.DrawError, match="within 0.5 um of the cell's side"):
+            render(text, resistors=DIVIDER_NETLIST)
+
+
 # JUMPERS
 
 CROSSING = """
 cell crossing
-sites 12
+sites 13
 strip pull nmos band=pair x=0.50
   Y A VSS
 resistor one x={one} bottom={one_bottom} top={one_top}
@@ -140,8 +155,8 @@ def test_jumper_across_another_head(side, one, two):
 
 @pytest.mark.parametrize("side", ["bottom", "top"])
 def test_jumper_beside_another_head(side):
-    layout, cell = crossing(side, 0.56, 2.00)
-    assert joined(layout, cell, head(0.56, side), head(2.00, side))
+    layout, cell = crossing(side, 0.72, 2.00)
+    assert joined(layout, cell, head(0.72, side), head(2.00, side))
 
 
 def test_top_jumper_between_unequal_lengths():

@@ -282,10 +282,12 @@ def draw_resistor(canvas, resistor, size, buses, base):
     device = canvas.layout.create_cell("rppd", "SG13_dev", params)
     if device is None:
         raise DrawError("the kit has no PCell rppd")
-    right = resistor.x + width + RPPD_MARGIN
-    if right > canvas.tpl.width(canvas.sites) + 1e-6:
-        raise DrawError(f"{canvas.cell.name}: resistor {resistor.name} reaches x = {right:.3f} um, "
-                        f"past the cell's right edge")
+    # the implant and block layers keep clear of the sides like gates do, because a fill
+    # cell's GatPoly dummy next door needs 1.1 um to them (GFil.d)
+    left, right = resistor.x - RPPD_MARGIN, resistor.x + width + RPPD_MARGIN
+    if left < t.gate_keepout - 1e-6 or right > t.width(canvas.sites) - t.gate_keepout + 1e-6:
+        raise DrawError(f"{canvas.cell.name}: resistor {resistor.name} spans x = {left:.3f} to "
+                        f"{right:.3f} um, within {t.gate_keepout} um of the cell's side")
     body = base + RPPD_HEAD
     dbu = canvas.layout.dbu
     move = db.Trans(round(resistor.x / dbu), round(body / dbu))

@@ -5,6 +5,7 @@ from ..draw import draw_logic
 from ..netlist import devices, mos, resistors, rppd
 from ..stick import parse
 from . import CellSpec
+from .buf import SIZES as UNIT
 
 STICKS = """
 cell cml_bias
@@ -58,7 +59,7 @@ PORTS = [("IREF", "input"), ("VBN", "output"), ("VBP", "output"), ("VDD", "inout
 
 # The replica is the on half of cml_buf: its load, pair device, series device and tail.
 # The resistors are rppd 0.5 um wide. The divider sets the swing target as a ratio of VDD
-# (0.313 V at tt on the schematic), and the drop resistors hold the reference drain near the
+# (0.312 V below VDD at tt on the schematic), and the drop resistors hold the reference drain near the
 # three-device tail node, so the 4:1 mirror is exact there at both corners.
 SIZES = {
     "reference": sizing.Transistor(4.0, 0.5, 2),
@@ -81,7 +82,6 @@ RESISTORS = [
 def cml_bias(tail=bias.nominal):
     if tail != bias.nominal:
         raise ValueError(f"cml_bias is drawn for bias.nominal only, not {tail}")
-    from .buf import SIZES as UNIT
     load, pair, series, unit = UNIT["load"], UNIT["pair"], UNIT["series"], UNIT["tail"]
     ref, amp_tail, amp_input = SIZES["reference"], SIZES["amp_tail"], SIZES["amp_input"]
     amp_load, amp_sink, decap = SIZES["amp_load"], SIZES["amp_sink"], SIZES["decap"]

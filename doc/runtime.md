@@ -7,8 +7,8 @@ development machine and once under `taskset -c 0,1`. Each issue renews this tabl
 ## Commit ae477c4
 
 Both runs were made on 2026-12-19 from a clean clone of commit ae477c4, one after the other, with
-`make STEP` for each step in turn, timed with the shell clock to a tenth of a second
-(`/tmp/timeit.sh`, not committed).
+`make STEP` for each step in turn, timed with the shell clock to a tenth of a second by a short
+loop that was not committed.
 
 | step | 8 cores (s) | 2 cores (s) | target on 2 cores |
 |---|---|---|---|
