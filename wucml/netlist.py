@@ -145,6 +145,12 @@ def _kit_instances(module):
         yield instance, call, external.name
 
 
+def _size(params, where, instead):
+    if _to_count(params.m, f"{where}: m") != 1:
+        raise NetlistError(f"{where}: m must be 1, {instead}")
+    return _to_um(params.w, f"{where}: w"), _to_um(params.l, f"{where}: l")
+
+
 def resistors(module):
     """Every kit resistor of a flat module, in declaration order."""
     result = []
@@ -152,11 +158,7 @@ def resistors(module):
         if kind not in RESISTORS:
             continue
         where = f"instance {instance.name}"
-        params = call.params
-        if _to_count(params.m, f"{where}: m") != 1:
-            raise NetlistError(f"{where}: m must be 1, draw segments in series instead")
-        w_um = _to_um(params.w, f"{where}: w")
-        l_um = _to_um(params.l, f"{where}: l")
+        w_um, l_um = _size(call.params, where, "draw segments in series instead")
         _check_resistor(w_um, l_um, where)
         nets = [_net(instance, pin) for pin in RESISTOR_PINS]
         result.append(Resistor(instance.name, kind, *nets, w_um, l_um))
@@ -171,12 +173,8 @@ def devices(module):
             continue
         where = f"instance {instance.name}"
         external = call.module
-
         params = call.params
-        if _to_count(params.m, f"{where}: m") != 1:
-            raise NetlistError(f"{where}: m must be 1, give the total width in w instead")
-        w_um = _to_um(params.w, f"{where}: w")
-        l_um = _to_um(params.l, f"{where}: l")
+        w_um, l_um = _size(params, where, "give the total width in w instead")
         ng = _to_count(params.ng, f"{where}: ng")
         _check_size(w_um, l_um, ng, where)
 

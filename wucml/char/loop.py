@@ -118,8 +118,9 @@ def parse(output):
     return figures
 
 
-def simulate(text, workdir):
-    path = Path(workdir) / "loop.sp"
+def _ngspice(text, name, workdir):
+    """Run one deck in workdir with the kit's ngspice set-up; returns its standard output."""
+    path = Path(workdir) / name
     path.write_text(text)
     root = os.environ.get("PDK_ROOT", "/opt/pdk")
     init = Path(root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
@@ -133,8 +134,12 @@ def simulate(text, workdir):
     except FileNotFoundError:
         raise LoopError("ngspice is not on PATH") from None
     if result.returncode != 0:
-        raise LoopError(f"ngspice failed: {result.stderr.strip().splitlines()[-1:]}")
-    return parse(result.stdout)
+        raise LoopError(f"ngspice failed on {name}: {result.stderr.strip().splitlines()[-1:]}")
+    return result.stdout
+
+
+def simulate(text, workdir):
+    return parse(_ngspice(text, "loop.sp", workdir))
 
 
 # COMMAND
@@ -205,13 +210,9 @@ print gm_total supply_ua
 .endc
 .end
 """
-    path = Path(workdir) / "gm.sp"
-    path.write_text(text)
-    env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=workdir, env=env,
-                            capture_output=True, text=True, timeout=600)
+    output = _ngspice(text, "gm.sp", workdir)
     figures = {}
-    for line in result.stdout.splitlines():
+    for line in output.splitlines():
         match = FIGURE.match(line)
         if match:
             figures[match.group(1).lower()] = float(match.group(2))
