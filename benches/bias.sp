@@ -1,6 +1,5 @@
 wucml bias: start-up, unit tail current, replica swing and VBP settling after an IREF step
-* The 64-cell start-up settles within 250 ns at ss and the step within 130 ns, so both
-* have room before the step and before the end.
+* Static figures are read 10 ns before the IREF step, and the run ends 600 ns after it.
 .param tstep=400n tend=1000n
 .csparam tstep={tstep}
 .tran 10p {tend} 0 50p

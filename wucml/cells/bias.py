@@ -59,7 +59,7 @@ PORTS = [("IREF", "input"), ("VBN", "output"), ("VBP", "output"), ("VDD", "inout
 
 # The replica is the on half of cml_buf: its load, pair device, series device and tail.
 # The resistors are rppd 0.5 um wide. The divider sets the swing target as a ratio of VDD
-# (0.312 V below VDD at tt on the schematic), and the drop resistors hold the reference drain near the
+# (0.312 V below VDD at tt in benches/chain_tt.sp), and the drop resistors hold the reference drain near the
 # three-device tail node, so the 4:1 mirror is exact there at both corners.
 SIZES = {
     "reference": sizing.Transistor(4.0, 0.5, 2),

@@ -37,12 +37,13 @@ PORTS = [("A", "input"), ("A_N", "input"), ("Y", "output"), ("Y_N", "output"), *
 # Sizes settled from size_cml's start with benches/buf_sizing.sp, on the schematic with an
 # ideal mirror bias: 25.8 ps and 0.28 V of swing at tt (VBP 0.36 V), 28.5 ps and 0.29 V at ss
 # (VBP 0.20 V). size_cml's square-law pair is 13.8 um; with wn set to 8u the bench gives
-# 31.5 ps at tt, and with 4u only 0.24 V of swing. With 6 um, a chain of eight buffers fed by
-# cml_bias lost swing at ss from stage to stage down to 0.250 V, the limit. An 8 um pair holds
-# 0.284 V there (0.311 V at tt) for 31 ps a stage, so the pair is 8 um.
+# 31.5 ps at tt, and with 4u only 0.24 V of swing. In benches/chain_ss.sp (eight buffers fed by
+# cml_bias, schematic) a 6 um pair (commit e2c4626) let the seventh stage's swing fall to
+# 0.252 V, against the 0.25 V limit. An 8 um pair holds 0.275 V there (0.307 V at tt) for
+# 30.5 ps a stage (29.1 ps at tt), so the pair is 8 um.
 # The series device, gate on VDD, holds the tail drain near the node of a three-device cell
-# (0.24 V at ss, 0.36 V at tt on the schematic), because no tail of a sensible size keeps its
-# current within 5% between 0.25 V and 0.37 V.
+# (0.250 V at ss, 0.374 V at tt in benches/chain_*.sp), because the unit tail's current moves by
+# 6.5% (tt) and 7.3% (ss) between 0.25 V and 0.37 V in the bias bench.
 SIZES = {
     "load": sizing.Transistor(4.0, 0.13, 2),
     "pair": sizing.Transistor(8.0, 0.13, 4),

@@ -26,8 +26,9 @@ VDD and VSS on Metal1 and the bias lines VBN and VBP on Metal3.
 | `cml_fill_1`, `cml_fill_4`, `cml_fill_8` | fill, with density dummies in the wider two | 1, 4, 8 | 5.64, 22.58, 45.16 |
 
 Areas are the `area_um2` figures of `signoff run signoff/wucml.toml` at commit e915511. One
-`cml_bias` feeds at most 64 unit cells (`doc/bias.md`). The benches in `benches/` are plain
-ngspice decks that sign-off runs on the extracted cells at tt and ss.
+`cml_bias` feeds at most 64 unit cells (`doc/bias.md`). Sign-off runs `benches/bias.sp` and
+`benches/buf.sp` on the extracted cells at tt and ss. The other decks in `benches/` are design
+studies, each naming how it is run.
 
     wucml sticks cml_buf --show    # columns, strips and the Euler order of each pull network
     wucml build cml_buf            # build/cdl, build/gds (with the shape digest), build/lef, build/verilog

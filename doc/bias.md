@@ -19,7 +19,7 @@ the replica's drop at the swing target.
 
 - The reference is a 4 um / 0.5 um NMOS (two 2 um fingers) whose gate is IREF. IREF reaches its
   drain through three rppd segments (about 4.1 kohm from the sheet resistance), so the drain
-  sits near 0.29 V on the schematic instead of at VGS. That is the tail node of a three-device cell, so the 1:4 mirror into the 16 um / 0.5 um
+  sits at 0.286 V (tt) and 0.301 V (ss) on the schematic instead of at VGS. That is the tail node of a three-device cell, so the 1:4 mirror into the 16 um / 0.5 um
   unit tail is exact where the tails work, at both corners. VBN is IREF filtered by two more rppd
   segments (about 2.4 kohm) and the tail gates of the row.
 - The replica is the on half of `cml_buf`: its load (4 um / 0.13 um PMOS on VBP), its pair
@@ -33,10 +33,13 @@ the replica's drop at the swing target.
 
 `cml_buf` holds its own tail drain with a series NMOS whose gate is on VDD (4 um / 0.13 um). No
 tail of a sensible size kept its current within 5% between 0.25 V and 0.37 V on the schematic (a
-16 um / 0.5 um tail moves by 6.5% at tt and 7.3% at ss in the bias bench below, and in a
-schematic study with a plain diode reference 96 um / 2 um still moved by 4.3% at ss), so the
-buffer's tail drain is held near the three-device value instead: 0.36 V at tt and 0.24 V at ss on
-the schematic.
+16 um / 0.5 um tail moves by 6.5% at tt and 7.3% at ss in the bias bench below), so the
+buffer's tail drain is held near the three-device value instead: 0.374 V at tt and 0.250 V at ss
+on the schematic.
+
+The schematic figures on this page come from `benches/chain_tt.sp` and `benches/chain_ss.sp`
+(eight buffers fed by `cml_bias`, on the CDL) with the cells of commit 2466982. Those decks are studies, not
+sign-off benches.
 
 ## Swing target
 
@@ -57,9 +60,10 @@ output's sink device works near its knee, and the loop gain falls to 14. Both co
 The loop runs from VBP through the replica load to R, through the amplifier and back to VBP. Its
 dominant pole is VBP, loaded by the decap and by two loads in every cell that the bias feeds.
 More cells lower the crossover and raise the phase margin, so the least load is the hard case,
-and the decap sets it. The next poles are those of the amplifier's mirror nodes. On the schematic,
-mirrors of 4 um / 0.5 um left 38 degrees of margin with half this decap, which is why the PMOS
-mirrors are 0.3 um long and the decap has eight fingers.
+and the decap sets it. The next poles are those of the amplifier's mirror nodes. With PMOS
+mirrors of 4 um / 0.5 um and half this decap (commit 53be637), the study below gave 38 degrees of
+margin with one cell at tt, which is why the mirrors are 0.3 um long and the decap has eight
+fingers.
 
 The open-loop gain is measured by `python -m wucml.char.loop` on the netlists of `signoff
 extract`, with the replica load's gate broken from VBP (an inductor closes the loop for the
@@ -85,17 +89,17 @@ to catch a factor of 2 in the load or in gm.
 One `cml_bias` feeds at most 64 unit cells, a unit being two loads on VBP and one tail on VBN as
 in `cml_buf`. The limit is set by settling, not by stability. Each unit adds about 23 fF on VBP
 and, by gate area, about 130 fF of tail gate on VBN, which is driven through the filter. With 64
-units a 10% step of IREF settles to 2% in 94 ns at tt and 119 ns at ss, with no overshoot. In
-the runs made while the bench was written, VBP followed the slow settling of VBN there, so the
-filter and the tail gates set the time, not the loop. The project's row `bias_settle` bounds this at 200 ns, and a block with more units
+units a 10% step of IREF settles to 2% in 94 ns at tt and 119 ns at ss, with no overshoot. The
+loop's crossover at 64 units (33 to 66 MHz) is a time constant of 2 to 5 ns, so the filter and
+the tail gates on VBN set the time, not the loop. The project's row `bias_settle` bounds this at 200 ns, and a block with more units
 takes a second `cml_bias`.
 
 ## Start-up
 
 The bench starts with VDD, IREF and every node at zero, with no initial conditions. VDD ramps up
 over 20 ns and IREF follows from 25 ns. The static figures are read at 390 ns and the step comes
-at 400 ns, and both loads had reached their operating point by 250 ns at ss in the runs made
-while the bench was written. The reference is a plain mirror fed by IREF, so it cannot rest at
+at 400 ns, so the bench's tail and swing figures hold only if the start-up has settled by then.
+The reference is a plain mirror fed by IREF, so it cannot rest at
 zero current while IREF flows. If VBP starts high, the replica load is off, R falls, and the
 amplifier pulls VBP down, so the loop has no second resting state that we could find by reasoning.
 We did not search for one by simulation beyond the bench's start from zero.
@@ -125,7 +129,7 @@ above, at the operating point).
 - The three-device tail is a bare unit tail with its drain at VDD - 0.83 V, the plan's ss budget
   for shift plus lower-pair VGS. `buf_tail_match` compares the buffer with it. The real
   comparison waits for `cml_and2` and its `and2_tail` row.
-- The buffer's tail runs 4.4% above 200 uA at tt (208.8 uA), because its drain sits at 0.36 V
-  there while the reference drain sits near 0.29 V.
+- The buffer's tail runs 4.4% above 200 uA at tt (208.8 uA), because its drain sits at 0.374 V
+  there while the reference drain sits at 0.286 V.
 - Mismatch was not simulated. The amplifier's input pair is 4 um by 0.5 um, and Monte Carlo on
   the bias cell is planned for the next release.
