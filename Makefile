@@ -11,7 +11,7 @@ export OMP_NUM_THREADS := 1
 
 VIEWS := cdl lef verilog
 
-.PHONY: all setup build views check-views test pytest sticks signoff clean
+.PHONY: all setup build demo views check-views test pytest sticks signoff clean
 
 all: setup build
 
@@ -36,6 +36,10 @@ $(VENV_PEX)/.done: requirements-pex.txt
 build: $(VENV)/.done
 	$(WUCML) build all
 
+# DEMONSTRATOR: tiled, routed by OpenROAD and merged under build/demo/
+demo: build
+	$(WUCML) demo cml_demo1
+
 # Committed copies of the small views, and the template note
 views: build
 	for view in $(VIEWS); do mkdir -p $$view && cp build/$$view/* $$view/; done
@@ -48,7 +52,7 @@ pytest: $(VENV)/.done
 sticks: $(VENV)/.done
 	$(PYTHON) tests/stick_cases.py
 
-signoff: build
+signoff: build demo
 	signoff run signoff/wucml.toml
 
 test: setup build pytest sticks signoff

@@ -33,6 +33,15 @@ def _build(args):
     return 0
 
 
+def _demo(args):
+    from .demo.flow import demo
+    floorplan, _ = demo(args.block, args.out, threads=args.threads)
+    width, height = floorplan.die
+    print(f"{args.block}: {floorplan.rows} rows, {width} x {height} um, "
+          f"{len(floorplan.placed)} instances; {args.out}/demo/{args.block}.odb and .gds")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="wucml", description="CML cells for IHP SG13G2")
     parser.add_argument("--version", action="version", version=__version__)
@@ -48,6 +57,12 @@ def main(argv=None):
     build.add_argument("--out", default="build")
     build.add_argument("--kit", default="ihp-sg13g2")
     build.set_defaults(run=_build)
+
+    demo = commands.add_parser("demo", help="tile, route and merge a demonstrator under build/demo/")
+    demo.add_argument("block", nargs="?", default="cml_demo1")
+    demo.add_argument("--out", default="build")
+    demo.add_argument("--threads", type=int, default=1)
+    demo.set_defaults(run=_demo)
 
     args = parser.parse_args(argv)
     try:

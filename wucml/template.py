@@ -47,6 +47,11 @@ class Template:
     psd_band: tuple = (8.14, 11.10)
     swing: float = 0.30               # nominal single-ended swing, V
 
+    # BLOCKS
+    latchup: float = 20.0             # LU.a, any P+ Activ in NWell to an NWell tie
+    strap_pitch: float = 23.04        # Metal4 strap groups, 48 sites apart
+    strap_width: float = 0.44         # Metal4 straps of VSS, VDD, VBN and VBP, two pitches apart
+
     # DRAWING RULES (the kit's minimum values, um)
     endcap: float = 0.18              # Gat.c
     bar: float = 0.30                 # gate bar height, poly around a 0.16 contact
@@ -198,7 +203,18 @@ def markdown(t=tpl):
         "- Row cells have no ties. `cml_tap` carries a substrate tie under VSS and an NWell tie under "
         "VDD, drawn on the kit's layers, each kept inside the cell so that offset rows never overlap "
         "their contacts. Place taps at the row ends and closer than the latch-up spacing of the kit "
-        "(LU.a, 20 um from any P+ Activ in NWell to an NWell tie).",
+        f"(LU.a, {t.latchup:g} um from any P+ Activ in NWell to an NWell tie).",
+        "",
+        "## Blocks",
+        "",
+        "- Rows alternate between N and FS, so that flipped rows share their rails. A row starts and ends "
+        "with `cml_tap`, and no stretch of other cells between two taps is so long that a point of it "
+        f"lies more than {t.latchup:g} um from a tie. Fills close the gaps.",
+        f"- Groups of four vertical Metal4 straps ({t.strap_width} um wide, VSS, VDD, VBN and VBP, "
+        f"{2 * t.site_width} um apart) repeat every {t.strap_pitch} um. A VSS or VDD strap meets its rails "
+        "through a stack of Via1, Via2 and Via3, and a VBN or VBP strap meets its Metal3 track through Via3.",
+        "- Signal nets are routed on Metal2 to Metal4. Metal3 over a cell is free but for the VBN and "
+        "VBP tracks, and Metal4 but for the straps.",
         "- `cml_fill_1` is too narrow for any dummy (AFil.a1 asks 1 um of Activ and GFil.b 0.7 um of "
         "GatPoly). `cml_fill_4` carries a GatPoly dummy. `cml_fill_8` carries a GatPoly dummy and an "
         "Activ dummy, which AFil.c keeps 1.1 um from any neighbour's Cont or GatPoly.",
