@@ -41,8 +41,9 @@ demo: build
 	$(WUCML) demo cml_demo1
 
 # Committed copies of the small views, and the template note
-views: build
+views: build demo
 	for view in $(VIEWS); do mkdir -p $$view && cp build/$$view/* $$view/; done
+	mkdir -p demo && cp build/demo/*.pins.md demo/
 	$(PYTHON) -m wucml.template > doc/template.md
 
 # TESTS

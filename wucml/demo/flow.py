@@ -10,6 +10,7 @@ import klayout.db as db
 from ..build import check_kit
 from ..cells import lookup
 from .floorplan import cell_names, nets, plan, write_def
+from .pins import pin_list
 from .table import CML_DEMO1
 
 TECH_LEF = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"
@@ -151,6 +152,7 @@ def demo(name="cml_demo1", out="build", threads=1):
         (folder / f"{name}.v").write_text(verilog)
         (folder / f"{name}.cdl").write_text(cdl)
         (folder / f"{name}.floorplan.def").write_text(floorplan_def)
+        (folder / f"{name}.pins.md").write_text(pin_list(floorplan))
         try:
             log = route(files, used, folder, name, threads)
         except DemoError:

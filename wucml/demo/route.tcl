@@ -16,7 +16,7 @@ set_routing_layers -signal Metal2-Metal4
 global_route -verbose
 detailed_route \
     -droute_end_iter $::env(WUCML_ROUTE_ITERATIONS) \
-    -output_drc $::env(WUCML_OUT)/route_drc.rpt -verbose 0
+    -output_drc $::env(WUCML_OUT)/route_drc.rpt -verbose 1
 set violations [detailed_route_num_drvs]
 if {$violations != 0} {
     error "detailed routing left $violations violations, listed in route_drc.rpt"
@@ -24,3 +24,4 @@ if {$violations != 0} {
 
 write_db $::env(WUCML_OUT)/$::env(WUCML_BLOCK).odb
 write_def $::env(WUCML_OUT)/$::env(WUCML_BLOCK).def
+write_abstract_lef -bloat_occupied_layers $::env(WUCML_OUT)/$::env(WUCML_BLOCK).lef

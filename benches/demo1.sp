@@ -1,0 +1,71 @@
+wucml demo1: cml_demo1 buffer chain, swing, delay and the skew of each routed pair
+.tran 1p 6n
+
+* SUPPLY AND BIAS; the block has its own cml_bias, the driver and load share another
+vdd vdd 0 {vdd}
+iref vdd iref 50u
+iref_ext vdd iref_ext 50u
+xbias iref_ext vbn vbp vdd 0 cml_bias
+
+* DRIVER, BLOCK AND LOAD
+va a 0 pulse({vdd} {vdd - 0.3} 1n 20p 20p 980p 2n)
+va_n a_n 0 pulse({vdd - 0.3} {vdd} 1n 20p 20p 980p 2n)
+xdrive a a_n in in_n vbn vbp vdd 0 cml_buf
+xdemo in in_n out out_n iref vdd 0 cml_demo1
+xload out out_n z z_n vbn vbp vdd 0 cml_buf
+
+.control
+set num_threads=1
+run
+
+* SETTLED OUTPUT LEVELS
+meas tran out_high find v(out) at=4.95n
+meas tran out_low find v(out) at=5.95n
+meas tran out_n_low find v(out_n) at=4.95n
+meas tran out_n_high find v(out_n) at=5.95n
+let swing_out = out_high - out_low
+let swing_out_n = out_n_high - out_n_low
+echo "swing_v = $&swing_out"
+echo "swing_v = $&swing_out_n"
+
+* CHAIN DELAY, SECOND PERIOD; the chain has 12 buffers
+let input = v(in) - v(in_n)
+let output = v(out) - v(out_n)
+meas tran fall trig input val=0 fall=2 targ output val=0 fall=2
+meas tran rise trig input val=0 rise=2 targ output val=0 rise=2
+let fall_ps = 1e12 * fall
+let rise_ps = 1e12 * rise
+let stage_fall_ps = fall_ps / 12
+let stage_rise_ps = rise_ps / 12
+echo "chain_delay_ps = $&fall_ps"
+echo "chain_delay_ps = $&rise_ps"
+echo "stage_delay_ps = $&stage_fall_ps"
+echo "stage_delay_ps = $&stage_rise_ps"
+
+* PAIR SKEW
+* A wire's lag behind its partner, each at its own mid level, changes sign between the edges where
+* it comes from the cell's rise and fall, and keeps it where it comes from the wires. Half the sum
+* of the two edges' lags is the routing's part, half the difference the cell's.
+foreach net xdemo.n1 xdemo.n2 xdemo.n3 xdemo.n4 xdemo.n5 xdemo.n6 xdemo.n7 xdemo.n8 xdemo.n9 xdemo.n10 xdemo.n11 out
+    let true = v($net)
+    let inverted = v({$net}_n)
+    meas tran true_high max true from=3n to=6n
+    meas tran true_low min true from=3n to=6n
+    meas tran inverted_high max inverted from=3n to=6n
+    meas tran inverted_low min inverted from=3n to=6n
+    let true_mid = (true_high + true_low) / 2
+    let inverted_mid = (inverted_high + inverted_low) / 2
+    meas tran true_rise when true=$&true_mid rise=1 from=3n
+    meas tran inverted_fall when inverted=$&inverted_mid fall=1 from=3n
+    meas tran true_fall when true=$&true_mid fall=1 from=3n
+    meas tran inverted_rise when inverted=$&inverted_mid rise=1 from=3n
+    let lag_rise = 1e12 * (true_rise - inverted_fall)
+    let lag_fall = 1e12 * (true_fall - inverted_rise)
+    let wires = (lag_rise + lag_fall) / 2
+    let cell = (lag_fall - lag_rise) / 2
+    let skew = abs(wires)
+    echo "pair $net: true wire later by $&wires ps from the wires, rising earlier than falling by $&cell ps"
+    echo "skew_ps = $&skew"
+end
+.endc
+.end
