@@ -13,7 +13,7 @@ VIEWS := cdl lef verilog
 
 .PHONY: all setup build demo views check-views test pytest sticks signoff clean
 
-all: setup build
+all: setup build demo
 
 # VENVS
 setup: $(VENV)/.done $(VENV_PEX)/.done

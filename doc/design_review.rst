@@ -126,7 +126,9 @@ The plan was changed for every row, and no requirement or limit was eased.
      - high
      - A sealring or EdgeSeal frame is placed round the block before fill, and the fill cells
        carry Activ and GatPoly dummies.
-     - Covered when ``cml_demo1`` lands (signoff drc with density on the demonstrator).
+     - Not covered yet. ``cml_demo1`` is routed and passes signoff drc and routed without
+       density (commit 5c02702). The sealring, the kit's filler and ``density = true`` on the
+       block are still open (``brief:shuttle:deck`` in ``signoff/pending``).
    * - B4
      - With VBN from the mirror at ss, the quick divider drew 92 uA and swung 0.05 V.
      - high
@@ -240,3 +242,28 @@ plan was changed for every row, and no requirement or limit was eased.
        0.282 V. 12 mV each side is left for offsets.
      - Spec row ``bias_swing`` at tt and ss in the sign-off run of commit
        e915511. ``cml_bias`` uses a VDD ratio (``doc/bias.md``).
+
+Risks of the plan, measured on the first block
+----------------------------------------------
+
+This row was added in issue 7, from the risks listed in the plan. It was measured on
+``cml_demo1`` (``doc/demo.md``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - D1
+     - OpenROAD routes the two wires of a pair as plain nets, so one wire of a pair can be
+       longer or more loaded than the other and arrive late.
+     - medium
+     - The pairs are measured, not constrained. The ``demo1`` bench splits each pair's lag into
+       the part that keeps its sign on both edges (the wires) and the part that changes sign (the
+       cell), and ``benches/skew_check.sp`` checks the split against 0.69 R C on one cell.
+     - ``demo1`` bench in the ``signoff run`` of commit 5c02702: no pair of ``cml_demo1`` is more
+       than 0.9 ps apart at tt or ss, against 35 to 38 ps a stage. No spec row bounds the skew.

@@ -204,6 +204,10 @@ def markdown(t=tpl):
         "VDD, drawn on the kit's layers, each kept inside the cell so that offset rows never overlap "
         "their contacts. Place taps at the row ends and closer than the latch-up spacing of the kit "
         f"(LU.a, {t.latchup:g} um from any P+ Activ in NWell to an NWell tie).",
+
+        "- `cml_fill_1` is too narrow for any dummy (AFil.a1 asks 1 um of Activ and GFil.b 0.7 um of "
+        "GatPoly). `cml_fill_4` carries a GatPoly dummy. `cml_fill_8` carries a GatPoly dummy and an "
+        "Activ dummy, which AFil.c keeps 1.1 um from any neighbour's Cont or GatPoly.",
         "",
         "## Blocks",
         "",
@@ -215,9 +219,6 @@ def markdown(t=tpl):
         "through a stack of Via1, Via2 and Via3, and a VBN or VBP strap meets its Metal3 track through Via3.",
         "- Signal nets are routed on Metal2 to Metal4. Metal3 over a cell is free but for the VBN and "
         "VBP tracks, and Metal4 but for the straps.",
-        "- `cml_fill_1` is too narrow for any dummy (AFil.a1 asks 1 um of Activ and GFil.b 0.7 um of "
-        "GatPoly). `cml_fill_4` carries a GatPoly dummy. `cml_fill_8` carries a GatPoly dummy and an "
-        "Activ dummy, which AFil.c keeps 1.1 um from any neighbour's Cont or GatPoly.",
         "",
         "## Layers",
         "",

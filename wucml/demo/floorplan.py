@@ -2,6 +2,7 @@ from dataclasses import dataclass
 
 from ..cells import lookup
 from ..template import tpl
+from .table import check_table, nets
 from .tile import tile
 
 MARGIN_SITES = 5                    # core from the die's left and right sides
@@ -115,18 +116,9 @@ class Floorplan:
 
 
 def plan(block, t=tpl):
+    check_table(block)
     placed, sites = tile(block, t)
     return Floorplan(block, placed, sites, t)
-
-
-def nets(block):
-    """Signal nets: {net: [(instance or PIN, pin)]}, pins first."""
-    joined = {pin.name: [("PIN", pin.name)] for pin in block.pins if pin.side != "top"}
-    for row in block.rows:
-        for instance in row:
-            for port, net in instance.nets.items():
-                joined.setdefault(net, []).append((instance.name, port))
-    return joined
 
 
 # DEF

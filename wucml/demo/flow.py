@@ -9,9 +9,9 @@ import klayout.db as db
 
 from ..build import check_kit
 from ..cells import lookup
-from .floorplan import cell_names, nets, plan, write_def
+from .floorplan import cell_names, plan, write_def
 from .pins import pin_list
-from .table import CML_DEMO1
+from .table import CML_DEMO1, nets
 
 TECH_LEF = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"
 LAYER_MAP = "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.map"

@@ -25,6 +25,45 @@ class Block:
     rows: tuple                     # rows of instances, bottom first, each in the order the signal flows
 
 
+SIDES = ("left", "right", "top")
+TOP_PINS = ("VDD", "VSS")               # they sit on the first group's straps
+
+
+class TableError(ValueError):
+    pass
+
+
+def nets(block):
+    """Signal nets: {net: [(instance or PIN, pin)]}, pins first."""
+    joined = {pin.name: [("PIN", pin.name)] for pin in block.pins if pin.side != "top"}
+    for row in block.rows:
+        for instance in row:
+            for port, net in instance.nets.items():
+                joined.setdefault(net, []).append((instance.name, port))
+    return joined
+
+
+def check_table(block):
+    """The table's own faults, before any cell is looked up."""
+    if not block.rows or not all(block.rows):
+        raise TableError(f"{block.name}: every row needs at least one instance")
+    seen = set()
+    for instance in (instance for row in block.rows for instance in row):
+        if instance.name in seen:
+            raise TableError(f"{block.name}: the instance name {instance.name} is used twice")
+        seen.add(instance.name)
+    for pin in block.pins:
+        if pin.side not in SIDES:
+            raise TableError(f"{block.name}: pin {pin.name} is on side {pin.side!r}; sides are {', '.join(SIDES)}")
+        if pin.side == "top" and pin.name not in TOP_PINS:
+            raise TableError(f"{block.name}: pin {pin.name} is on top, where only {' and '.join(TOP_PINS)} sit")
+        if pin.side != "top" and not 0 <= pin.row < len(block.rows):
+            raise TableError(f"{block.name}: pin {pin.name} is beside row {pin.row}, which the block lacks")
+    loose = [f"{net} ({' '.join(ends[0])})" for net, ends in nets(block).items() if len(ends) < 2]
+    if loose:
+        raise TableError(f"{block.name}: nets with one end only: {', '.join(loose)}")
+
+
 def chain(prefix, cell, count, first, last, start=1):
     """Buffers in series from the pair `first` to the pair `last`, numbered from `start`."""
     stages = []

@@ -90,9 +90,6 @@ def tile(block, t=tpl):
     """Placed cells of every row, all rows equally wide. Odd rows are FS and run right to left."""
     if not block.rows or not all(block.rows):
         raise TilingError(f"{block.name}: every row needs at least one instance")
-    names = [instance.name for row in block.rows for instance in row]
-    if len(set(names)) != len(names):
-        raise TilingError(f"{block.name}: an instance name is used twice")
     narrowest = max(sum(sites_of(instance.cell) for instance in row) + 2 * sites_of(TAP) for row in block.rows)
     for total in range(narrowest, narrowest + WIDEST_EXTRA):
         rows = [tile_row(row, total, t) for row in block.rows]

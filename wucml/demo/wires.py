@@ -1,4 +1,5 @@
 import argparse
+import re
 import sys
 from pathlib import Path
 
@@ -11,16 +12,13 @@ class WireError(ValueError):
 
 
 def farads(text):
-    text = text.lower().rstrip("f") if text.lower().endswith(("ff", "pf", "nf", "af")) else text.lower()
-    scale = 1.0
-    if text and text[-1] in SCALES:
-        scale, text = SCALES[text[-1]], text[:-1]
+    found = re.fullmatch(r"([-+0-9.eE]+)([afpn]?)f?", text.lower())
     try:
-        value = float(text) * scale
-    except ValueError:
+        value = float(found[1]) * SCALES.get(found[2], 1.0)
+    except (TypeError, ValueError):
         raise WireError(f"capacitance {text!r} is not a number") from None
-    if not value >= 0:
-        raise WireError(f"capacitance {value} is negative or not a number")
+    if value < 0:
+        raise WireError(f"capacitance {text!r} is negative")
     return value
 
 

@@ -13,8 +13,10 @@ VDD and VSS on Metal1 and the bias lines VBN and VBP on Metal3.
     make          # set-up (two venvs) and the main job: build every cell under build/
     make test     # the project's tests, the stick cases, then signoff run, whole
 
-`make views` copies the small built views into `cdl/`, `lef/` and `verilog/` and rewrites
-`doc/template.md`. The committed copies must equal the rebuilt ones, or sign-off fails.
+`make demo` tiles, routes and merges the block `cml_demo1` under `build/demo/` (`doc/demo.md`).
+`make views` copies the small built views into `cdl/`, `lef/` and `verilog/`, copies the block's
+pin list into `demo/` and rewrites `doc/template.md`. The committed copies must equal the rebuilt
+ones, or sign-off fails.
 
 ## Cells
 
@@ -25,6 +27,9 @@ VDD and VSS on Metal1 and the bias lines VBN and VBP on Metal3.
 | `cml_tap` | substrate and NWell ties | 3 | 16.93 |
 | `cml_fill_1`, `cml_fill_4`, `cml_fill_8` | fill, with density dummies in the wider two | 1, 4, 8 | 5.64, 22.58, 45.16 |
 
+The block `cml_demo1` (78.24 um x 26.04 um, two rows) holds `cml_bias` and a chain of twelve
+`cml_buf`, placed and routed by OpenROAD. Its pins are in `demo/cml_demo1.pins.md`.
+
 Areas are the `area_um2` figures of `signoff run signoff/wucml.toml` at commit e915511. One
 `cml_bias` feeds at most 64 unit cells (`doc/bias.md`). Sign-off runs `benches/bias.sp` and
 `benches/buf.sp` on the extracted cells at tt and ss. The other decks in `benches/` are design
@@ -32,6 +37,7 @@ studies, each naming how it is run.
 
     wucml sticks cml_buf --show    # columns, strips and the Euler order of each pull network
     wucml build cml_buf            # build/cdl, build/gds (with the shape digest), build/lef, build/verilog
+    wucml demo cml_demo1           # build/demo: floorplan DEF, routed ODB and DEF, GDS, Verilog, CDL, pin list
 
 From Python, `wucml.cells.cml_buf(tail=wucml.bias.nominal)` gives the Hdl21 module and
 `wucml.stick.to_layout(module, pitch=wucml.template.tpl)` its layout. `python -m wucml.char.loop`

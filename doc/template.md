@@ -42,6 +42,12 @@ Heights are from the cell's bottom edge, in um. Fingers narrower than the band a
 - Row cells have no ties. `cml_tap` carries a substrate tie under VSS and an NWell tie under VDD, drawn on the kit's layers, each kept inside the cell so that offset rows never overlap their contacts. Place taps at the row ends and closer than the latch-up spacing of the kit (LU.a, 20 um from any P+ Activ in NWell to an NWell tie).
 - `cml_fill_1` is too narrow for any dummy (AFil.a1 asks 1 um of Activ and GFil.b 0.7 um of GatPoly). `cml_fill_4` carries a GatPoly dummy. `cml_fill_8` carries a GatPoly dummy and an Activ dummy, which AFil.c keeps 1.1 um from any neighbour's Cont or GatPoly.
 
+## Blocks
+
+- Rows alternate between N and FS, so that flipped rows share their rails. A row starts and ends with `cml_tap`, and no stretch of other cells between two taps is so long that a point of it lies more than 20 um from a tie. Fills close the gaps.
+- Groups of four vertical Metal4 straps (0.44 um wide, VSS, VDD, VBN and VBP, 0.96 um apart) repeat every 23.04 um. A VSS or VDD strap meets its rails through a stack of Via1, Via2 and Via3, and a VBN or VBP strap meets its Metal3 track through Via3.
+- Signal nets are routed on Metal2 to Metal4. Metal3 over a cell is free but for the VBN and VBP tracks, and Metal4 but for the straps.
+
 ## Layers
 
 | name | GDS layer/datatype |

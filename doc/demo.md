@@ -1,0 +1,133 @@
+# cml_demo1
+
+`cml_demo1` is the first block built from the row cells. It holds one `cml_bias`, fed at the
+IREF pin, and a chain of twelve `cml_buf` from the pair IN/IN_N to the pair OUT/OUT_N. The chain
+runs left to right along row 0, turns over `cml_bias` at the right end and comes back along
+row 1, so OUT leaves on the same side as IN. Its pins are listed in `demo/cml_demo1.pins.md`.
+
+## Flow
+
+`wucml demo` (or `make demo`, after `make build`) does every step from the table in
+`wucml/demo/table.py`, and writes only under `build/demo/`:
+
+1. The tiler lays the rows in the order the signal flows. Odd rows are FS, so flipped rows share
+   their rails, and they run right to left. Every row starts and ends with `cml_tap`, and a
+   further tap goes in wherever a stretch of cells would leave a point more than 20 um (LU.a)
+   from a tie. Fills close each row to the width of the widest one.
+2. The floorplan DEF carries the placement, the pins, the signal nets and the special nets. VDD,
+   VSS, VBN and VBP are drawn by the script as groups of four Metal4 straps every 23.04 um. A
+   VDD or VSS strap meets its Metal1 rails through Via1, Via2 and Via3 stacks, and a VBN or VBP
+   strap meets the Metal3 track of each row through Via3. The straps are ROUTED special wiring,
+   which the router treats as obstacles.
+3. OpenROAD (`wucml/demo/route.tcl`) reads the kit's technology LEF, `wucml_site` and the cells'
+   LEF, legalises with `detailed_placement`, runs `check_placement`, and routes the signal nets
+   on Metal2 to Metal4 (global and detailed routing, at most 64 detailed iterations). Any
+   violation left after detailed routing stops the flow. It writes the ODB, the DEF and an
+   abstract LEF.
+4. KLayout reads the routed DEF with the kit's layer map and puts each cell's own GDS in place of
+   its LEF macro, giving `build/demo/cml_demo1.gds`.
+
+Bad input stops the flow in one line before anything is written: an unknown block or cell, a
+tap or fill in the table, a missing LEF or GDS, PDK_ROOT without the kit, or no `openroad` on
+PATH. A failed routing run keeps its log as `build/demo/route.log`.
+
+The block is also a `[[cell]]` with `row = false` in `signoff/wucml.toml`, so sign-off runs its
+DRC, LVS, extraction and LEF checks as it does for a cell, and the `demo1` bench runs on the
+netlist that `signoff extract` writes for it.
+
+## Size and routing
+
+| figure | value |
+|---|---|
+| die | 78.24 um x 26.04 um (2037.4 um2) |
+| rows | 2, of 153 sites each |
+| instances | 21: 12 `cml_buf`, 1 `cml_bias`, 6 `cml_tap`, 2 `cml_fill_1` |
+| signal nets | 27 |
+| signal wire | 333 um (Metal2 42 um, Metal3 291 um), 51 vias |
+| detailed routing violations | 15 after the first iteration, none at the end |
+| `wucml demo`, whole | 3.3 s |
+
+The figures are from `wucml demo` at commit 5c02702 (`build/demo/route.log`). The router used
+neither Metal4 nor Metal1. Two runs, with one and with two threads, wrote the same DEF.
+
+In the `signoff run` at commit 5c02702, routed passed: each cell in the block equals its
+current drawing, the kit's DRC found no violation, and LVS matched 97 devices.
+
+## Bench
+
+`benches/demo1.sp` drives IN/IN_N from a `cml_buf` and loads OUT/OUT_N with one more, as the `buf`
+bench does for one cell. The block is fed by its own `cml_bias`. The driver and load share a
+second one. Sign-off runs it on the extracted block at tt and ss. Figures are from the
+`signoff run` at commit 5c02702.
+
+| figure | tt | ss | spec row |
+|---|---|---|---|
+| output swing (V) | 0.305, 0.306 | 0.274, 0.274 | `demo1_swing`, 0.25 to 0.35 |
+| chain delay, fall and rise (ps) | 423.5, 424.7 | 452.3, 453.5 | |
+| per buffer (ps) | 35.3, 35.4 | 37.7, 37.8 | `demo1_stage_delay`, at most 40 |
+| 12 x `buf` bench delay, fall and rise (ps) | 387.9, 387.7 | 409.8, 409.6 | |
+| routing's share of the chain delay (ps) | 35.6, 37.0 | 42.5, 43.9 | |
+
+The routing adds about 3 ps a stage (9% at tt, 10% at ss). The 40 um pair n4/n4_N from the end
+of row 0 up to the start of row 1 has the most capacitance (12.5 fF a wire, against 3 to 5 fF
+elsewhere).
+
+### Skew of the routed pairs
+
+The bench measures, for each pair, when each wire crosses its own mid level. The lag of the true
+wire behind the inverted one has two parts. The part that comes from the cell changes sign
+between the edges, because one wire rises while the other falls. The part that comes from the
+wires keeps its sign. Half the sum of the two edges' lags is therefore the routing's part, and
+half the difference is the cell's.
+
+| pair | wires, tt (ps) | wires, ss (ps) |
+|---|---|---|
+| n1 | -0.46 | -0.37 |
+| n2 | -0.42 | -0.33 |
+| n3 | -0.34 | -0.22 |
+| n4 | -0.85 | -0.61 |
+| n5 | -0.15 | +0.07 |
+| n6 | +0.22 | +0.42 |
+| n7 | -0.56 | -0.44 |
+| n8 | -0.36 | -0.18 |
+| n9 | +0.13 | +0.33 |
+| n10 | -0.62 | -0.49 |
+| n11 | -0.25 | -0.09 |
+| OUT | -0.77 | -0.65 |
+
+A negative value means that the true wire is early. No pair is more than 0.9 ps apart, against
+35 ps a stage. The cell's part is much larger: the rising wire crosses its mid level 21 to 44 ps
+before the falling one does. That part is the same for every pair of a chain and does not move
+the differential crossing at which delay is measured.
+
+### Checks of the skew figures
+
+`benches/skew_check.sp` runs one `cml_buf` on the schematic with ideal wires and puts a
+capacitor on its true output alone. The split above gives the following, against 0.69 R C with
+R = 0.30 V / 200 uA = 1.5 kohm:
+
+| extra C on Y | wires part | cell part | 0.69 R C |
+|---|---|---|---|
+| 0 | 0.00 ps | 21.36 ps | 0 |
+| 2 fF | 2.85 ps | 21.36 ps | 2.07 ps |
+| 5 fF | 7.08 ps | 21.38 ps | 5.18 ps |
+
+The wires part follows the capacitor with the right sign, at 1.37 times the hand figure, and the
+cell part does not move. We take the larger factor to be the load PMOS, whose resistance rises
+near VDD, but did not check that.
+
+`python -m wucml.demo.wires build/extracted/cml_demo1.spice n1 ... OUT` sums the extracted
+capacitance of each wire, coupling included, and gives the same hand lag for each pair. The
+wire capacitance differs by 0.2 to 0.7 fF within a pair, for hand lags of 0.2 to 0.74 ps. The
+sign agrees with the bench on n1 to n4 (row 0). On row 1 the hand lags are all positive and the
+bench gives both signs. The grounded sum leaves out coupling to nets that switch the other way,
+which counts twice, and the receivers' gate capacitance. We have not found which of the two
+decides row 1.
+
+## Not done yet
+
+- Density fill, a sealring and the kit's antenna check on the block are not run
+  (`brief:shuttle:deck`, `brief:shuttle:antenna`).
+- `cml_and2` and `cml_latch` join the table when they are drawn (`brief:demo:first`).
+- Mismatch between the two wires of a pair is estimated from extracted capacitance only. Wire
+  resistance is not extracted (`parasitics = "c"`).
