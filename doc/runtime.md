@@ -4,23 +4,27 @@ CI must end within 60 minutes, also on a machine with 2 cores. We time each step
 (the command `.ci/run` calls) on a clean clone with an empty HOME, once on all 8 cores of the
 development machine and once under `taskset -c 0,1`. Each issue renews this table.
 
-## Commit ae477c4
+## Commit 3dd1708
 
-Both runs were made on 2026-12-19 from a clean clone of commit ae477c4, one after the other, with
+Both runs were made on 2026-12-19 from a clean clone of commit 3dd1708, one after the other, with
 `make STEP` for each step in turn, timed with the shell clock to a tenth of a second by a short
-loop that was not committed.
+loop that was not committed. `make signoff` builds the cells and the block again before it runs
+the sign-off, so its figure includes those two steps.
 
 | step | 8 cores (s) | 2 cores (s) | target on 2 cores |
 |---|---|---|---|
-| `make setup`, two venvs | 52.4 | 54.0 | 4 min |
-| `make build`, six cells | 2.0 | 2.2 | 1 min |
-| `make pytest`, 363 tests | 12.4 | 13.2 | |
-| `make sticks`, stick-case report | 1.3 | 1.2 | |
-| `make signoff`, `signoff run` whole | 45.8 | 64.9 | 25 min |
-| total | 113.9 | 135.5 | 55 min |
+| `make setup`, two venvs | 46.2 | 49.5 | 4 min |
+| `make build`, six cells | 1.8 | 1.8 | 1 min |
+| `make demo`, `cml_demo1` tiled, routed and merged | 4.2 | 4.3 | 6 min |
+| `make pytest`, 407 tests | 14.2 | 16.2 | |
+| `make sticks`, stick-case report | 0.8 | 1.2 | |
+| `make signoff`, `signoff run` whole | 53.1 | 103.7 | 25 min |
+| total | 120.3 | 176.7 | 55 min |
 
-The sign-off now simulates the `bias` and `buf` benches at tt and ss on the extracted cells. In
-the 2-core run, spec took 55 s, abutment 52 s, logic 47 s and drc 39 s. These checks run side by
-side, so the step took 64.9 s in all. The two faults took 7 s on both machines, and the
-`bias_tail_cut` fault rebuilds `cml_bias` alone. The Liberty pass and the demonstrator are not
-built yet and take no time in this run.
+The sign-off now holds `cml_demo1` as a block cell and as the routed block, and simulates the
+`demo1` bench on the extracted block at tt and ss besides the `bias` and `buf` benches. In the
+2-core run, spec and logic each took 90 s, abutment 54 s, routed 31 s and drc 26 s. These checks
+run side by side. The spec step grew from 55 s at commit ae477c4, mostly by the two `demo1` runs,
+which took about 40 s each on one core when run alone (`signoff sim`). The routed check took 7 s
+on 8 cores. The two faults took 7 s and 8 s. The Liberty pass is not built yet and takes no time
+in this run.
