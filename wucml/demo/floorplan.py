@@ -1,6 +1,5 @@
 from dataclasses import dataclass
 
-from ..cells import lookup
 from ..template import tpl
 from .table import check_table, nets
 from .tile import tile
@@ -207,8 +206,3 @@ def write_def(floorplan):
 
 def cell_names(block):
     return sorted({instance.cell for row in block.rows for instance in row})
-
-
-def check_cells(block):
-    for name in cell_names(block):
-        lookup(name)

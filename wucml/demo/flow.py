@@ -17,7 +17,6 @@ TECH_LEF = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"
 LAYER_MAP = "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.map"
 ROUTE_SCRIPT = Path(__file__).with_name("route.tcl")
 ROUTE_ITERATIONS = 64
-SUPPLIES = ("VDD", "VSS")
 
 
 class DemoError(RuntimeError):
