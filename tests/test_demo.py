@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from wucml.demo.floorplan import plan, write_def
+from wucml.demo.floorplan import FloorplanError, plan, write_def
 from wucml.demo.flow import DemoError, write_cdl, write_verilog
 from wucml.demo.pins import pin_list
 from wucml.demo.table import CML_DEMO1, Block, Instance, TableError, chain
@@ -138,6 +138,13 @@ def test_table_fault_is_named(block, words):
 
 
 # FLOORPLAN
+def test_core_too_narrow_for_a_strap_group_fails():
+    pins = tuple(dataclasses.replace(pin, row=0) for pin in CML_DEMO1.pins if pin.name != "IREF")
+    short = Block("cml_short", pins, (tuple(chain("buf", "cml_buf", 1, "IN", "OUT")),))
+    with pytest.raises(FloorplanError, match="no room for a strap group"):
+        plan(short).straps()
+
+
 @pytest.fixture(scope="module")
 def floorplan():
     return plan(CML_DEMO1)

@@ -21,6 +21,10 @@ VIAS = {
 }
 
 
+class FloorplanError(ValueError):
+    pass
+
+
 @dataclass
 class Floorplan:
     block: object
@@ -73,6 +77,9 @@ class Floorplan:
             middle = self.core_x + group * t.strap_pitch + t.strap_pitch / 2
             x = round(t.metal2_offset + int((middle - t.metal2_offset) / t.site_width) * t.site_width, 3)
             if x + span > right:
+                if not columns:
+                    raise FloorplanError(f"{self.block.name}: a core of {t.width(self.core_sites)} um has no room "
+                                         f"for a strap group, whose first strap sits {t.strap_pitch / 2} um in")
                 return columns
             columns.append(x)
             group += 1
