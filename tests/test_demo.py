@@ -265,3 +265,15 @@ def test_demo_bad_input_fails_in_one_line_and_writes_nothing(tmp_path, problem, 
     assert len(result.stderr.strip().splitlines()) == 1
     assert result.stderr.startswith("wucml demo: ") and words in result.stderr
     assert not (out / "demo").exists()
+
+
+# BENCH AGAINST THE TABLE
+def test_demo1_bench_probes_every_stage_of_the_chain():
+    deck = (Path(__file__).resolve().parents[1] / "benches" / "demo1.sp").read_text()
+    stages = [instance for row in CML_DEMO1.rows for instance in row if instance.cell == "cml_buf"]
+    pins = {pin.name for pin in CML_DEMO1.pins}
+    outputs = [stage.nets["Y"] for stage in stages]
+    probes = [net.lower() if net in pins else f"xdemo.{net}" for net in outputs]
+    foreach = next(line for line in deck.splitlines() if line.startswith("foreach net "))
+    assert foreach.split()[2:] == probes
+    assert f"fall_ps / {len(stages)}" in deck and f"rise_ps / {len(stages)}" in deck

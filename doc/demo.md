@@ -45,10 +45,11 @@ netlist that `signoff extract` writes for it.
 | signal nets | 27 |
 | signal wire | 333 um (Metal2 42 um, Metal3 291 um), 51 vias |
 | detailed routing violations | 15 after the first iteration, none at the end |
-| `wucml demo`, whole | 3.3 s |
+| `wucml demo`, whole | 3.2 s |
 
-The figures are from `wucml demo` at commit 5c02702 (`build/demo/route.log`). The router used
-neither Metal4 nor Metal1. Two runs, with one and with two threads, wrote the same DEF.
+The figures are from `wucml demo` at commit b236328 (`build/demo/route.log`). The router used
+neither Metal4 nor Metal1. Two runs at that commit, with one and with two threads, wrote the
+same DEF.
 
 In the `signoff run` at commit 5c02702, routed passed: each cell in the block equals its
 current drawing, the kit's DRC found no violation, and LVS matched 97 devices.
@@ -102,8 +103,8 @@ the differential crossing at which delay is measured.
 
 ### Checks of the skew figures
 
-`benches/skew_check.sp` runs one `cml_buf` on the schematic with ideal wires and puts a
-capacitor on its true output alone. The split above gives the following, against 0.69 R C with
+`benches/skew_check.sp`, run at commit b236328, drives one `cml_buf` on the schematic with ideal
+wires and puts a capacitor on its true output alone. The split above gives the following, against 0.69 R C with
 R = 0.30 V / 200 uA = 1.5 kohm:
 
 | extra C on Y | wires part | cell part | 0.69 R C |
@@ -116,9 +117,9 @@ The wires part follows the capacitor with the right sign, at 1.37 times the hand
 cell part does not move. We take the larger factor to be the load PMOS, whose resistance rises
 near VDD, but did not check that.
 
-`python -m wucml.demo.wires build/extracted/cml_demo1.spice n1 ... OUT` sums the extracted
-capacitance of each wire, coupling included, and gives the same hand lag for each pair. The
-wire capacitance differs by 0.2 to 0.7 fF within a pair, for hand lags of 0.2 to 0.74 ps. The
+`python -m wucml.demo.wires build/extracted/cml_demo1.spice n1 ... OUT`, on the netlist that
+`signoff extract` wrote at commit b236328, sums the extracted capacitance of each wire, coupling
+included, and gives the same hand lag for each pair. The wire capacitance differs by 0.2 to 0.7 fF within a pair, for hand lags of 0.2 to 0.74 ps. The
 sign agrees with the bench on n1 to n4 (row 0). On row 1 the hand lags are all positive and the
 bench gives both signs. The grounded sum leaves out coupling to nets that switch the other way,
 which counts twice, and the receivers' gate capacitance. We have not found which of the two
