@@ -56,6 +56,14 @@ def test_divider_draws_its_jumpers():
     assert not joined(layout, cell, head(2.00, "bottom"), head(4.88, "top"))
 
 
+def test_jumper_joins_three_heads():
+    text = DIVIDER.replace("sites 13", "sites 20").replace("x=0.50", "x=7.00").replace(
+        "bus A gate", "resistor spare x=0.72 bottom=M top=Y\nbus A gate")
+    layout, cell = render(text, resistors=DIVIDER_NETLIST + [rppd("spare", "Y", "M")])
+    assert joined(layout, cell, head(0.72, "bottom"), head(2.00, "bottom"), head(3.44, "bottom"))
+    assert not joined(layout, cell, head(3.44, "bottom"), head(4.88, "bottom"))
+
+
 def test_resistor_mismatch_is_refused():
     with pytest.raises(draw.DrawError, match="sticks and netlist differ: resistor lower is in the "
                                              "sticks, not in the netlist"):

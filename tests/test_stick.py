@@ -293,14 +293,14 @@ def test_resistor_x_against_the_cell(x, good):
             parse(text)
 
 
-JUMPER_RULE = "net {net} has no bus, so it must join exactly two resistor heads on one side"
+JUMPER_RULE = "net {net} has no bus, so it must join two or more resistor heads on one side"
 
 
 @pytest.mark.parametrize("old, new, net", [
     # on one head only
     ("bottom=VSS top=N", "bottom=VSS top=Y", "N"),
-    # on three heads
-    ("bus A gate", "resistor spare x=1.00 bottom=M top=Y\nbus A gate", "M"),
+    # on three heads, one of them above
+    ("bus A gate", "resistor spare x=1.00 bottom=Y top=M\nbus A gate", "M"),
     # one head below, the other above
     ("bottom=M top=Y", "bottom=Y top=M", "M"),
     ("bottom=VSS top=N", "bottom=N top=VSS", "N"),
@@ -308,6 +308,11 @@ JUMPER_RULE = "net {net} has no bus, so it must join exactly two resistor heads 
 def test_jumper_rule(old, new, net):
     with pytest.raises(StickError, match=JUMPER_RULE.format(net=net)):
         parse(divider((old, new)))
+
+
+def test_jumper_on_three_heads():
+    sticks = parse(divider(("bus A gate", "resistor spare x=1.00 bottom=M top=Y\nbus A gate")))
+    assert sorted(resistor.name for _, resistor in sticks.jumpers()["M"]) == ["middle", "spare", "upper"]
 
 
 def test_strip_net_without_bus_is_no_jumper():

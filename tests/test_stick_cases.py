@@ -25,7 +25,7 @@ def test_cases_are_readable(report):
 
 def test_good_cases_pass(report):
     assert [outcome.name for outcome in report.good] == [
-        "good_and2", "good_bias", "good_buf", "good_divider", "good_inverter",
+        "good_and2", "good_bias", "good_buf", "good_divider", "good_inverter", "good_jumper_three_heads",
     ]
     assert report.good_failures == []
 

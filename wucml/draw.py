@@ -322,14 +322,16 @@ def draw_resistor(canvas, resistor, size, buses, base):
 
 def draw_jumpers(canvas, sticks, heads):
     for net, ends in sticks.jumpers().items():
-        (side, one), (_, other) = ends
-        (x1, y), (x2, y2) = heads[one.name][side], heads[other.name][side]
-        if abs(y - y2) > 1e-6:
-            raise DrawError(f"{sticks.cell}: the jumper of {net} joins heads at y = {y} and {y2} um; "
-                            f"give the two resistors one length")
-        left, right = sorted((x1, x2))
-        for name, places in heads.items():
-            if name not in (one.name, other.name) and left < places[side][0] < right:
+        side = ends[0][0]
+        places = sorted(heads[resistor.name][side] for _, resistor in ends)
+        ys = {y for _, y in places}
+        if len(ys) > 1:
+            raise DrawError(f"{sticks.cell}: the jumper of {net} joins heads at y = "
+                            f"{' and '.join(str(y) for y in sorted(ys))} um; give the resistors one length")
+        joined = {resistor.name for _, resistor in ends}
+        left, right, y = places[0][0], places[-1][0], places[0][1]
+        for name, place in heads.items():
+            if name not in joined and left < place[side][0] < right:
                 raise DrawError(f"{sticks.cell}: the jumper of {net} crosses resistor {name}")
         width, height = RPPD_HEAD_SIZE
         canvas.box("Metal1", left - width / 2, y - height / 2, right + width / 2, y + height / 2)

@@ -73,7 +73,7 @@ class Sticks:
         return found
 
     def jumpers(self):
-        """Nets that only join two resistor heads on the same side, with no bus."""
+        """Nets that only join resistor heads on the same side, with no bus."""
         heads = {}
         for resistor in self.resistors:
             heads.setdefault(resistor.top, []).append(("top", resistor))
@@ -265,8 +265,8 @@ def _check_resistors(sticks, source, width):
             raise StickError(f"{where}: resistor {resistor.name} has {resistor.top} at both heads")
     for net, ends in sticks.jumpers().items():
         sides = {side for side, _ in ends}
-        if len(ends) != 2 or len(sides) != 1:
-            raise StickError(f"{source}: net {net} has no bus, so it must join exactly two "
+        if len(ends) < 2 or len(sides) != 1:
+            raise StickError(f"{source}: net {net} has no bus, so it must join two or more "
                              f"resistor heads on one side")
 
 
