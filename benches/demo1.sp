@@ -1,4 +1,4 @@
-wucml demo1: cml_demo1 buffer chain, swing, delay and the skew of each routed pair
+wucml demo1: cml_demo1 chain of buffers and the AND2 gate, swing, delay and the skew of each routed pair
 .tran 1p 6n
 
 * SUPPLY AND BIAS; the block has its own cml_bias, the driver and load share another
@@ -11,7 +11,9 @@ xbias iref_ext vbn vbp vdd 0 cml_bias
 va a 0 pulse({vdd} {vdd - 0.3} 1n 20p 20p 980p 2n)
 va_n a_n 0 pulse({vdd - 0.3} {vdd} 1n 20p 20p 980p 2n)
 xdrive a a_n in in_n vbn vbp vdd 0 cml_buf
-xdemo in in_n out out_n iref vdd 0 cml_demo1
+ven en 0 {vdd}
+ven_n en_n 0 {vdd - 0.3}
+xdemo in in_n en en_n out out_n iref vdd 0 cml_demo1
 xload out out_n z z_n vbn vbp vdd 0 cml_buf
 
 .control
@@ -28,15 +30,15 @@ let swing_out_n = out_n_high - out_n_low
 echo "swing_v = $&swing_out"
 echo "swing_v = $&swing_out_n"
 
-* CHAIN DELAY, SECOND PERIOD; the chain has 12 buffers
+* CHAIN DELAY, SECOND PERIOD; the chain has 12 buffers and the AND2 gate, enabled
 let input = v(in) - v(in_n)
 let output = v(out) - v(out_n)
 meas tran fall trig input val=0 fall=2 targ output val=0 fall=2
 meas tran rise trig input val=0 rise=2 targ output val=0 rise=2
 let fall_ps = 1e12 * fall
 let rise_ps = 1e12 * rise
-let stage_fall_ps = fall_ps / 12
-let stage_rise_ps = rise_ps / 12
+let stage_fall_ps = fall_ps / 13
+let stage_rise_ps = rise_ps / 13
 echo "chain_delay_ps = $&fall_ps"
 echo "chain_delay_ps = $&rise_ps"
 echo "stage_delay_ps = $&stage_fall_ps"
@@ -46,7 +48,7 @@ echo "stage_delay_ps = $&stage_rise_ps"
 * A wire's lag behind its partner, each at its own mid level, changes sign between the edges where
 * it comes from the cell's rise and fall, and keeps it where it comes from the wires. Half the sum
 * of the two edges' lags is the routing's part, half the difference the cell's.
-foreach net xdemo.n1 xdemo.n2 xdemo.n3 xdemo.n4 xdemo.n5 xdemo.n6 xdemo.n7 xdemo.n8 xdemo.n9 xdemo.n10 xdemo.n11 out
+foreach net xdemo.n1 xdemo.n2 xdemo.n3 xdemo.n4 xdemo.gated xdemo.n5 xdemo.n6 xdemo.n7 xdemo.n8 xdemo.n9 xdemo.n10 xdemo.n11 out
     let true = v($net)
     let inverted = v({$net}_n)
     meas tran true_high max true from=3n to=6n

@@ -101,6 +101,7 @@ def test_demo1_rows_are_tiled():
 BUFFERS = tuple(chain("buf", "cml_buf", 2, "IN", "OUT"))
 BIAS = Instance("bias", "cml_bias", {"IREF": "IREF"})
 NO_PORT = BUFFERS + (Instance("buf3", "cml_buf", {"B": "OUT"}),)
+UNGATED = tuple(pin for pin in CML_DEMO1.pins if pin.name not in ("EN", "EN_N"))
 
 
 def broken(rows=CML_DEMO1.rows, pins=CML_DEMO1.pins):
@@ -111,7 +112,8 @@ def broken(rows=CML_DEMO1.rows, pins=CML_DEMO1.pins):
     (broken((BUFFERS, ())), plan, TableError, "every row needs at least one instance"),
     (broken(()), plan, TableError, "every row needs at least one instance"),
     (broken((BUFFERS, BUFFERS[:1])), plan, TableError, "the instance name buf1 is used twice"),
-    (broken((BUFFERS + (BIAS,), (Instance("x1", "cml_nothing"),))), plan, KeyError, "unknown cell 'cml_nothing'"),
+    (broken((BUFFERS + (BIAS,), (Instance("x1", "cml_nothing"),)), UNGATED), plan, KeyError,
+     "unknown cell 'cml_nothing'"),
     (broken((NO_PORT,)), write_verilog, DemoError, "buf3: cml_buf has no port B"),
     (broken((NO_PORT,)), write_cdl, DemoError, "buf3: cml_buf has no port B"),
 ])
@@ -127,7 +129,7 @@ VDDA = CML_DEMO1.pins + (dataclasses.replace(CML_DEMO1.pins[-1], name="VDDA"),)
 
 
 @pytest.mark.parametrize("block, words", [
-    (broken((CML_DEMO1.rows[0], (MISREAD,) + CML_DEMO1.rows[1][1:])), r"nets with one end only: n4 \(buf4 Y\), m4 \(buf5 A\)"),
+    (broken((CML_DEMO1.rows[0], (MISREAD,) + CML_DEMO1.rows[1][1:])), r"nets with one end only: gated \(gate Y\), m4 \(buf5 A\)"),
     (broken((CML_DEMO1.rows[0] + CML_DEMO1.rows[1],)), "pin OUT is beside row 1, which the block lacks"),
     (broken(pins=BOTTOM), "pin IREF is on side 'bottom'"),
     (broken(pins=VDDA), "pin VDDA is on top"),
@@ -139,7 +141,7 @@ def test_table_fault_is_named(block, words):
 
 # FLOORPLAN
 def test_core_too_narrow_for_a_strap_group_fails():
-    pins = tuple(dataclasses.replace(pin, row=0) for pin in CML_DEMO1.pins if pin.name != "IREF")
+    pins = tuple(dataclasses.replace(pin, row=0) for pin in UNGATED if pin.name != "IREF")
     short = Block("cml_short", pins, (tuple(chain("buf", "cml_buf", 1, "IN", "OUT")),))
     with pytest.raises(FloorplanError, match="no room for a strap group"):
         plan(short).straps()
@@ -270,7 +272,7 @@ def test_demo_bad_input_fails_in_one_line_and_writes_nothing(tmp_path, problem, 
 # BENCH AGAINST THE TABLE
 def test_demo1_bench_probes_every_stage_of_the_chain():
     deck = (Path(__file__).resolve().parents[1] / "benches" / "demo1.sp").read_text()
-    stages = [instance for row in CML_DEMO1.rows for instance in row if instance.cell == "cml_buf"]
+    stages = [instance for row in CML_DEMO1.rows for instance in row if instance.cell in ("cml_buf", "cml_and2")]
     pins = {pin.name for pin in CML_DEMO1.pins}
     outputs = [stage.nets["Y"] for stage in stages]
     probes = [net.lower() if net in pins else f"xdemo.{net}" for net in outputs]

@@ -18,9 +18,28 @@ def _sticks(args):
         orders = netlist_orders(spec.sticks, devices(spec.module()))
         for strip, order in orders.items():
             print(f"  {strip}: {' - '.join(order) if order else 'none, the fingers need more than one strip'}")
+        if spec.kind == "logic":
+            print("\nPull networks, Euler orders of their fingers:")
+            for output, order in pull_orders(spec).items():
+                print(f"  {output}: {' - '.join(order) if order else 'none, the fingers need more than one strip'}")
     else:
         print(f"{spec.name}: {len(spec.sticks.strips)} strips")
     return 0
+
+
+def pull_orders(spec):
+    """Each output's pull network, from the tail that reaches the outputs, as one Euler order."""
+    from .netlist import devices
+    from .network import pull_networks
+    from .stick import euler_order
+    found = devices(spec.module())
+    outputs = tuple(name for name, direction in spec.ports if direction == "output")
+    for device in found:
+        if device.kind == "nmos" and device.g == "VBN":
+            networks = pull_networks(found, device.d, outputs)
+            if all(networks.values()):
+                return {output: euler_order(fingers) for output, fingers in networks.items()}
+    raise ValueError(f"{spec.name}: no tail reaches {' and '.join(outputs)}")
 
 
 def _build(args):

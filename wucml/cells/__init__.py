@@ -38,8 +38,8 @@ class CellSpec:
 
 
 def catalogue():
-    from . import bias, buf, fill, tap
-    cells = [bias.SPEC, buf.SPEC, tap.SPEC, *fill.SPECS]
+    from . import and2, bias, buf, fill, tap
+    cells = [bias.SPEC, buf.SPEC, and2.SPEC, tap.SPEC, *fill.SPECS]
     return {spec.name: spec for spec in cells}
 
 
@@ -52,5 +52,6 @@ def lookup(cell):
 
 
 
+from .and2 import cml_and2  # noqa: E402
 from .bias import cml_bias  # noqa: E402
 from .buf import cml_buf  # noqa: E402

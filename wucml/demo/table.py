@@ -76,7 +76,8 @@ def chain(prefix, cell, count, first, last, start=1):
 
 
 # CML_DEMO1
-# The chain runs left to right along row 0, turns over cml_bias and comes back along row 1.
+# The chain runs left to right along row 0 through the AND2 gate, turns over cml_bias and comes
+# back along row 1.
 CML_LEVEL = "CML, VDD - 0.30 V to VDD"
 
 CML_DEMO1 = Block(
@@ -84,6 +85,8 @@ CML_DEMO1 = Block(
     pins=(
         Pin("IN", "input", "left", 0, CML_LEVEL, "chain input"),
         Pin("IN_N", "input", "left", 0, CML_LEVEL, "chain input, inverted"),
+        Pin("EN", "input", "left", 0, CML_LEVEL, "enable, high passes the chain through cml_and2"),
+        Pin("EN_N", "input", "left", 0, CML_LEVEL, "enable, inverted"),
         Pin("OUT", "output", "left", 1, CML_LEVEL, "chain output, drives one cml_buf"),
         Pin("OUT_N", "output", "left", 1, CML_LEVEL, "chain output, inverted"),
         Pin("IREF", "input", "right", 0, "current, 50 uA sourced into the pin",
@@ -92,7 +95,10 @@ CML_DEMO1 = Block(
         Pin("VSS", "inout", "top", -1, "0 V", "ground"),
     ),
     rows=(
-        (*chain("buf", "cml_buf", 4, "IN", "n4"), Instance("bias", "cml_bias", {"IREF": "IREF"})),
-        tuple(chain("buf", "cml_buf", 8, "n4", "OUT", start=5)),
+        (*chain("buf", "cml_buf", 4, "IN", "n4"),
+         Instance("gate", "cml_and2", {"A": "n4", "A_N": "n4_N", "B": "EN", "B_N": "EN_N",
+                                       "Y": "gated", "Y_N": "gated_N"}),
+         Instance("bias", "cml_bias", {"IREF": "IREF"})),
+        tuple(chain("buf", "cml_buf", 8, "gated", "OUT", start=5)),
     ),
 )

@@ -1,0 +1,127 @@
+import hdl21 as h
+
+from .. import bias, sizing
+from ..draw import draw_logic
+from ..netlist import devices, mos, resistors, rppd
+from ..stick import parse
+from . import SUPPLY_PORTS, CellSpec
+from .buf import SIZES as UNIT
+
+STICKS = """
+cell cml_and2
+sites 55
+strip tails nmos band=tail x=0.50
+  VSS VBN T VBN VSS VBN T VBN VSS VBN T VBN VSS VBN T VBN VSS
+  VBN S VBN VSS VBN S VBN VSS VBN S VBN VSS VBN S VBN VSS
+strip shift_bn nmos band=tail x=15.38
+  S B_N BS B_N S
+strip shift_b nmos band=tail x=22.02
+  S B BS_N B S
+strip upper nmos band=pair x=0.50
+  P A Y_N A P A Y_N A P A_N Y A_N P A_N Y A_N P
+strip lower_b nmos band=pair x=5.40
+  T BS P BS T BS P BS T
+strip lower_bn nmos band=pair x=23.70
+  T BS_N Y BS_N T BS_N Y BS_N T
+strip load pmos band=load x=1.50
+  VDD VBP Y_N VBP VDD VBP Y VBP VDD
+resistor load_bs x=17.60 bottom=C top=BS
+resistor drop x=19.04 bottom=C top=VDD
+resistor load_bsn x=20.48 bottom=C top=BS_N
+bus VBN vbn
+bus B vbn
+bus B_N vbn
+bus VBP vbp
+bus T c1a
+bus S c1b
+bus P c1c
+bus A gate
+bus A_N gate
+bus BS gate
+bus BS_N gate
+bus Y c2a
+bus Y_N c2b
+pin A 4
+pin A_N 5
+pin B_N 39
+pin B 40
+pin Y 3
+pin Y_N 4
+"""
+
+PORTS = [("A", "input"), ("A_N", "input"), ("B", "input"), ("B_N", "input"),
+         ("Y", "output"), ("Y_N", "output"), *SUPPLY_PORTS]
+
+# B reaches the lower pair through a shift stage inside the cell: a pair on its own unit tail with
+# rppd loads whose common node C sits one drop below VDD, so the lower pair's gates (BS, BS_N)
+# sit about 0.1 V below the pins with a 0.39 V swing at ss. The choice and the drives it beat
+# are in doc/headroom.md, from benches/headroom.py.
+SIZES = {
+    "load": UNIT["load"],
+    "upper": sizing.Transistor(8.0, 0.13, 4),
+    "lower": sizing.Transistor(8.0, 0.13, 4),
+    "tail": UNIT["tail"],
+    "shift_pair": sizing.Transistor(4.0, 0.13, 2),
+    "shift_tail": UNIT["tail"],
+}
+RESISTOR_WIDTH = 0.5
+RESISTOR_LENGTHS = {"load": 3.4, "drop": 0.5}
+
+
+def cml_and2(tail=bias.nominal):
+    if tail != bias.nominal:
+        raise ValueError(f"cml_and2 is drawn for bias.nominal only, not {tail}")
+    load, upper, lower, unit = SIZES["load"], SIZES["upper"], SIZES["lower"], SIZES["tail"]
+    pair, current = SIZES["shift_pair"], SIZES["shift_tail"]
+
+    def nmos(size):
+        return mos("nmos", size.width, size.length, size.fingers)
+
+    def pmos(size):
+        return mos("pmos", size.width, size.length, size.fingers)
+
+    def resistor(kind):
+        return rppd(RESISTOR_WIDTH, RESISTOR_LENGTHS[kind])
+
+    @h.module
+    class cml_and2:
+        A, A_N, B, B_N, VBN, VBP = h.Inputs(6)
+        Y, Y_N = h.Outputs(2)
+        VDD, VSS = h.Inouts(2)
+        P, T, BS, BS_N, C, S = h.Signals(6)
+
+        # OUTPUT STAGE
+        load_y = pmos(load)(d=Y, g=VBP, s=VDD, b=VDD)
+        load_yn = pmos(load)(d=Y_N, g=VBP, s=VDD, b=VDD)
+        upper_a = nmos(upper)(d=Y_N, g=A, s=P, b=VSS)
+        upper_an = nmos(upper)(d=Y, g=A_N, s=P, b=VSS)
+        lower_b = nmos(lower)(d=P, g=BS, s=T, b=VSS)
+        lower_bn = nmos(lower)(d=Y, g=BS_N, s=T, b=VSS)
+        tail = nmos(unit)(d=T, g=VBN, s=VSS, b=VSS)
+
+        # SHIFT STAGE
+        drop = resistor("drop")(p=VDD, n=C, b=VSS)
+        load_bs = resistor("load")(p=C, n=BS, b=VSS)
+        load_bsn = resistor("load")(p=C, n=BS_N, b=VSS)
+        shift_b = nmos(pair)(d=BS_N, g=B, s=S, b=VSS)
+        shift_bn = nmos(pair)(d=BS, g=B_N, s=S, b=VSS)
+        shift_tail = nmos(current)(d=S, g=VBN, s=VSS, b=VSS)
+
+    return cml_and2
+
+
+def _draw(layout, template):
+    module = cml_and2()
+    return draw_logic(layout, SPEC.sticks, devices(module), template, resistors(module))
+
+
+SPEC = CellSpec(
+    name="cml_and2",
+    kind="logic",
+    ports=PORTS,
+    module=cml_and2,
+    draw=_draw,
+    sites=55,
+    function={"Y": "A & B", "Y_N": "~(A & B)"},
+    sticks=parse(STICKS, "cml_and2 sticks"),
+)
