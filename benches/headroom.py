@@ -46,6 +46,7 @@ ROWS = {
     "shift200_bleed": Row("drive_shift", {**CORE, **SHIFT200, "bleed_w": "2u"}),
     # the lower pair's gates as shift200 sets them, with no shift stage in the way
     "ideal": Row("drive_ideal", {**CORE, "ideal_shift": 0.1, "ideal_gain": 1.3}),
+    "ideal_pin_swing": Row("drive_ideal", {**CORE, "ideal_shift": 0.1, "ideal_gain": 1.0}),
 }
 
 # FIGURES

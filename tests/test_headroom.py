@@ -10,7 +10,8 @@ headroom = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(headroom)
 
 NEEDED = {"pin8", "pin24", "follower", "shift_pmos", "rc_shift",
-          "shift100", "shift200", "shift300", "shift200_bleed", "ideal"}
+          "shift100", "shift200", "shift300", "shift200_bleed", "ideal",
+          "ideal_pin_swing"}
 
 LOG = """\
 Circuit: headroom shift200 ss

@@ -54,8 +54,8 @@ PORTS = [("A", "input"), ("A_N", "input"), ("B", "input"), ("B_N", "input"),
 
 # B reaches the lower pair through a shift stage inside the cell: a pair on its own unit tail with
 # rppd loads whose common node C sits one drop below VDD, so the lower pair's gates (BS, BS_N)
-# sit about 0.1 V below the pins with a 0.39 V swing at ss. The choice and the drives it beat
-# are in doc/headroom.md, from benches/headroom.py.
+# sit 0.11 V below the pins with a 0.35 V swing at ss. The choice and the drives it beat are in
+# doc/headroom.md, from benches/headroom.py.
 SIZES = {
     "load": UNIT["load"],
     "upper": sizing.Transistor(8.0, 0.13, 4),
