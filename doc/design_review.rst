@@ -73,8 +73,10 @@ The plan was changed for every row, and no requirement or limit was eased.
        e915511 (``doc/bias.md``). No tail of a sensible size stays within
        5% between those two voltages, so ``cml_buf`` holds its tail drain at the three-device
        value with a series device, and the project's ``buf_tail_match`` row compares its tail
-       with a unit tail at that value. ``and2_tail`` and ``latch_tail`` are covered when those
-       cells land.
+       with a unit tail at that value. ``and2_tail`` (192.9 to 200.3 uA at ss, 208.6 to 214.4 uA
+       at tt) and the project's ``and2_tail_match`` (at most 3.3% from the ``cml_buf`` it drives)
+       hold in every input state, extracted, in the sign-off run of commit 093c78f
+       (``doc/headroom.md``). ``latch_tail`` is covered when the latch lands.
    * - L2
      - IREF into an rppd swing target gives 0.301 V at tt and 0.337 V at ss, outside
        ``bias_swing``.
@@ -88,7 +90,9 @@ The plan was changed for every row, and no requirement or limit was eased.
        arcs from B, CK and S cannot be measured.
      - high
      - Every pin uses one level. A cell shifts the level internally, ahead of each lower pair.
-     - Covered when ``cml_and2`` and ``cml_latch`` land with Liberty (signoff arcs on both).
+     - Partly covered. ``cml_and2`` shifts B inside the cell, and its ``and2`` bench measures the
+       lower arc from B at the pin level (``and2_delay_lower``, sign-off run of commit 093c78f).
+       signoff arcs on ``cml_and2`` and ``cml_latch`` are covered when Liberty lands.
    * - L4
      - The O1 failure, reached through a fresh CI checkout whose file times carry no build
        order.
@@ -134,8 +138,9 @@ The plan was changed for every row, and no requirement or limit was eased.
      - high
      - The ss stack budget is stated in numbers, and a headroom bench at ss with the mirror VBN
        runs before any stacked cell is drawn.
-     - Covered when the headroom bench lands with ``cml_bias`` (``doc/headroom.md``), ahead of
-       ``cml_and2``.
+     - ``benches/headroom.py`` at tt and ss with the VBN and VBP of ``cml_bias``, run at commit
+       d3b8031 before the figures of the drawn cell (``doc/headroom.md``). The chosen drive keeps
+       the tail at 193 to 200 uA and the swing at 0.269 V or more at ss on the schematic.
    * - B5
      - Each fault reran whole checks over every cell.
      - medium
@@ -206,8 +211,9 @@ plan was changed for every row, and no requirement or limit was eased.
      - high
      - The headroom study must meet swing, tail and the lower arc, shift included, together at
        ss, paying in current where it must, before the AND2 is drawn.
-     - Covered when the headroom study lands (``doc/headroom.md`` bench at ss and the spec row
-       ``and2_delay_lower``).
+     - ``benches/headroom.py`` at commit d3b8031 and ``and2_delay_lower`` in the sign-off run of
+       commit 093c78f. Not met: no drive meets 60 ps with the swing in bounds. The drawn cell takes
+       99.4 ps at ss extracted, and the row stays pending with its figures (``doc/headroom.md``).
    * - R2
      - 4:1 mirror tails at ss give 147 to 165 uA at 0.15 V and 178 to 192 uA at 0.25 V. The
        AND2's tail node sits near 0.23 to 0.27 V and the buffer's at 0.37 V, so the AND2's tail
@@ -218,22 +224,28 @@ plan was changed for every row, and no requirement or limit was eased.
      - ``bias.tail_ua`` at 0.25 V and 0.37 V (spec row ``bias_tail``), ``buf_tail`` and the
        project's ``buf_tail_match`` at tt and ss, in the sign-off run of commit
        e915511. ``cml_buf`` holds its tail drain with a series device whose gate is on VDD.
+       ``cml_and2``'s tail node stays at 0.256 V or more at ss with shift plus lower-pair VGS at
+       0.824 V (``benches/headroom.py``, commit d3b8031), and ``and2_tail_match`` holds within
+       3.3% extracted (sign-off run of commit 093c78f).
    * - R3
      - A resistive shift with a feed-forward capacitor needs about 250 fF a side (170 um2 of
        cmim on Metal5 and TopMetal1), and its standing current through the driver's load makes
        the pin level depend on fanout.
      - medium
      - The option is dropped.
-     - Covered when the headroom study lands (``doc/headroom.md`` lists it as rejected, with the
-       numbers).
+     - Row ``rc_shift`` of ``benches/headroom.py`` (commit d3b8031), with an ideal 250 fF
+       capacitor: 59 ps on the lower arc but 0.243 V of swing at ss. Rejected in
+       ``doc/headroom.md``. The cmim's area and the fanout effect were not simulated.
    * - R4
      - A shift stage with PMOS loads on VBP whose source sits 0.15 V below VDD carries about
        90 uA at ss, because the load saturates, not its 200 uA tail.
      - high
      - Shift-stage loads and drop are rppd, so shift and swing are ratios of like resistors
        times the mirrored current.
-     - Covered when the headroom study lands (shift-stage swing and output low benched at ss in
-       ``doc/headroom.md``).
+     - Row ``shift_pmos`` of ``benches/headroom.py`` (commit d3b8031). With the bias cell's own
+       VBP (about 0.17 V at ss) the PMOS loads carried 182 uA, not 90 uA, so the case as written
+       did not reproduce. The option still fails: its low level of 0.25 V starves both tails and
+       leaves 0.21 to 0.25 V of output swing. The rppd shift stage is drawn.
    * - R5
      - IREF is a current, so a ratio of like resistors only divides VDD. Set to 0.300 V at tt,
        it reads 0.270 V at ss, on the floor. IREF times rppd rises about 12% at ss.
