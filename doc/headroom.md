@@ -131,10 +131,13 @@ extract` at tt and ss. The bench is the study's, with the drawn cell in place of
 The lower arc's falling edge took 68.7 ps at tt and 72.9 ps at ss. The upper arc's falling edge
 took 35.4 and 37.1 ps.
 
-The bench reads the tail current through a replica of the unit tail held at the cell's tail node.
-On the schematic at ss (`signoff sim signoff/wucml.toml and2 --corner ss --schematic` at commit
-093c78f) that replica read 192.95 to 200.22 uA, and the study's zero-volt source in series with
-the core's tail read 193 to 200 uA in the same states.
+The bench and the study were checked against each other on the schematic at ss, with
+`signoff sim signoff/wucml.toml and2 --corner ss --schematic` at commit 093c78f, which runs the
+cell's CDL in place of the study's core. The bench gave swings of 0.269 to 0.326 V, lower arcs of
+61.2 and 83.8 ps and upper arcs of 33.7 and 30.7 ps, as the shift200 row does to the last digit
+it prints. The bench reads the tail current through a replica of the unit tail held at the
+cell's tail node, and that replica read 192.95 to 200.22 uA, where the study's zero-volt source in
+series with the core's tail read 193 to 200 uA.
 
 ## What is not met
 
