@@ -1,9 +1,18 @@
 from dataclasses import dataclass, field
 from typing import Callable, Optional
 
+from ..netlist import mos
 from ..stick import Sticks, register
 
 SUPPLY_PORTS = [("VBN", "input"), ("VBP", "input"), ("VDD", "inout"), ("VSS", "inout")]
+
+
+def nmos(size):
+    return mos("nmos", size.width, size.length, size.fingers)
+
+
+def pmos(size):
+    return mos("pmos", size.width, size.length, size.fingers)
 
 
 class UnknownCell(KeyError):

@@ -2,9 +2,9 @@ import hdl21 as h
 
 from .. import bias, sizing
 from ..draw import draw_logic
-from ..netlist import devices, mos, resistors, rppd
+from ..netlist import devices, resistors, rppd
 from ..stick import parse
-from . import SUPPLY_PORTS, CellSpec
+from . import SUPPLY_PORTS, CellSpec, nmos, pmos
 from .buf import SIZES as UNIT
 
 STICKS = """
@@ -73,12 +73,6 @@ def cml_and2(tail=bias.nominal):
         raise ValueError(f"cml_and2 is drawn for bias.nominal only, not {tail}")
     load, upper, lower, unit = SIZES["load"], SIZES["upper"], SIZES["lower"], SIZES["tail"]
     pair, current = SIZES["shift_pair"], SIZES["shift_tail"]
-
-    def nmos(size):
-        return mos("nmos", size.width, size.length, size.fingers)
-
-    def pmos(size):
-        return mos("pmos", size.width, size.length, size.fingers)
 
     def resistor(kind):
         return rppd(RESISTOR_WIDTH, RESISTOR_LENGTHS[kind])

@@ -2,9 +2,9 @@ import hdl21 as h
 
 from .. import bias, sizing
 from ..draw import draw_logic
-from ..netlist import devices, mos, resistors, rppd
+from ..netlist import devices, resistors, rppd
 from ..stick import parse
-from . import CellSpec
+from . import CellSpec, nmos, pmos
 from .buf import SIZES as UNIT
 
 STICKS = """
@@ -85,12 +85,6 @@ def cml_bias(tail=bias.nominal):
     load, pair, series, unit = UNIT["load"], UNIT["pair"], UNIT["series"], UNIT["tail"]
     ref, amp_tail, amp_input = SIZES["reference"], SIZES["amp_tail"], SIZES["amp_input"]
     amp_load, amp_sink, decap = SIZES["amp_load"], SIZES["amp_sink"], SIZES["decap"]
-
-    def nmos(size):
-        return mos("nmos", size.width, size.length, size.fingers)
-
-    def pmos(size):
-        return mos("pmos", size.width, size.length, size.fingers)
 
     module = h.Module(name="cml_bias")
     for name, direction in PORTS:

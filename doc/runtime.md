@@ -4,7 +4,32 @@ CI must end within 60 minutes, also on a machine with 2 cores. We time each step
 (the command `.ci/run` calls) on a clean clone with an empty HOME, once on all 8 cores of the
 development machine and once under `taskset -c 0,1`. Each issue renews this table.
 
-## Commit 3dd1708
+## Commit 69f90cd
+
+Both runs were made on 2026-12-19 from a clean clone of commit 69f90cd, one after the other, with
+`make STEP` for each step in turn, timed with the shell clock to a tenth of a second by a short
+loop that was not committed. `make signoff` builds the cells and the block again before it runs
+the sign-off, so its figure includes those two steps. During the 2-core run, `make views` ran
+once on the work tree for about ten seconds on any core. Which step it overlapped was not
+recorded.
+
+| step | 8 cores (s) | 2 cores (s) | target on 2 cores |
+|---|---|---|---|
+| `make setup`, two venvs | 37.9 | 35.2 | 4 min |
+| `make build`, seven cells | 1.4 | 1.4 | 1 min |
+| `make demo`, `cml_demo1` tiled, routed and merged | 4.6 | 4.1 | 6 min |
+| `make pytest`, 488 tests | 17.8 | 13.9 | |
+| `make sticks`, stick-case report | 1.0 | 0.8 | |
+| `make signoff`, `signoff run` whole | 52.2 | 112.7 | 25 min |
+| total | 114.9 | 168.1 | 55 min |
+
+`cml_and2` joined the sign-off as a cell, in the block and with the `and2` bench at tt and ss.
+In the 2-core run, spec and logic each took 101 s (90 s at commit 3dd1708), routed 40 s,
+drc 36 s and abutment 28 s. These checks run side by side. The two faults took 7 s. The
+headroom study (`benches/headroom.py`, 22 runs) is not part of CI. It took 17 s with four jobs on
+8 cores at commit d3b8031. The Liberty pass is not built yet and takes no time in this run.
+
+## Commit 3dd1708 (earlier)
 
 Both runs were made on 2026-12-19 from a clean clone of commit 3dd1708, one after the other, with
 `make STEP` for each step in turn, timed with the shell clock to a tenth of a second by a short
