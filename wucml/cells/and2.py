@@ -9,7 +9,7 @@ from .buf import SIZES as UNIT
 
 STICKS = """
 cell cml_and2
-sites 55
+sites 49
 strip tails nmos band=tail x=0.50
   VSS VBN T VBN VSS VBN T VBN VSS VBN T VBN VSS VBN T VBN VSS
   VBN S VBN VSS VBN S VBN VSS VBN S VBN VSS VBN S VBN VSS
@@ -21,9 +21,9 @@ strip upper nmos band=pair x=0.50
   P A Y_N A P A Y_N A P A_N Y A_N P A_N Y A_N P
 strip lower_b nmos band=pair x=5.40
   T BS P BS T BS P BS T
-strip lower_bn nmos band=pair x=23.70
-  T BS_N Y BS_N T BS_N Y BS_N T
-strip load pmos band=load x=1.50
+strip lower_bn nmos band=pair x=9.16
+  Y BS_N T BS_N Y BS_N T BS_N Y
+strip load pmos band=load x=1.01
   VDD VBP Y_N VBP VDD VBP Y VBP VDD
 resistor load_bs x=17.60 bottom=C top=BS
 resistor drop x=19.04 bottom=C top=VDD
@@ -38,9 +38,9 @@ bus P c1c
 bus A gate
 bus A_N gate
 bus BS gate
-bus BS_N gate
 bus Y c2a
 bus Y_N c2b
+bus BS_N c2b
 pin A 4
 pin A_N 5
 pin B_N 39
@@ -115,7 +115,7 @@ SPEC = CellSpec(
     ports=PORTS,
     module=cml_and2,
     draw=_draw,
-    sites=55,
+    sites=49,
     function={"Y": "A & B", "Y_N": "~(A & B)"},
     sticks=parse(STICKS, "cml_and2 sticks"),
 )
