@@ -144,14 +144,20 @@ def draw_with(text, devices=None):
     return draw.draw_logic(layout, parse(text), devices or read_devices(cml_buf()))
 
 
-def test_gate_just_inside_the_keepout_fails():
-    # the tail's first gate sits at 0.84 um; 0.35 um further left it is at 0.49 um
-    with pytest.raises(draw.DrawError, match="within 0.5 um"):
-        draw_with(buf_sticks(**{"band=tail x=0.50": "band=tail x=0.15"}))
+@pytest.mark.parametrize("replace", [
+    {"band=tail x=0.50": "band=tail x=0.49"},
+    # the series strip's Activ ends 8.14 um from the left of the 8.64 um cell at x = 6.82
+    {"band=pair x=6.66": "band=pair x=6.83"},
+])
+def test_activ_just_inside_the_keepout_fails(replace):
+    with pytest.raises(draw.DrawError, match="within 0.5 um of the cell's side"):
+        draw_with(buf_sticks(**replace))
 
 
-def test_gate_at_the_keepout_passes():
-    draw_with(buf_sticks(**{"band=tail x=0.50": "band=tail x=0.16"}))
+@pytest.mark.parametrize("replace", [{"band=tail x=0.50": "band=tail x=0.50"},
+                                     {"band=pair x=6.66": "band=pair x=6.82"}])
+def test_activ_at_the_keepout_passes(replace):
+    draw_with(buf_sticks(**replace))
 
 
 def test_pair_pins_apart_fail():

@@ -124,12 +124,12 @@ def draw_strip(canvas, strip, sizes, buses):
     groups, finger, lengths, centres, gates = _strip_geometry(strip, sizes, t)
     bottom, top, side = t.band(strip.band, finger)
 
-    # gates keep clear of the sides, for a fill cell's GatPoly dummy next door
+    # Activ, and so every gate, keeps clear of the sides, for a fill cell's GatPoly dummy next door
     width = canvas.tpl.width(canvas.sites)
-    for x, length in zip(gates, lengths):
-        if x - length / 2 < t.gate_keepout - 1e-6 or x + length / 2 > width - t.gate_keepout + 1e-6:
-            raise DrawError(f"strip {strip.name}: a gate at x = {x} um lies within "
-                            f"{t.gate_keepout} um of the cell's side")
+    left, right = strip.x, round(centres[-1] + t.contact_column, 3)
+    if left < t.gate_keepout - 1e-6 or right > width - t.gate_keepout + 1e-6:
+        raise DrawError(f"strip {strip.name}: its Activ spans x = {left} to {right} um, within "
+                        f"{t.gate_keepout} um of the cell's side")
 
     # devices, one PCell per column group
     for group in groups:

@@ -193,8 +193,8 @@ def markdown(t=tpl):
         "labelled on adjacent tracks.",
         f"- Gates of the kit's `nmos` and `pmos` PCells are joined by a GatPoly bar {t.bar} um high, "
         f"{t.endcap} um beyond the Activ, contacted over a diffusion whose strap leaves on the other side.",
-        f"- Every gate stays {t.gate_keepout} um from the cell's sides, so that a fill cell's GatPoly dummy meets "
-        "GFil.f against any neighbour.",
+        f"- Every gate and every Activ stays {t.gate_keepout} um from the cell's sides, so that a fill cell's "
+        "GatPoly dummy meets GFil.d and GFil.f against any neighbour.",
         "",
         "## Wells, implants and taps",
         "",

@@ -9,7 +9,7 @@ from .buf import SIZES as UNIT
 
 STICKS = """
 cell cml_and2
-sites 49
+sites 50
 strip tails nmos band=tail x=0.50
   VSS VBN T VBN VSS VBN T VBN VSS VBN T VBN VSS VBN T VBN VSS
   VBN S VBN VSS VBN S VBN VSS VBN S VBN VSS VBN S VBN VSS
@@ -115,7 +115,7 @@ SPEC = CellSpec(
     ports=PORTS,
     module=cml_and2,
     draw=_draw,
-    sites=49,
+    sites=50,
     function={"Y": "A & B", "Y_N": "~(A & B)"},
     sticks=parse(STICKS, "cml_and2 sticks"),
 )

@@ -34,7 +34,7 @@ Heights are from the cell's bottom edge, in um. Fingers narrower than the band a
 - VBN and VBP each run on a Metal3 track over the full width and join along a row by abutment. They never lie on a shared edge.
 - Inside a cell, straps on the diffusions are vertical Metal1 and the nets are joined by horizontal Metal2 buses. A pin is the Metal2 bus of its net, labelled on a Metal2 track (the first at 0.24 um, then every 0.48 um). The two pins of a pair are labelled on adjacent tracks.
 - Gates of the kit's `nmos` and `pmos` PCells are joined by a GatPoly bar 0.3 um high, 0.18 um beyond the Activ, contacted over a diffusion whose strap leaves on the other side.
-- Every gate stays 0.5 um from the cell's sides, so that a fill cell's GatPoly dummy meets GFil.f against any neighbour.
+- Every gate and every Activ stays 0.5 um from the cell's sides, so that a fill cell's GatPoly dummy meets GFil.d and GFil.f against any neighbour.
 
 ## Wells, implants and taps
 
