@@ -75,7 +75,7 @@ The plan was changed for every row, and no requirement or limit was eased.
        value with a series device, and the project's ``buf_tail_match`` row compares its tail
        with a unit tail at that value. ``and2_tail`` (192.9 to 200.3 uA at ss, 208.6 to 214.4 uA
        at tt) and the project's ``and2_tail_match`` (at most 3.3% from the ``cml_buf`` it drives)
-       hold in every input state, extracted, in the sign-off run of commit 093c78f
+       hold in every input state, extracted, in the sign-off run of commit 19c212d
        (``doc/headroom.md``). ``latch_tail`` is covered when the latch lands.
    * - L2
      - IREF into an rppd swing target gives 0.301 V at tt and 0.337 V at ss, outside
@@ -91,7 +91,7 @@ The plan was changed for every row, and no requirement or limit was eased.
      - high
      - Every pin uses one level. A cell shifts the level internally, ahead of each lower pair.
      - Partly covered. ``cml_and2`` shifts B inside the cell, and its ``and2`` bench measures the
-       lower arc from B at the pin level (``and2_delay_lower``, sign-off run of commit 093c78f).
+       lower arc from B at the pin level (``and2_delay_lower``, sign-off run of commit 19c212d).
        signoff arcs on ``cml_and2`` and ``cml_latch`` are covered when Liberty lands.
    * - L4
      - The O1 failure, reached through a fresh CI checkout whose file times carry no build
@@ -212,8 +212,8 @@ plan was changed for every row, and no requirement or limit was eased.
      - The headroom study must meet swing, tail and the lower arc, shift included, together at
        ss, paying in current where it must, before the AND2 is drawn.
      - ``benches/headroom.py`` at commit d3b8031 and ``and2_delay_lower`` in the sign-off run of
-       commit 093c78f. Not met: no drive meets 60 ps with the swing in bounds. The drawn cell takes
-       99.4 ps at ss extracted, and the row stays pending with its figures (``doc/headroom.md``).
+       commit 19c212d. Not met: no drive meets 60 ps with the swing in bounds. The drawn cell takes
+       100.5 ps at ss extracted, and the row stays pending with its figures (``doc/headroom.md``).
    * - R2
      - 4:1 mirror tails at ss give 147 to 165 uA at 0.15 V and 178 to 192 uA at 0.25 V. The
        AND2's tail node sits near 0.23 to 0.27 V and the buffer's at 0.37 V, so the AND2's tail
@@ -226,7 +226,7 @@ plan was changed for every row, and no requirement or limit was eased.
        e915511. ``cml_buf`` holds its tail drain with a series device whose gate is on VDD.
        ``cml_and2``'s tail node stays at 0.256 V or more at ss with shift plus lower-pair VGS at
        0.824 V (``benches/headroom.py``, commit d3b8031), and ``and2_tail_match`` holds within
-       3.3% extracted (sign-off run of commit 093c78f).
+       3.3% extracted (sign-off run of commit 19c212d).
    * - R3
      - A resistive shift with a feed-forward capacitor needs about 250 fF a side (170 um2 of
        cmim on Metal5 and TopMetal1), and its standing current through the driver's load makes

@@ -24,16 +24,16 @@ ones, or sign-off fails.
 |---|---|---|---|
 | `cml_bias` | IREF (50 uA) in, VBN and VBP out | 70 | 395.14 |
 | `cml_buf` | Y = A | 18 | 101.61 |
-| `cml_and2` | Y = A & B, B through a shift stage inside the cell | 55 | 310.46 |
+| `cml_and2` | Y = A & B, B through a shift stage inside the cell | 50 | 282.24 |
 | `cml_tap` | substrate and NWell ties | 3 | 16.93 |
 | `cml_fill_1`, `cml_fill_4`, `cml_fill_8` | fill, with density dummies in the wider two | 1, 4, 8 | 5.64, 22.58, 45.16 |
 
-The block `cml_demo1` (105.12 um x 26.04 um, two rows) holds `cml_bias` and a chain of twelve
+The block `cml_demo1` (102.72 um x 26.04 um, two rows) holds `cml_bias` and a chain of twelve
 `cml_buf` with a `cml_and2` gate in it, placed and routed by OpenROAD. Its pins are in
 `demo/cml_demo1.pins.md`.
 
 Areas are the `area_um2` figures of `signoff run signoff/wucml.toml` at commit e915511, and at
-commit 093c78f for `cml_and2`. One `cml_bias` feeds at most 64 unit cells (`doc/bias.md`).
+commit 19c212d for `cml_and2`. One `cml_bias` feeds at most 64 unit cells (`doc/bias.md`).
 Sign-off runs `benches/bias.sp`, `benches/buf.sp`, `benches/and2.sp` and `benches/demo1.sp` on
 the extracted cells at tt and ss. The AND2's lower-pair drive was chosen by the study
 `benches/headroom.py` (`doc/headroom.md`). The other decks in `benches/` are design studies, each

@@ -41,19 +41,19 @@ netlist that `signoff extract` writes for it.
 
 | figure | value |
 |---|---|
-| die | 105.12 um x 26.04 um (2737.3 um2) |
-| rows | 2, of 209 sites each |
-| instances | 33: 12 `cml_buf`, 1 `cml_and2`, 1 `cml_bias`, 8 `cml_tap`, 5 `cml_fill_1`, 6 `cml_fill_8` |
+| die | 102.72 um x 26.04 um (2674.8 um2) |
+| rows | 2, of 204 sites each |
+| instances | 32: 12 `cml_buf`, 1 `cml_and2`, 1 `cml_bias`, 8 `cml_tap`, 4 `cml_fill_1`, 1 `cml_fill_4`, 5 `cml_fill_8` |
 | nets in the DEF | 31 |
-| signal wire | 562 um (Metal2 66 um, Metal3 487 um, Metal4 9 um), 61 vias |
-| detailed routing violations | 24 after the first iteration, none at the end |
-| `wucml demo`, whole | 3.1 s |
+| signal wire | 578 um (Metal2 61 um, Metal3 503 um, Metal4 13 um), 61 vias |
+| detailed routing violations | 21 after the first iteration, none at the end |
+| `wucml demo`, whole | 3.3 s |
 
-The figures are from `wucml demo` at commit 395b00b (`build/demo/route.log`). Two runs at that
+The figures are from `wucml demo` at commit 19c212d (`build/demo/route.log`). Two runs at that
 commit, with one and with two threads, wrote the same DEF. The AND2 widened row 0 from 153 to
-209 sites.
+204 sites.
 
-In the `signoff run` at commit 093c78f, routed passed: each cell in the block equals its
+In the `signoff run` at commit 19c212d, routed passed: each cell in the block equals its
 current drawing, the kit's DRC found no violation, and LVS matched the block.
 
 ## Bench
@@ -61,24 +61,24 @@ current drawing, the kit's DRC found no violation, and LVS matched the block.
 `benches/demo1.sp` drives IN/IN_N from a `cml_buf` and loads OUT/OUT_N with one more, as the `buf`
 bench does for one cell, and holds EN high and EN_N low. The block is fed by its own
 `cml_bias`. The driver and load share a second one. Sign-off runs it on the extracted block at
-tt and ss. Figures are from the `signoff run` at commit 093c78f, except the first two rows of the
+tt and ss. Figures are from the `signoff run` at commit 19c212d, except the first two rows of the
 second table, which are from the run at commit 5c02702 before the AND2 joined.
 
 | figure | tt | ss | spec row |
 |---|---|---|---|
-| output swing (V) | 0.306, 0.303 | 0.274, 0.272 | `demo1_swing`, 0.25 to 0.35 |
-| chain delay, fall and rise (ps) | 474.4, 477.9 | 506.2, 511.8 | |
-| per stage, 13 stages (ps) | 36.5, 36.8 | 38.9, 39.4 | `demo1_stage_delay`, at most 40 |
+| output swing (V) | 0.305, 0.304 | 0.273, 0.272 | `demo1_swing`, 0.25 to 0.35 |
+| chain delay, fall and rise (ps) | 478.5, 481.9 | 510.2, 516.0 | |
+| per stage, 13 stages (ps) | 36.8, 37.1 | 39.2, 39.7 | `demo1_stage_delay`, at most 40 |
 
 | chain | tt (ps) | ss (ps) |
 |---|---|---|
 | twelve buffers, 5c02702, fall and rise | 423.5, 424.7 | 452.3, 453.5 |
 | 12 x `buf` bench delay, 5c02702, fall and rise | 387.9, 387.7 | 409.8, 409.6 |
-| with the AND2, 093c78f, fall and rise | 474.4, 477.9 | 506.2, 511.8 |
-| 12 x `buf` bench plus the AND2's upper arc, fall and rise | 423.3, 426.4 | 446.9, 451.0 |
+| with the AND2, 19c212d, fall and rise | 478.5, 481.9 | 510.2, 516.0 |
+| 12 x `buf` bench plus the AND2's upper arc, fall and rise | 423.0, 425.8 | 446.5, 450.5 |
 
 Before the AND2 joined, the routing added about 3 ps a stage (9% at tt, 10% at ss). With it the
-chain is 51 to 61 ps slower than twelve `buf` delays and one AND2 upper arc, so the wider block
+chain is 55 to 66 ps slower than twelve `buf` delays and one AND2 upper arc, so the wider block
 costs 4 to 5 ps a stage in wiring. The AND2's delay on the chain is its upper arc, because EN
 holds B high. At the earlier commit the 40 um pair n4/n4_N from the end of row 0 up to the start
 of row 1 had the most capacitance (12.5 fF a wire, against 3 to 5 fF elsewhere). That pair now
@@ -110,11 +110,13 @@ half the difference is the cell's.
 A negative value means that the true wire is early. No pair is more than 0.9 ps apart, against
 35 ps a stage. These figures are from the run at commit 5c02702, with the twelve buffers only.
 
-In the run at commit 093c78f every buffer's pair stays within 1.5 ps, but the AND2's output pair
-`gated` is skewed by 8.6 ps at tt and 10.2 ps at ss, its true wire late. Most of that is inside
-the cell: Y carries 8.2 fF of wiring in the extracted `cml_and2` against 2.0 fF on Y_N
-(`doc/headroom.md`), and 0.69 x 1.5 kohm x 6.2 fF is 6.4 ps, or 8.8 ps with the 1.37 factor that
-`benches/skew_check.sp` showed below. The cell's part is much larger: the rising wire crosses its mid level 21 to 44 ps
+In the run at commit 19c212d every buffer's pair stays within 1.7 ps, but the AND2's output pair
+`gated` is skewed by 6.7 ps at tt and 8.4 ps at ss, its true wire late. Inside the cell, Y carries
+the lower pair's B_N drains, which Y_N lacks, and 5.9 fF of wiring against 2.1 fF on Y_N
+(`doc/headroom.md`). The wiring alone gives 0.69 x 1.5 kohm x 3.8 fF = 3.9 ps, or 5.4 ps with
+the 1.37 factor that `benches/skew_check.sp` showed below. We did not measure how the rest
+divides between the drains and the block's wires. The first drawing of the cell (commit 093c78f),
+with 8.2 fF on Y, gave 8.6 and 10.2 ps. The cell's part is much larger: the rising wire crosses its mid level 21 to 44 ps
 before the falling one does. That part is the same for every pair of a chain and does not move
 the differential crossing at which delay is measured.
 
@@ -147,6 +149,7 @@ decides row 1.
 - Density fill, a sealring and the kit's antenna check on the block are not run
   (`brief:shuttle:deck`, `brief:shuttle:antenna`).
 - `cml_latch` joins the table when it is drawn (`brief:demo:first`).
-- The AND2's output pair is skewed by about 10 ps at ss, from its own unequal wiring.
+- The AND2's output pair is skewed by 8.4 ps at ss. Part of it is the cell's unequal wiring and
+  drains.
 - Mismatch between the two wires of a pair is estimated from extracted capacitance only. Wire
   resistance is not extracted (`parasitics = "c"`).

@@ -2,8 +2,8 @@
 
 `cml_and2` is a series-gated AND2 (Y = A & B). A drives the upper pair at the pin level. B drives
 the lower pair through a shift stage inside the cell, so every pin keeps the one CML level (high
-at VDD, low one swing below). The cell is a row cell of 55 sites (26.40 um by 11.76 um,
-310.5 um2) on `wucml_site`.
+at VDD, low one swing below). The cell is a row cell of 50 sites (24.00 um by 11.76 um,
+282.2 um2) on `wucml_site`.
 
 | port | direction | use |
 |---|---|---|
@@ -30,8 +30,10 @@ at VDD, low one swing below). The cell is a row cell of 55 sites (26.40 um by 11
 
 `wucml sticks cml_and2 --show` prints the strips and both pull networks. The tail band holds both
 unit tails in one strip and the two halves of the shift pair. The pair band holds the upper pair
-and the two halves of the lower pair. The three rppd stand between the shift pair's halves, and
-C joins their lower heads on Metal1. B and B_N are Metal2 pins on the VBN track, because the
+and the two halves of the lower pair, the B_N half over the shift tail with its T diffusions
+between the shift tail's S straps. The three rppd stand between the shift pair's halves, and C
+joins their lower heads on Metal1. BS reaches the lower pair on the gate track and BS_N on the
+second Metal2 track above the pair band. B and B_N are Metal2 pins on the VBN track, because the
 shift pair's gates lie in the tail band.
 
 ## Study
@@ -109,30 +111,30 @@ The cost against a cell whose lower pair runs at the pin level is:
 - Current: a second unit tail, 200 uA at ss (213 uA at tt). The cell draws 400 uA, twice a
   `cml_buf`.
 - Area: the shift stage's tail, the two halves of its pair and the three rppd fill the tail band
-  from x = 7.7 um to 23.3 um, 15.6 um of the cell's 26.4 um. The cell is 310.5 um2, against
+  from x = 7.7 um to 23.3 um, 15.6 um of the cell's 24.0 um. The cell is 282.2 um2, against
   101.6 um2 for `cml_buf`.
 - Delay: on the rising lower arc at ss, shift200 takes 84 ps against 50 ps for the ideal shift,
   so the shift stage costs 34 ps.
 
 ## Extracted
 
-The sign-off run at commit 093c78f simulated `benches/and2.sp` on the netlist of `signoff
+The sign-off run at commit 19c212d simulated `benches/and2.sp` on the netlist of `signoff
 extract` at tt and ss. The bench is the study's, with the drawn cell in place of the core, and
 `wucml.char.arcs` names the worst edge and side state of each pair level.
 
 | figure | tt | ss | limit |
 |---|---|---|---|
-| swing, states 00/01/11/10 (V) | 0.340 0.302 0.302 0.328 | 0.328 0.277 0.268 0.314 | 0.25 to 0.35 |
+| swing, states 00/01/11/10 (V) | 0.340 0.302 0.302 0.329 | 0.328 0.278 0.268 0.314 | 0.25 to 0.35 |
 | tail (uA) | 208.6 to 214.4 | 192.9 to 200.3 | 180 to 220 |
-| tail against the driven `cml_buf` (%) | 0.21 to 2.07 | 0.36 to 3.27 | at most 5 |
-| upper arc, worst: A to Y rising, B high (ps) | 38.7 | 41.4 | at most 50 |
-| lower arc, worst: B to Y rising, A high (ps) | 89.1 | 99.4 | at most 60 |
+| tail against the driven `cml_buf` (%) | 0.22 to 2.06 | 0.37 to 3.26 | at most 5 |
+| upper arc, worst: A to Y rising, B high (ps) | 38.1 | 40.9 | at most 50 |
+| lower arc, worst: B to Y rising, A high (ps) | 90.2 | 100.5 | at most 60 |
 
-The lower arc's falling edge took 68.7 ps at tt and 72.9 ps at ss. The upper arc's falling edge
-took 35.4 and 37.1 ps.
+The lower arc's falling edge took 69.2 ps at tt and 73.6 ps at ss. The upper arc's falling edge
+took 35.1 and 36.7 ps.
 
 The bench and the study were checked against each other on the schematic at ss, with
-`signoff sim signoff/wucml.toml and2 --corner ss --schematic` at commit 093c78f, which runs the
+`signoff sim signoff/wucml.toml and2 --corner ss --schematic` at commit 19c212d, which runs the
 cell's CDL in place of the study's core. The bench gave swings of 0.269 to 0.326 V, lower arcs of
 61.2 and 83.8 ps and upper arcs of 33.7 and 30.7 ps, as the shift200 row does to the last digit
 it prints. The bench reads the tail current through a replica of the unit tail held at the
@@ -147,12 +149,15 @@ from the lower pair's B_N device, which feeds Y directly, to the B device, which
 the node P down from where it floated while B was low, about a threshold below the high gate of the
 upper pair, before the upper pair can take the current. Even with an ideal shift the core takes 50
 ps at ss on the schematic. The closest rows were pin8 (63 ps, with 0.218 V of swing) and rc_shift
-(59 ps, with an ideal 250 fF capacitor a side and 0.243 V of swing). The drawn cell takes 99.4 ps
-extracted, 15.6 ps above its schematic (83.8 ps with `signoff sim signoff/wucml.toml and2 --corner
-ss --schematic` at commit 093c78f). We did not split that difference by net. The capacitor lines of
-the cell's `signoff extract` netlist at commit d3b8031 add up to 9.3 fF on T, 8.2 fF on Y, 5.0 fF
-on BS, 4.2 fF on P, 3.2 fF on BS_N and 2.0 fF on Y_N. Y carries four times the wiring of Y_N
-because the lower pair's B_N half, which drains into Y, sits at the far right of the cell.
+(59 ps, with an ideal 250 fF capacitor a side and 0.243 V of swing). The drawn cell takes 100.5 ps
+extracted, 16.7 ps above its schematic (83.8 ps in the schematic run above). We did not split that
+difference by net. The capacitor lines of the cell's `signoff extract` netlist at commit 19c212d
+add up to 5.7 fF on T, 5.9 fF on Y, 4.2 fF on BS, 4.2 fF on P, 3.9 fF on BS_N and 2.1 fF on Y_N. An
+earlier drawing at commit 093c78f, with the B_N half of the lower pair at the far right of the
+cell, had 8.2 fF on Y and 9.3 fF on T and took 99.4 ps.
 
 `cml_demo1` passes its chain through the AND2, enabled by the pins EN and EN_N. Its 13 stages
-average 39.4 ps at ss in the same sign-off run, against the `demo1_stage_delay` bound of 40 ps.
+average 39.7 ps at ss in the same sign-off run, against the `demo1_stage_delay` bound of 40 ps.
+Y is the slower wire of the AND2's output pair. It carries the lower pair's B_N drains besides
+3.8 fF more wiring than Y_N, and in `cml_demo1` the pair's true wire lags by 8.4 ps at ss
+(`doc/demo.md`).
