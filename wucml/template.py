@@ -65,7 +65,7 @@ class Template:
     metal1_space: float = 0.18        # M1.b
     gate_pad: float = 0.32            # Metal1 over a gate contact, wide enough for M1.d alone
     bus_min: float = 0.75             # shortest Metal2 bus, for M2.d
-    gate_keepout: float = 0.50        # gates from the cell's sides
+    gate_keepout: float = 0.50        # Activ, and so gates, from the cell's sides
     diffusion_extra: float = 0.38     # PCell finger pitch less the gate length
     contact_column: float = 0.15      # PCell contact column centre from the Activ's end
     layers: dict = field(default_factory=lambda: dict(LAYERS))
