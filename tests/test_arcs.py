@@ -32,10 +32,15 @@ def test_worst_edge_in_both_orders(first, second):
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_worst_side_state_in_both_orders(order):
-    rows = [("upper", "A", "rise", "B:1 C:0", 40.0), ("upper", "A", "fall", "B:1 C:0", 41.0),
-            ("upper", "A", "rise", "B:1 C:1", 44.5), ("upper", "A", "fall", "B:1 C:1", 39.0)][::order]
-    picked = worst(arcs(*rows), levels=("upper",))
-    assert (picked["upper"].side, picked["upper"].delay_ps) == ("B:1 C:1", 44.5)
+    lines = ["arc upper A rise side B:1,C:0 40.0 ps", "arc upper A fall side B:1,C:0 41.0 ps",
+             "arc upper A rise side B:1,C:1 44.5 ps", "arc upper A fall side B:1,C:1 39.0 ps"][::order]
+    picked = worst(read_arcs(lines), levels=("upper",))
+    assert (picked["upper"].side, picked["upper"].delay_ps) == ("B:1,C:1", 44.5)
+
+
+def test_side_state_with_a_space_fails():
+    with pytest.raises(ArcError, match="not an arc line"):
+        read_arcs(["arc upper A rise side B:1 C:0 40.0 ps"])
 
 
 def test_missing_edge_fails():
