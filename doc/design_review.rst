@@ -138,9 +138,11 @@ The plan was changed for every row, and no requirement or limit was eased.
      - high
      - The ss stack budget is stated in numbers, and a headroom bench at ss with the mirror VBN
        runs before any stacked cell is drawn.
-     - ``benches/headroom.py`` at tt and ss with the VBN and VBP of ``cml_bias``, run at commit
-       d3b8031 before the figures of the drawn cell (``doc/headroom.md``). The chosen drive keeps
-       the tail at 193 to 200 uA and the swing at 0.269 V or more at ss on the schematic.
+     - ``benches/headroom.py`` at tt and ss with the VBN and VBP of ``cml_bias``
+       (``doc/headroom.md``). An uncommitted first version of the same bench chose the drive
+       before ``cml_and2`` was drawn. The committed study ran at commit d3b8031, after the cell
+       was drawn at commit 6f52a62. The chosen drive keeps the tail at 193 to 200 uA and the swing
+       at 0.269 V or more at ss on the schematic.
    * - B5
      - Each fault reran whole checks over every cell.
      - medium
