@@ -105,6 +105,15 @@ def test_template_note_is_current():
     assert (ROOT / "doc/template.md").read_text() == template.markdown()
 
 
+def test_template_note_lists_every_track_once():
+    rows = [line.split(" | ")[0].lstrip("| ") for line in template.markdown().splitlines()
+            if line.startswith("| ") and line.count("|") == 4 and not line.startswith("| track")]
+    tracks = ["vbn", "gate", "vbp"] + template.tpl.channel_tracks
+    assert sorted(row for row in rows if row in tracks) == sorted(tracks)
+    for track in tracks:
+        template.tpl.track_y(track)
+
+
 def test_height_is_whole_tracks():
     t = template.tpl
     assert abs(t.height / t.row_pitch - round(t.height / t.row_pitch)) < 1e-9
@@ -150,7 +159,7 @@ def draw_with(text, devices=None):
     {"band=pair x=6.66": "band=pair x=6.83"},
 ])
 def test_activ_just_inside_the_keepout_fails(replace):
-    with pytest.raises(draw.DrawError, match="within 0.5 um of the cell's side"):
+    with pytest.raises(StickError, match="within 0.5 um of the cell's (left|right) side"):
         draw_with(buf_sticks(**replace))
 
 
@@ -158,6 +167,19 @@ def test_activ_just_inside_the_keepout_fails(replace):
                                      {"band=pair x=6.66": "band=pair x=6.82"}])
 def test_activ_at_the_keepout_passes(replace):
     draw_with(buf_sticks(**replace))
+
+
+# The sticks take every gate as the shortest; the tail's eight 0.5 um gates end its Activ
+# 7.34 um right of its start, which only the drawing knows.
+@pytest.mark.parametrize("x, good", [(0.80, True), (0.81, False)])
+def test_long_gates_against_the_keepout(x, good):
+    text = buf_sticks(**{"band=tail x=0.50": f"band=tail x={x:.2f}"})
+    if good:
+        draw_with(text)
+    else:
+        with pytest.raises(draw.DrawError, match="strip tail: its Activ spans x = 0.81 to 8.15 um, within 0.5 um "
+                                                 "of the cell's side"):
+            draw_with(text)
 
 
 def test_pair_pins_apart_fail():
@@ -200,7 +222,44 @@ bus Y_N c2b
         draw_with(text, devices)
 
 
-def test_two_buses_on_one_track_fail():
-    text = (ROOT / "tests/cases/sticks/bad_two_nets_one_track.stick").read_text()
-    with pytest.raises(draw.DrawError, match="meet on Metal2"):
+TWO_TAILS = """
+cell two_tails
+sites 12
+strip first nmos band=tail x=0.50
+  VSS VBN TT VBN VSS
+strip second nmos band=tail x={x:.2f}
+  VSS VBN TS VBN VSS
+bus VBN vbn
+bus TT c1a
+bus TS c1b
+"""
+TAILS = [("first", "nmos", "TT", "VBN", "VSS", "VSS", 4.0, 0.5, 2),
+         ("second", "nmos", "TS", "VBN", "VSS", "VSS", 4.0, 0.5, 2)]
+
+
+# Two 0.5 um gates end the first strip at 2.56 um; the sticks, taking 0.13 um gates, see 1.82 um.
+@pytest.mark.parametrize("x, good", [(2.57, True), (2.56, False), (1.83, False)])
+@pytest.mark.parametrize("second_first", [False, True])
+def test_strips_with_long_gates_overlap(x, good, second_first):
+    text = TWO_TAILS.format(x=x)
+    if second_first:
+        second = f"strip second nmos band=tail x={x:.2f}\n  VSS VBN TS VBN VSS\n"
+        text = text.replace(second, "").replace("strip first", second + "strip first")
+    if good:
+        draw_with(text, TAILS)
+        return
+    spans = [f"x = {x} to {round(x + 2.06, 3)}", "0.5 to 2.56"] if second_first else ["x = 0.5 to 2.56", f"{x} to"]
+    names = "second and first" if second_first else "first and second"
+    with pytest.raises(draw.DrawError, match=f"strips {names} overlap in the tail band, at {spans[0]} and {spans[1]}"):
+        draw_with(text, TAILS)
+
+
+# stick cases that pass the sticks and that the drawing refuses
+@pytest.mark.parametrize("case, error", [
+    ("bad_two_nets_one_track", "buses T and Y_N meet on Metal2"),
+    ("bad_pair_strip_near_series", "buses A and A_N meet on Metal2"),
+])
+def test_buses_that_meet_fail(case, error):
+    text = (ROOT / f"tests/cases/sticks/{case}.stick").read_text()
+    with pytest.raises(draw.DrawError, match=error):
         draw_with(text)

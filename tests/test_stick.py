@@ -225,6 +225,143 @@ def test_supplies_need_no_bus():
     assert "VSS" not in parse(INVERTER).buses
 
 
+# TRACKS
+
+def buffer(*changes):
+    text = buf.STICKS
+    for old, new in changes:
+        assert old in text
+        text = text.replace(old, new)
+    return text
+
+
+@pytest.mark.parametrize("net, own, other", [("VBN", "vbn", "c1b"), ("VBP", "vbp", "c2a"), ("VBN", "vbn", "vbp"),
+                                             ("VBP", "vbp", "gate")])
+def test_bias_net_on_its_own_track(net, own, other):
+    assert parse(buffer()).buses[net] == own
+    with pytest.raises(StickError, match=f"bus {net} on {other}: the bias net {net} runs on its own track, {own}$"):
+        parse(buffer((f"bus {net} {own}", f"bus {net} {other}")))
+
+
+@pytest.mark.parametrize("net, track, held", [
+    ("T", "vbn", "VBN and the gates of the tail band, and T gates no tail strip"),
+    ("Y", "vbp", "VBP and the gates of the load band, and Y gates no load strip"),
+    ("Y_N", "gate", "the gates of the pair band, and Y_N gates no pair strip"),
+])
+def test_gate_track_holds_its_band_gates_only(net, track, held):
+    old = f"bus {net} {parse(buffer()).buses[net]}"
+    with pytest.raises(StickError, match=f"bus {net} on {track}: that track holds {held}$"):
+        parse(buffer((old, f"bus {net} {track}")))
+
+
+SHIFT = """
+cell shift
+sites 20
+strip tail nmos band=tail x=0.50
+  VSS VBN S
+strip shift nmos band=tail x=2.00
+  S B BS B S
+strip lower nmos band=pair x=0.50
+  T BS P
+bus VBN vbn
+bus B {b}
+bus S c1b
+bus BS {bs}
+bus T c1a
+bus P c1c
+"""
+
+
+# B only gates the tail band; BS is a drain in the tail band and a gate in the pair band
+@pytest.mark.parametrize("b, bs, error", [
+    ("vbn", "gate", None),
+    ("vbn", "c2b", None),
+    ("vbn", "c1a", "buses meet"),
+    ("gate", "gate", "bus B on gate: that track holds the gates of the pair band, and B gates no pair strip"),
+    ("c1a", "gate", "bus B on c1a: B is only a gate, of the tail band, so its bus runs on that band's gate track, vbn"),
+    ("vbn", "vbp", "bus BS on vbp: that track holds VBP and the gates of the load band, and BS gates no load strip"),
+])
+def test_gate_nets_and_drain_gate_nets(b, bs, error):
+    text = SHIFT.format(b=b, bs=bs)
+    if error is None:
+        assert parse(text).buses["B"] == "vbn"
+    elif error == "buses meet":
+        assert parse(text).buses["BS"] == "c1a"     # two nets on c1a pass the sticks; draw.py judges the spans
+    else:
+        with pytest.raises(StickError, match=f"{error}$"):
+            parse(text)
+
+
+@pytest.mark.parametrize("track", ["c2a", "c1b"])
+def test_gate_only_net_off_its_gate_track(track):
+    with pytest.raises(StickError, match=f"bus A_N on {track}: A_N is only a gate, of the pair band, so its bus "
+                                         "runs on that band's gate track, gate$"):
+        parse(buffer(("bus A_N gate", f"bus A_N {track}")))
+
+
+def test_drain_and_gate_net_on_a_channel():
+    text = INVERTER.replace("  Y A VSS", "  Y A VSS N N") + "bus N c1a\n"
+    assert parse(text).buses["N"] == "c1a"
+
+
+@pytest.mark.parametrize("first, second", [("tail", "lower"), ("lower", "tail")])
+def test_gate_only_net_in_two_bands(first, second):
+    text = SHIFT.format(b="vbn", bs="gate").replace("  T BS P", "  T BS P B T")
+    strips = {"tail": "strip shift nmos band=tail x=2.00\n  S B BS B S\n",
+              "lower": "strip lower nmos band=pair x=0.50\n  T BS P B T\n"}
+    text = text.replace(strips["tail"], "").replace(strips["lower"], "")
+    text = text.replace("bus VBN", strips[first] + strips[second] + "bus VBN")
+    bands = {"tail": "tail", "lower": "pair"}
+    with pytest.raises(StickError, match=f"net B is only a gate, of strips in the {bands[first]} and "
+                                         f"{bands[second]} bands"):
+        parse(text)
+
+
+def test_cells_keep_the_track_rules():
+    from wucml.cells import and2
+    assert parse(bias.STICKS).buses["IREF"] == "vbn"
+    assert parse(and2.STICKS).buses["BS_N"] == "c2b"
+
+
+# STRIP PLACES
+
+# the buffer's cell is 8.64 um wide; its series strip of two 0.13 um gates is 1.32 um long
+@pytest.mark.parametrize("old, new, error", [
+    ("band=tail x=0.50", "band=tail x=0.50", None),
+    ("band=tail x=0.50", "band=tail x=0.49", "strip tail starts at x = 0.49 um, within 0.5 um of the cell's left side"),
+    ("band=pair x=6.66", "band=pair x=6.82", None),
+    ("band=pair x=6.66", "band=pair x=6.83",
+     "strip series reaches x = 8.15 um even with the shortest gates, within 0.5 um of the cell's right side at 8.64 um"),
+])
+def test_strip_against_the_side_keepouts(old, new, error):
+    text = buffer((old, new))
+    if error is None:
+        parse(text)
+    else:
+        with pytest.raises(StickError, match=f"{error}$"):
+            parse(text)
+
+
+# the pair strip at 1.62 um ends at 6.00 um with its eight 0.13 um gates
+@pytest.mark.parametrize("x, good", [(6.01, True), (6.00, False), (5.64, False)])
+@pytest.mark.parametrize("series_first", [False, True])
+def test_strips_of_one_band_side_by_side(x, good, series_first):
+    text = buffer(("band=pair x=6.66", f"band=pair x={x:.2f}"))
+    if series_first:
+        series = f"strip series nmos band=pair x={x:.2f}\n  TT VDD T VDD TT\n"
+        text = text.replace(series, "").replace("strip pair nmos", series + "strip pair nmos")
+    if good:
+        assert parse(text).strip("series").x == x
+    else:
+        with pytest.raises(StickError, match=f"strip series starts at x = {x} um, on strip pair, which reaches "
+                                             "x = 6.0 um even with the shortest gates$"):
+            parse(text)
+
+
+def test_strips_in_other_bands_may_overlap():
+    assert parse(buffer()).strip("load").x < 6.0
+
+
 # RESISTORS
 
 def divider(*changes):

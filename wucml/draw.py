@@ -346,8 +346,15 @@ def draw_logic(layout, sticks, devices, template=None, resistors=()):
     draw_frame(canvas, sticks.sites)
     sizes = device_sizes(devices)
     buses = Buses(canvas, sticks)
+    spans = []
     for strip in sticks.strips:
-        draw_strip(canvas, strip, sizes, buses)
+        centres = draw_strip(canvas, strip, sizes, buses)
+        left, right = strip.x, round(centres[-1] + t.contact_column, 3)
+        for other, other_left, other_right in spans:
+            if other.band == strip.band and left <= other_right + 1e-6 and other_left <= right + 1e-6:
+                raise DrawError(f"{sticks.cell}: strips {other.name} and {strip.name} overlap in the "
+                                f"{strip.band} band, at x = {other_left} to {other_right} and {left} to {right} um")
+        spans.append((strip, left, right))
     listed = {resistor.name: (resistor.w_um, resistor.l_um) for resistor in resistors}
     heads = {resistor.name: draw_resistor(canvas, resistor, listed[resistor.name], buses, t.vbn_y)
              for resistor in sticks.resistors}

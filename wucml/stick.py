@@ -214,6 +214,7 @@ def check(sticks, source="<sticks>"):
         if not 0 <= strip.x < width:
             raise StickError(f"{where}: strip {strip.name} starts at x = {strip.x} um, outside "
                              f"the {width} um cell")
+        _check_keepout(strip, where, width, tpl)
         for gate in strip.gates:
             if gate in SUPPLIES and (gate, strip.kind, strip.band) != ("VDD", "nmos", "pair"):
                 raise StickError(f"{where}: strip {strip.name} has a gate on {gate}")
@@ -223,6 +224,7 @@ def check(sticks, source="<sticks>"):
             if runs.count(gate) > 1:
                 raise StickError(f"{where}: strip {strip.name} has gate {gate} split by another "
                                  f"gate; its bar would short them")
+    _check_overlaps(sticks, source, tpl)
     _check_resistors(sticks, source, width)
     nets = sticks.nets()
     jumpers = sticks.jumpers()
@@ -237,6 +239,7 @@ def check(sticks, source="<sticks>"):
             tpl.track_y(track)
         except ValueError as error:
             raise StickError(f"{source}: bus {net}: {error}") from None
+    _check_tracks(sticks, source, tpl)
     for net in sticks.pins:
         if net in SUPPLIES:
             raise StickError(f"{source}: {net} is a rail, not a pin on a Metal2 track")
@@ -249,6 +252,71 @@ def check(sticks, source="<sticks>"):
         if partner is not None and abs(partner - index) != 1:
             raise StickError(f"{source}: pins {net} and {net}_N must sit on adjacent tracks, "
                              f"not {index} and {partner}")
+
+
+def shortest_end(strip, tpl):
+    """Right end of the strip's Activ if every gate were the shortest; the drawn end is no less."""
+    pitch = tpl.gate_length + tpl.diffusion_extra
+    return round(strip.x + 2 * tpl.contact_column + len(strip.gates) * pitch, 3)
+
+
+def _check_overlaps(sticks, source, tpl):
+    """Strips of one band lie side by side; touching Activ would merge their end diffusions."""
+    for band in BANDS:
+        placed = sorted((strip for strip in sticks.strips if strip.band == band), key=lambda strip: strip.x)
+        for left, right in zip(placed, placed[1:]):
+            end = shortest_end(left, tpl)
+            if right.x < end + 1e-6:
+                raise StickError(f"{source}:{right.line}: strip {right.name} starts at x = {right.x} um, "
+                                 f"on strip {left.name}, which reaches x = {end} um even with the "
+                                 f"shortest gates")
+
+
+def _check_keepout(strip, where, width, tpl):
+    """The strip's Activ inside the side keep-outs; its right end is taken with the shortest gates."""
+    keepout = tpl.gate_keepout
+    if strip.x < keepout - 1e-6:
+        raise StickError(f"{where}: strip {strip.name} starts at x = {strip.x} um, within {keepout} um "
+                         f"of the cell's left side")
+    right = shortest_end(strip, tpl)
+    if right > width - keepout + 1e-6:
+        raise StickError(f"{where}: strip {strip.name} reaches x = {right} um even with the shortest "
+                         f"gates, within {keepout} um of the cell's right side at {width} um")
+
+
+def _check_tracks(sticks, source, tpl):
+    """Bias nets on their own tracks, and a gate track holding only the gates of its band."""
+    gated, drained = {}, set()
+    for strip in sticks.strips:
+        drained.update(strip.diffusions)
+        for gate in strip.gates:
+            bands = gated.setdefault(gate, [])
+            if strip.band not in bands:
+                bands.append(strip.band)
+    band_of_track = {track: band for band, track in tpl.gate_tracks.items()}
+    for net, track in sticks.buses.items():
+        own = tpl.bias_tracks.get(net)
+        if own is not None:
+            if track != own:
+                raise StickError(f"{source}: bus {net} on {track}: the bias net {net} runs on its "
+                                 f"own track, {own}")
+            continue
+        band = band_of_track.get(track)
+        if band is not None and band not in gated.get(net, []):
+            holder = [bias for bias, bias_track in tpl.bias_tracks.items() if bias_track == track]
+            held = f"{holder[0]} and the gates" if holder else "the gates"
+            raise StickError(f"{source}: bus {net} on {track}: that track holds {held} of the "
+                             f"{band} band, and {net} gates no {band} strip")
+        if net in gated and net not in drained:
+            bands = gated[net]
+            if len(bands) > 1:
+                raise StickError(f"{source}: net {net} is only a gate, of strips in the "
+                                 f"{' and '.join(bands)} bands; its one bus can serve one band's "
+                                 f"gate track")
+            wanted = tpl.gate_tracks[bands[0]]
+            if track != wanted:
+                raise StickError(f"{source}: bus {net} on {track}: {net} is only a gate, of the "
+                                 f"{bands[0]} band, so its bus runs on that band's gate track, {wanted}")
 
 
 def _check_resistors(sticks, source, width):

@@ -67,6 +67,7 @@ class Template:
     bus_min: float = 0.75             # shortest Metal2 bus, for M2.d
     gate_keepout: float = 0.50        # Activ, and so gates, from the cell's sides
     diffusion_extra: float = 0.38     # PCell finger pitch less the gate length
+    gate_length: float = 0.13         # shortest LV gate
     contact_column: float = 0.15      # PCell contact column centre from the Activ's end
     layers: dict = field(default_factory=lambda: dict(LAYERS))
 
@@ -99,12 +100,23 @@ class Template:
     def rail_y(self):
         return {"VSS": 0.0, "VDD": self.height}
 
+    @property
+    def gate_tracks(self):
+        """The track on each band's gate bar, where that band's gates are contacted."""
+        return {"tail": "vbn", "pair": "gate", "load": "vbp"}
+
+    @property
+    def bias_tracks(self):
+        return {"VBN": "vbn", "VBP": "vbp"}
+
+    @property
+    def channel_tracks(self):
+        return [f"c1{'abc'[index]}" for index in range(len(self.channel1))] + \
+            [f"c2{'abc'[index]}" for index in range(len(self.channel2))]
+
     def track_y(self, name):
         named = {"vbn": self.vbn_y, "vbp": self.vbp_y, "gate": self.gate_y}
-        for index, y in enumerate(self.channel1):
-            named[f"c1{'abc'[index]}"] = y
-        for index, y in enumerate(self.channel2):
-            named[f"c2{'abc'[index]}"] = y
+        named.update(zip(self.channel_tracks, self.channel1 + self.channel2))
         if name not in named:
             raise ValueError(f"unknown track {name!r}; the template has {', '.join(named)}")
         return named[name]
@@ -195,6 +207,37 @@ def markdown(t=tpl):
         f"{t.endcap} um beyond the Activ, contacted over a diffusion whose strap leaves on the other side.",
         f"- Every gate and every Activ stays {t.gate_keepout} um from the cell's sides, so that a fill cell's "
         "GatPoly dummy meets GFil.d and GFil.f against any neighbour.",
+        "- The strips of one band lie side by side. Two strips whose Activ would touch or overlap are "
+        "refused, since their end diffusions would merge.",
+        "",
+        "## Which track a net may use",
+        "",
+        "Each Metal2 bus runs on one named track. Three tracks lie on a gate bar row, where the gates of "
+        "one band are contacted, and the channels between the bands carry the nets of the diffusions.",
+        "",
+        "| track | height | nets it may carry |",
+        "|---|---|---|",
+    ]
+    bars = {track: band for band, track in t.gate_tracks.items()}
+    bias = {track: net for net, track in t.bias_tracks.items()}
+    for track in sorted(["vbn", "gate", "vbp"] + t.channel_tracks, key=t.track_y):
+        if track in bars:
+            gates = f"nets that gate the {bars[track]} band"
+            nets = f"{bias[track]}, and {gates}" if track in bias else gates.capitalize()
+        else:
+            nets = "Nets with a diffusion"
+        lines.append(f"| {track} | {t.track_y(track):.2f} | {nets} |")
+    lines += [
+        "",
+        "- VBN runs on vbn and VBP on vbp in every cell.",
+        "- A net that is a gate and no strip's diffusion (a pin such as `A`, or `IREF` of `cml_bias`, which "
+        "also joins resistor heads) must gate strips of one band only, and runs on that band's gate track.",
+        "- A net with a diffusion runs on a channel track, or on the gate track of a band that it gates "
+        "(`BS` of `cml_and2`, a shift stage's drain in the tail band and a gate of the pair band).",
+        "- Two nets may share a track where their buses stay the Metal2 space apart. The drawing checks "
+        "the spans.",
+        "- A strap that crosses another band must pass where that band has no strip. The sticks do not "
+        "hold the drawn positions, so sign-off's DRC and LVS judge this.",
         "",
         "## Wells, implants and taps",
         "",

@@ -35,6 +35,28 @@ Heights are from the cell's bottom edge, in um. Fingers narrower than the band a
 - Inside a cell, straps on the diffusions are vertical Metal1 and the nets are joined by horizontal Metal2 buses. A pin is the Metal2 bus of its net, labelled on a Metal2 track (the first at 0.24 um, then every 0.48 um). The two pins of a pair are labelled on adjacent tracks.
 - Gates of the kit's `nmos` and `pmos` PCells are joined by a GatPoly bar 0.3 um high, 0.18 um beyond the Activ, contacted over a diffusion whose strap leaves on the other side.
 - Every gate and every Activ stays 0.5 um from the cell's sides, so that a fill cell's GatPoly dummy meets GFil.d and GFil.f against any neighbour.
+- The strips of one band lie side by side. Two strips whose Activ would touch or overlap are refused, since their end diffusions would merge.
+
+## Which track a net may use
+
+Each Metal2 bus runs on one named track. Three tracks lie on a gate bar row, where the gates of one band are contacted, and the channels between the bands carry the nets of the diffusions.
+
+| track | height | nets it may carry |
+|---|---|---|
+| vbn | 0.84 | VBN, and nets that gate the tail band |
+| c1a | 3.78 | Nets with a diffusion |
+| c1b | 4.20 | Nets with a diffusion |
+| c1c | 4.62 | Nets with a diffusion |
+| gate | 7.28 | Nets that gate the pair band |
+| c2a | 7.70 | Nets with a diffusion |
+| c2b | 8.12 | Nets with a diffusion |
+| vbp | 10.92 | VBP, and nets that gate the load band |
+
+- VBN runs on vbn and VBP on vbp in every cell.
+- A net that is a gate and no strip's diffusion (a pin such as `A`, or `IREF` of `cml_bias`, which also joins resistor heads) must gate strips of one band only, and runs on that band's gate track.
+- A net with a diffusion runs on a channel track, or on the gate track of a band that it gates (`BS` of `cml_and2`, a shift stage's drain in the tail band and a gate of the pair band).
+- Two nets may share a track where their buses stay the Metal2 space apart. The drawing checks the spans.
+- A strap that crosses another band must pass where that band has no strip. The sticks do not hold the drawn positions, so sign-off's DRC and LVS judge this.
 
 ## Wells, implants and taps
 
