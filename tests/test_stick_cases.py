@@ -7,8 +7,16 @@ from wucml import stick
 from wucml.cells import bias, buf
 from wucml.netlist import devices, resistors
 
+# Each needs drawn positions that the sticks do not hold. draw.py refuses the first two; the rest
+# reach a layout that signoff's drc fails on Metal1 spacing.
 KNOWN_MISSES = [
-    "bad_two_nets_one_track",      # bus overlap needs drawn x spans; draw.py refuses it
+    "bad_pair_strip_near_series",
+    "bad_two_nets_one_track",
+    "bad_drain_bus_across_pair_band",
+    "bad_load_strip_shifted",
+    "bad_pair_strip_near_side",
+    "bad_pair_strip_shifted_a_finger_left",
+    "bad_pair_strip_shifted_left",
 ]
 
 
@@ -26,12 +34,13 @@ def test_cases_are_readable(report):
 def test_good_cases_pass(report):
     assert [outcome.name for outcome in report.good] == [
         "good_and2", "good_bias", "good_buf", "good_divider", "good_inverter", "good_jumper_three_heads",
+        "good_pin_left_of_its_partner",
     ]
     assert report.good_failures == []
 
 
 def test_misses_are_the_known_ones(report):
-    assert report.misses == KNOWN_MISSES
+    assert sorted(report.misses) == sorted(KNOWN_MISSES)
 
 
 def test_report_prints_hit_rate(capsys, report):
@@ -40,7 +49,7 @@ def test_report_prints_hit_rate(capsys, report):
     caught, faulty = len(report.caught), len(report.faulty)
     assert faulty == len(KNOWN_MISSES) + caught
     assert f"hit rate: {caught} of {faulty} faulty cases caught" in out
-    assert "misses: " + ", ".join(KNOWN_MISSES) in out
+    assert "misses: " + ", ".join(sorted(KNOWN_MISSES)) in out
     for name in KNOWN_MISSES:
         assert re.search(rf"^MISSED  {name}: ", out, re.MULTILINE)
 
