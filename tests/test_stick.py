@@ -304,14 +304,14 @@ def test_drain_and_gate_net_on_a_channel():
     assert parse(text).buses["N"] == "c1a"
 
 
-@pytest.mark.parametrize("first, second", [("tail", "lower"), ("lower", "tail")])
+@pytest.mark.parametrize("first, second", [("shift", "lower"), ("lower", "shift")])
 def test_gate_only_net_in_two_bands(first, second):
     text = SHIFT.format(b="vbn", bs="gate").replace("  T BS P", "  T BS P B T")
-    strips = {"tail": "strip shift nmos band=tail x=2.00\n  S B BS B S\n",
+    strips = {"shift": "strip shift nmos band=tail x=2.00\n  S B BS B S\n",
               "lower": "strip lower nmos band=pair x=0.50\n  T BS P B T\n"}
-    text = text.replace(strips["tail"], "").replace(strips["lower"], "")
+    text = text.replace(strips["shift"], "").replace(strips["lower"], "")
     text = text.replace("bus VBN", strips[first] + strips[second] + "bus VBN")
-    bands = {"tail": "tail", "lower": "pair"}
+    bands = {"shift": "tail", "lower": "pair"}
     with pytest.raises(StickError, match=f"net B is only a gate, of strips in the {bands[first]} and "
                                          f"{bands[second]} bands"):
         parse(text)

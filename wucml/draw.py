@@ -198,7 +198,7 @@ def draw_strip(canvas, strip, sizes, buses):
         if abs(target - bar_y) > 1e-6:
             canvas.box("Metal1", x - t.pad[0] / 2, min(target, bar_y), x + t.pad[0] / 2, max(target, bar_y))
         buses.via1(gate, x, target)
-    return centres
+    return left, right
 
 
 class Buses:
@@ -348,8 +348,7 @@ def draw_logic(layout, sticks, devices, template=None, resistors=()):
     buses = Buses(canvas, sticks)
     spans = []
     for strip in sticks.strips:
-        centres = draw_strip(canvas, strip, sizes, buses)
-        left, right = strip.x, round(centres[-1] + t.contact_column, 3)
+        left, right = draw_strip(canvas, strip, sizes, buses)
         for other, other_left, other_right in spans:
             if other.band == strip.band and left <= other_right + 1e-6 and other_left <= right + 1e-6:
                 raise DrawError(f"{sticks.cell}: strips {other.name} and {strip.name} overlap in the "
