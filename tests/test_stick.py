@@ -276,7 +276,7 @@ bus P c1c
 @pytest.mark.parametrize("b, bs, error", [
     ("vbn", "gate", None),
     ("vbn", "c2b", None),
-    ("vbn", "c1a", "buses meet"),
+    ("vbn", "c1a", None),                       # shared with T; draw.py judges the spans
     ("gate", "gate", "bus B on gate: that track holds the gates of the pair band, and B gates no pair strip"),
     ("c1a", "gate", "bus B on c1a: B is only a gate, of the tail band, so its bus runs on that band's gate track, vbn"),
     ("vbn", "vbp", "bus BS on vbp: that track holds VBP and the gates of the load band, and BS gates no load strip"),
@@ -284,9 +284,7 @@ bus P c1c
 def test_gate_nets_and_drain_gate_nets(b, bs, error):
     text = SHIFT.format(b=b, bs=bs)
     if error is None:
-        assert parse(text).buses["B"] == "vbn"
-    elif error == "buses meet":
-        assert parse(text).buses["BS"] == "c1a"     # two nets on c1a pass the sticks; draw.py judges the spans
+        assert parse(text).buses == {"VBN": "vbn", "B": b, "S": "c1b", "BS": bs, "T": "c1a", "P": "c1c"}
     else:
         with pytest.raises(StickError, match=f"{error}$"):
             parse(text)
