@@ -11,7 +11,7 @@ export OMP_NUM_THREADS := 1
 
 VIEWS := cdl lef verilog
 
-.PHONY: all setup build demo views check-views test pytest sticks signoff clean
+.PHONY: all setup build demo liberty views check-views test pytest sticks signoff clean
 
 all: setup build demo
 
@@ -22,7 +22,7 @@ $(VENV)/.done: requirements.txt requirements-build.txt pyproject.toml
 	rm -rf $(VENV)
 	$(PY311) -m venv $(VENV)
 	$(VENV)/bin/pip install --quiet --no-deps -r requirements-build.txt
-	$(VENV)/bin/pip install --quiet --no-deps -r requirements.txt
+	$(VENV)/bin/pip install --quiet --no-deps --no-build-isolation -r requirements.txt
 	$(VENV)/bin/pip install --quiet --no-deps --no-build-isolation -e .
 	touch $@
 
@@ -40,8 +40,18 @@ build: $(VENV)/.done
 demo: build
 	$(WUCML) demo cml_demo1
 
-# Committed copies of the small views, and the template note
-views: build demo
+# LIBERTY: signoff extract, then our own ngspice runs at tt and ss into build/lib
+liberty: build
+	$(PYTHON) -m wucml.char.liberty
+
+# Committed copies of the small views, the libraries and the template note. The cells are
+# characterised untimed first, then built again with specify delays from the new libraries.
+views: $(VENV)/.done
+	$(WUCML) build all --untimed
+	$(PYTHON) -m wucml.char.liberty
+	mkdir -p lib && cp build/lib/* lib/
+	$(WUCML) build all
+	$(WUCML) demo cml_demo1
 	for view in $(VIEWS); do mkdir -p $$view && cp build/$$view/* $$view/; done
 	mkdir -p demo && cp build/demo/*.pins.md demo/
 	$(PYTHON) -m wucml.template > doc/template.md
@@ -53,10 +63,10 @@ pytest: $(VENV)/.done
 sticks: $(VENV)/.done
 	$(PYTHON) tests/stick_cases.py
 
-signoff: build demo
+signoff: build demo liberty
 	signoff run signoff/wucml.toml
 
-test: setup build pytest sticks signoff
+test: setup build liberty pytest sticks signoff
 
 clean:
 	rm -rf build

@@ -1,5 +1,6 @@
 import dataclasses
 import os
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -65,7 +66,7 @@ def test_pdk_root_without_the_kit_fails(tmp_path):
 def built(tmp_path_factory):
     os.environ.setdefault("PDK_ROOT", "/opt/pdk")
     out = tmp_path_factory.mktemp("build")
-    digest = build.build("cml_buf", out)
+    digest = build.build("cml_buf", out, lib=ROOT / "lib")
     return out, digest
 
 
@@ -81,6 +82,43 @@ def test_build_writes_every_view(built):
         assert f"PIN {pin}\n" in lef
     assert ".SUBCKT cml_buf" in (out / "cdl/cml_buf.cdl").read_text()
     assert "specify" in (out / "verilog/cml_buf.v").read_text()
+
+
+# SPECIFY AND THE SHAPES IT WAS MEASURED ON
+def test_build_from_a_clean_clone_writes_specify(tmp_path):
+    """Run as a user would, in a copy holding the project's files and no build folder."""
+    clone = tmp_path / "clone"
+    listed = subprocess.run(["git", "-C", str(ROOT), "ls-files", "--cached", "--others", "--exclude-standard"],
+                            capture_output=True, text=True, check=True).stdout.split()
+    for name in listed:
+        if (ROOT / name).is_file():
+            (clone / name).parent.mkdir(parents=True, exist_ok=True)
+            shutil.copyfile(ROOT / name, clone / name)
+    assert not (clone / "build").exists()
+    result = run_cli("build", "cml_and2", env=kit_env(PYTHONPATH=str(clone)), cwd=clone)
+    assert result.returncode == 0, result.stderr
+    verilog = (clone / "build/verilog/cml_and2.v").read_text()
+    assert "specify" in verilog and "(B => Y) = (" in verilog
+
+
+def test_changed_shape_stops_the_build_and_writes_nothing(tmp_path):
+    moved = dataclasses.replace(template.tpl, gate_pad=0.34)
+    with pytest.raises(build.BuildError, match="run `make views`"):
+        build.build("cml_buf", tmp_path / "build", moved, lib=ROOT / "lib")
+    assert not (tmp_path / "build" / "verilog").exists()
+    assert not (tmp_path / "build" / "gds").exists()
+
+
+def test_untimed_build_writes_no_specify(tmp_path):
+    moved = dataclasses.replace(template.tpl, gate_pad=0.34)
+    build.build("cml_buf", tmp_path, moved, lib=ROOT / "lib", untimed=True)
+    verilog = (tmp_path / "verilog/cml_buf.v").read_text()
+    assert "endspecify" not in verilog and "Untimed" in verilog and "assign Y = A;" in verilog
+
+
+def test_cell_with_no_logic_needs_no_characterisation(tmp_path):
+    build.build("cml_tap", tmp_path, lib=tmp_path / "nowhere")
+    assert "specify" not in (tmp_path / "verilog/cml_tap.v").read_text()
 
 
 def test_digest_repeats_and_follows_a_moved_shape(built):

@@ -35,7 +35,7 @@ endmodule
 """
 
 
-def iverilog_run(tmp_path, sources):
+def iverilog_run(tmp_path, sources, flags=()):
     iverilog = shutil.which("iverilog")
     vvp = shutil.which("vvp")
     assert iverilog and vvp, "iverilog and vvp must be on PATH for the Verilog view tests"
@@ -45,7 +45,7 @@ def iverilog_run(tmp_path, sources):
         path.write_text(text)
         files.append(str(path))
     compiled = tmp_path / "sim.vvp"
-    build = subprocess.run([iverilog, "-g2005", "-Wall", "-o", str(compiled), *files],
+    build = subprocess.run([iverilog, "-g2005", "-Wall", *flags, "-o", str(compiled), *files],
                            capture_output=True, text=True, timeout=60)
     assert build.returncode == 0, build.stderr
     assert "warning" not in build.stderr.lower(), build.stderr
@@ -64,8 +64,56 @@ def test_buffer_text():
     assert "A_N" not in "".join(line for line in lines if "assign" in line)
     assert any("Differential inputs" in line for line in lines)
     assert any("specify" in line and "Liberty" in line for line in lines if line.lstrip().startswith("//"))
+    assert "Untimed" not in write_verilog("cml_tap", SUPPLY_PORTS, {})
     assert not any(line.strip().startswith("specify") for line in lines)
     assert not any("VDD" in line or "VSS" in line for line in lines if "assign" in line)
+
+
+SPECIFY = {("A", "Y"): ((30.04, 33.0), (55.0, 54.0)), ("A", "Y_N"): ((29.0, 32.0), (56.0, 60.0))}
+
+TIMED_TESTBENCH = """\
+`timescale 1ps/1ps
+module testbench;
+    reg a;
+    wire y, y_n;
+    wire vdd, vss;
+    integer errors = 0;
+    cml_buf dut (.A(a), .A_N(~a), .Y(y), .Y_N(y_n), .VDD(vdd), .VSS(vss));
+    initial begin
+        a = 1'b0;
+        #200 a = 1'b1;
+        #29 if (y !== 1'b0) errors = errors + 1;
+        #2 if (y !== 1'b1) errors = errors + 1;
+        #200 a = 1'b0;
+        #54 if (y !== 1'b1) errors = errors + 1;
+        #2 if (y !== 1'b0) errors = errors + 1;
+        if (errors == 0) $display("PASS");
+        else $display("FAIL %0d", errors);
+        $finish;
+    end
+endmodule
+"""
+
+
+def test_specify_text_spans_both_corners():
+    text = write_verilog("cml_buf", BUFFER_PORTS, BUFFER_FUNCTION, SPECIFY)
+    assert "        (A => Y) = (30.0:30.0:33.0, 54.0:55.0:55.0);" in text
+    assert "        (A => Y_N) = (29.0:29.0:32.0, 56.0:56.0:60.0);" in text
+    assert "Untimed" not in text
+
+
+def test_specify_delays_simulate(tmp_path):
+    sources = {
+        "cml_buf.v": write_verilog("cml_buf", BUFFER_PORTS, BUFFER_FUNCTION, SPECIFY),
+        "testbench.v": TIMED_TESTBENCH,
+    }
+    output = iverilog_run(tmp_path, sources, flags=("-gspecify", "-Ttyp"))
+    assert "PASS" in output and "FAIL" not in output
+
+
+def test_delay_for_no_arc_fails():
+    with pytest.raises(ValueError, match="no arc"):
+        write_verilog("cml_buf", BUFFER_PORTS, BUFFER_FUNCTION, {("A_N", "Z"): ((1, 1), (1, 1))})
 
 
 def test_supply_only_module():

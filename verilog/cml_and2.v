@@ -19,5 +19,11 @@ module cml_and2 (
     assign Y = A & B;
     assign Y_N = ~(A & B);
 
-    // The specify block with delays is added once the cell's Liberty is characterised.
+    // Liberty delays at the centre of each table: typ is tt, min and max span tt and ss
+    specify
+        (A => Y) = (38.4:38.4:42.2, 66.1:66.1:67.1);
+        (A => Y_N) = (29.3:29.3:32.0, 54.9:55.2:55.2);
+        (B => Y) = (70.1:70.1:75.5, 92.1:92.1:98.2);
+        (B => Y_N) = (70.5:70.5:77.6, 129.2:129.2:137.5);
+    endspecify
 endmodule

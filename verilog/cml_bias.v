@@ -11,6 +11,4 @@ module cml_bias (
 );
 
     // VBN, VBP: analog levels, not modelled (high impedance)
-
-    // The specify block with delays is added once the cell's Liberty is characterised.
 endmodule

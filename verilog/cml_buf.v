@@ -17,5 +17,9 @@ module cml_buf (
     assign Y = A;
     assign Y_N = ~A;
 
-    // The specify block with delays is added once the cell's Liberty is characterised.
+    // Liberty delays at the centre of each table: typ is tt, min and max span tt and ss
+    specify
+        (A => Y) = (30.6:30.6:33.3, 55.2:55.2:55.5);
+        (A => Y_N) = (29.8:29.8:32.5, 54.4:54.4:54.7);
+    endspecify
 endmodule

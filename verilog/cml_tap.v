@@ -8,6 +8,4 @@ module cml_tap (
     inout  VDD,
     inout  VSS
 );
-
-    // The specify block with delays is added once the cell's Liberty is characterised.
 endmodule

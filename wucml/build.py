@@ -7,6 +7,8 @@ import klayout.db as db
 
 from . import draw
 from .cells import lookup
+from .char.liberty import LibertyError
+from .char.specify import LIB, StaleCharacterisation, specify
 from .template import tpl as default_template
 from .views.cdl import write_cdl
 from .views.lef import write_lef, write_site_lef
@@ -41,12 +43,23 @@ def render(name, template=default_template):
     return spec, module, layout, cell
 
 
-def build(name, out="build", template=default_template, kit=KIT):
+def timing(spec, digest, lib):
+    """Specify delays from the committed Liberty, or None for a cell with no logic output."""
+    if not any(spec.function.values()):
+        return None
+    try:
+        return specify(spec.name, digest, lib=lib)
+    except (StaleCharacterisation, LibertyError) as error:
+        raise BuildError(str(error)) from None
+
+
+def build(name, out="build", template=default_template, kit=KIT, lib=LIB, untimed=False):
     check_kit(kit)
     spec, module, layout, cell = render(name, template)
     cdl = write_cdl(module, spec.port_names)
-    verilog = write_verilog(spec.name, spec.ports, spec.function)
     digest = draw.shape_digest(layout, cell)
+    delays = None if untimed else timing(spec, digest, lib)
+    verilog = write_verilog(spec.name, spec.ports, spec.function, delays)
 
     # write into a scratch folder first, so a failure leaves build/ as it was
     out = Path(out)

@@ -47,7 +47,7 @@ def _build(args):
     from .cells import catalogue
     names = sorted(catalogue()) if args.cell == "all" else [args.cell]
     for name in names:
-        digest = build(name, args.out, kit=args.kit)
+        digest = build(name, args.out, kit=args.kit, untimed=args.untimed)
         print(f"{name}: built, shapes {digest[:12]}")
     return 0
 
@@ -75,6 +75,8 @@ def main(argv=None):
     build.add_argument("cell", help="a cell name, or all")
     build.add_argument("--out", default="build")
     build.add_argument("--kit", default="ihp-sg13g2")
+    build.add_argument("--untimed", action="store_true",
+                       help="Verilog with no specify delays, for a cell being characterised again")
     build.set_defaults(run=_build)
 
     demo = commands.add_parser("demo", help="tile, route and merge a demonstrator under build/demo/")

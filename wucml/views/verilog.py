@@ -25,7 +25,7 @@ def expression_inputs(cell, output, expression, directions):
     return names
 
 
-def write_verilog(cell, ports, function):
+def write_verilog(cell, ports, function, specify=None):
     directions = {}
     for name, direction in ports:
         if direction not in DIRECTIONS:
@@ -84,9 +84,17 @@ def write_verilog(cell, ports, function):
     if analog:
         lines.append("")
         lines.append(f"    // {', '.join(analog)}: analog levels, not modelled (high impedance)")
-    lines += [
-        "",
-        "    // The specify block with delays is added once the cell's Liberty is characterised.",
-        "endmodule",
-    ]
+    # DELAYS
+    if specify:
+        lines += ["", "    // Liberty delays at the centre of each table: typ is tt, min and max span tt and ss",
+                  "    specify"]
+        for (related, output), edges in specify.items():
+            if related not in directions or output not in logic:
+                raise ValueError(f"{cell}: a delay from {related} to {output} is no arc of the cell")
+            texts = [f"{min(edge):.1f}:{edge[0]:.1f}:{max(edge):.1f}" for edge in edges]
+            lines.append(f"        ({related} => {output}) = ({texts[0]}, {texts[1]});")
+        lines.append("    endspecify")
+    elif logic:
+        lines += ["", "    // Untimed: no specify delays until the cell's Liberty is characterised"]
+    lines += ["endmodule"]
     return "\n".join(lines) + "\n"
