@@ -22,7 +22,7 @@ $(VENV)/.done: requirements.txt requirements-build.txt pyproject.toml
 	rm -rf $(VENV)
 	$(PY311) -m venv $(VENV)
 	$(VENV)/bin/pip install --quiet --no-deps -r requirements-build.txt
-	$(VENV)/bin/pip install --quiet --no-deps --no-build-isolation -r requirements.txt
+	$(VENV)/bin/pip install --quiet --no-deps -r requirements.txt
 	$(VENV)/bin/pip install --quiet --no-deps --no-build-isolation -e .
 	touch $@
 
