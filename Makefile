@@ -11,7 +11,7 @@ export OMP_NUM_THREADS := 1
 
 VIEWS := cdl lef verilog
 
-.PHONY: all setup build demo liberty views check-views test pytest sticks signoff clean
+.PHONY: all setup build demo liberty char views check-views test pytest sticks signoff clean
 
 all: setup build demo
 
@@ -44,6 +44,10 @@ demo: build
 liberty: build
 	$(PYTHON) -m wucml.char.liberty
 
+# EVERYDAY CHARACTERISATION: klayout-pex netlist, own benches
+char: build
+	$(WUCML) char cml_buf --corners tt,ss
+
 # Committed copies of the small views, the libraries and the template note. The cells are
 # characterised untimed first, then built again with specify delays from the new libraries.
 views: $(VENV)/.done
@@ -66,7 +70,7 @@ sticks: $(VENV)/.done
 signoff: build demo liberty
 	signoff run signoff/wucml.toml
 
-test: setup build liberty pytest sticks signoff
+test: setup build liberty pytest sticks char signoff
 
 clean:
 	rm -rf build

@@ -28,35 +28,41 @@ The plan was changed for every row, and no requirement or limit was eased.
      - high
      - Each char table stores a digest of the drawn shapes it was measured on. Build compares
        that digest with the current layout and never looks at file times.
-     - Covered when Liberty and specify land. Today ``wucml build`` only writes
-       ``build/gds/CELL.digest`` next to each GDS, and nothing compares it yet. The tests to come
-       are a build from a clean clone that writes specify and a changed shape that stops the
-       build.
+     - ``tests/test_build.py``: a build in a copy of the project's files with no ``build/``
+       folder writes specify for ``cml_and2`` (``test_build_from_a_clean_clone_writes_specify``),
+       and a moved shape stops the build and writes nothing
+       (``test_changed_shape_stops_the_build_and_writes_nothing``). The digests are listed in
+       ``lib/wucml.shapes``, written by the Liberty pass (``doc/liberty.md``).
    * - O2
      - A Liberty file made from the spec benches has no setup, hold, transition or pin
        capacitance, so signoff's liberty and arcs checks fail on ``cml_latch``.
      - high
      - A separate Liberty pass drives the declared CML edge over a grid of slew and load, and
        adds setup, hold and pulse width for the latch and the DFF.
-     - Covered when the Liberty pass and ``cml_latch`` land (signoff liberty and arcs on
-       ``cml_latch``).
+     - Partly covered. The Liberty pass (``wucml/char/liberty.py``) drives the declared edge
+       over a 5 x 5 grid of slew and load and writes transition tables, pin capacitance, leakage
+       and energy. signoff liberty and arcs pass on ``cml_buf`` and ``cml_and2`` at tt and ss in
+       the CI run of commit 207bcfd. Setup, hold and pulse width come with ``cml_latch``.
    * - O3
      - klayout-pex writes subcircuit ports in the layout's order, so characterisation on its
        netlist ties VDD to an output.
      - high
      - Sign-off Liberty is made from the ``signoff extract`` netlist, whose ports follow the
        schematic. ``wucml char`` reorders the klayout-pex ports by name to the CDL order.
-     - Covered when ``wucml char`` lands (a test on a fixture netlist with reordered ports, and
-       the comparison in ``doc/extraction.md``).
+     - ``tests/test_pex.py`` reorders the ports of a fixture netlist in klayout-pex's order
+       (``tests/cases/pex/kpex_tiny_buf.spice``) to the CDL's by name, and a missing or extra port
+       fails. ``doc/extraction.md`` compares klayout-pex with ``signoff extract`` per cell, and
+       ``make test`` runs ``wucml char cml_buf --corners tt,ss``.
    * - O4
      - When generators write the committed views in place, a ``[[rebuilt]]`` pair compares a file
        with itself and a stale view passes.
      - high
      - Generators write only under ``build/``. ``make views`` copies the small views into the
        committed folders, and every view folder has one ``[[rebuilt]]`` pair.
-     - signoff rebuilt, which compares the committed ``cdl/``, ``lef/`` and ``verilog/`` with
-       the copies ``wucml build`` writes under ``build/``. The Liberty and char pairs, and the
-       halved-delay fault that proves the Liberty pair, come with Liberty.
+     - signoff rebuilt, which compares the committed ``cdl/``, ``lef/``, ``verilog/`` and
+       ``lib/`` with the copies written under ``build/``. The fault ``liberty_delay_halved``
+       (``tests/faults/liberty_delay_halved.patch``) halves one entry of the committed tt library
+       and is caught by ``rebuilt:lib/wucml_tt.lib`` in the CI run of commit 207bcfd.
    * - O5
      - The plan allowed CI 120 minutes, while the requirement is 60.
      - medium
@@ -92,23 +98,24 @@ The plan was changed for every row, and no requirement or limit was eased.
      - Every pin uses one level. A cell shifts the level internally, ahead of each lower pair.
      - Partly covered. ``cml_and2`` shifts B inside the cell, and its ``and2`` bench measures the
        lower arc from B at the pin level (``and2_delay_lower``, sign-off run of commit 19c212d).
-       signoff arcs on ``cml_and2`` and ``cml_latch`` are covered when Liberty lands.
+       signoff arcs measures the arcs from B of ``cml_and2`` at the pin level and passes in the CI
+       run of commit 207bcfd. ``cml_latch`` is covered when it lands.
    * - L4
      - The O1 failure, reached through a fresh CI checkout whose file times carry no build
        order.
      - high
      - As O1.
-     - As O1, covered when Liberty and specify land.
+     - As O1. The copy that test builds in has fresh file times, and the build reads none.
    * - L5
      - A halved delay planted in a file that the build rewrites is overwritten before any check
        sees it. The fault list also lacked the LEF-pin fault.
      - high
      - Four faults are planted in committed files where a check must catch them, and each names
        the check that must fail.
-     - signoff faults, for the LEF-pin fault (``tests/faults/lef_pin_moved.patch``, which must
-       fail ``lef:cml_buf/pins`` on the committed LEF). The other three land with their parts:
-       the MUX2 swap with ``cml_mux2``, the tail cut with ``cml_bias`` and the halved delay with
-       Liberty.
+     - signoff faults. ``lef_pin_moved`` must fail ``lef:cml_buf/pins`` on the committed LEF,
+       ``bias_tail_cut`` must fail ``lvs:cml_bias``, and ``liberty_delay_halved`` must fail
+       ``rebuilt:lib/wucml_tt.lib`` on the committed Liberty, which no build rewrites. All three
+       were caught in the CI run of commit 207bcfd. The MUX2 swap lands with ``cml_mux2``.
    * - B1
      - The step targets add up to 38 minutes before ``signoff run`` on 8 cores, and
        characterisation alone reaches 72 minutes on 2 cores.

@@ -52,6 +52,12 @@ def _build(args):
     return 0
 
 
+def _char(args):
+    from .char.run import characterise
+    print(characterise(args.cell, args.corners, args.out, jobs=args.jobs))
+    return 0
+
+
 def _demo(args):
     from .demo.flow import demo
     floorplan, _ = demo(args.block, args.out, threads=args.threads)
@@ -78,6 +84,13 @@ def main(argv=None):
     build.add_argument("--untimed", action="store_true",
                        help="Verilog with no specify delays, for a cell being characterised again")
     build.set_defaults(run=_build)
+
+    char = commands.add_parser("char", help="swing, tail, delays and toggle rate on the klayout-pex netlist")
+    char.add_argument("cell")
+    char.add_argument("--corners", default="tt,ss")
+    char.add_argument("--out", default="build")
+    char.add_argument("--jobs", type=int, default=2, help="parallel extractions and ngspice runs")
+    char.set_defaults(run=_char)
 
     demo = commands.add_parser("demo", help="tile, route and merge a demonstrator under build/demo/")
     demo.add_argument("block", nargs="?", default="cml_demo1")

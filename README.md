@@ -14,9 +14,12 @@ VDD and VSS on Metal1 and the bias lines VBN and VBP on Metal3.
     make test     # the project's tests, the stick cases, then signoff run, whole
 
 `make demo` tiles, routes and merges the block `cml_demo1` under `build/demo/` (`doc/demo.md`).
-`make views` copies the small built views into `cdl/`, `lef/` and `verilog/`, copies the block's
-pin list into `demo/` and rewrites `doc/template.md`. The committed copies must equal the rebuilt
-ones, or sign-off fails.
+`make liberty` extracts the cells with `signoff extract` and characterises them at tt and ss into
+`build/lib/` (`doc/liberty.md`). `make views` builds the cells untimed, characterises them,
+copies the libraries into `lib/`, builds the cells again with Verilog specify delays read from
+those libraries, copies the small built views into `cdl/`, `lef/` and `verilog/`, copies the
+block's pin list into `demo/` and rewrites `doc/template.md`. The committed copies must equal the
+rebuilt ones, or sign-off fails.
 
 ## Cells
 
@@ -41,10 +44,13 @@ naming how it is run.
 
     wucml sticks cml_and2 --show   # columns, strips, and the Euler order of each strip and pull network
     wucml build cml_buf            # build/cdl, build/gds (with the shape digest), build/lef, build/verilog
+    wucml char cml_buf             # swing, tail, delays and toggle rate on the klayout-pex netlist (doc/extraction.md)
     wucml demo cml_demo1           # build/demo: floorplan DEF, routed ODB and DEF, GDS, Verilog, CDL, pin list
 
 From Python, `wucml.cells.cml_buf(tail=wucml.bias.nominal)` gives the Hdl21 module and
-`wucml.stick.to_layout(module, pitch=wucml.template.tpl)` its layout. `python -m wucml.char.loop`
+`wucml.stick.to_layout(module, pitch=wucml.template.tpl)` its layout. `wucml build` writes
+specify delays only while the cell's shape digest equals the one in `lib/wucml.shapes`, so a
+changed layout stops it with a message to run `make views`. `python -m wucml.char.loop`
 prints the open-loop gain of the bias loop on the extracted netlists (`doc/bias.md`).
 
 ## What the project needs
@@ -54,12 +60,14 @@ prints the open-loop gain of the bias loop on the extracted netlists (`doc/bias.
 - The IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), ngspice, KLayout, Magic, Netgen,
   Icarus Verilog and OpenROAD on PATH.
 - Python 3.11 and 3.12 (the Makefile names their paths in `PY311` and `PY312`). `.venv` holds
-  hdl21, ihp-hdl21, klayout and pytest, and `.venv-pex` holds klayout-pex. They are kept apart
-  because hdl21 pins protobuf 4 and klayout-pex needs a newer one. Every version is pinned in
-  `requirements*.txt`, and all of them are served by PyPI.
+  hdl21, ihp-hdl21, klayout, liberty-parser and pytest, and `.venv-pex` holds klayout-pex. They
+  are kept apart because hdl21 pins protobuf 4 and klayout-pex needs a newer one. Every version
+  is pinned in `requirements*.txt`, and all of them are served by PyPI.
 
 ## Layout of the repository
 
-`wucml/` holds the template, hand model, sticks, drawing, cells and view writers. `signoff/`
-holds the configuration, the locked specification and the open items. `doc/` holds the notes,
+`wucml/` holds the template, hand model, sticks, drawing, cells and view writers, and
+`wucml/char/` the characterisation. `lib/` holds the Liberty libraries and the shape digests
+they were measured on. `signoff/` holds the configuration, the locked specification and the
+open items. `doc/` holds the notes,
 `tests/` the project's tests with our own cases in `tests/cases/`.

@@ -1,0 +1,76 @@
+# Liberty
+
+The libraries `lib/wucml_tt.lib` and `lib/wucml_ss.lib` hold every cell with signal pins:
+`cml_bias`, `cml_buf` and `cml_and2`. Taps and fills have no signal pin and no Liberty.
+`python -m wucml.char.liberty` writes them under `build/lib/` from our own ngspice runs on the
+netlists that `signoff extract` writes, so they describe exactly what sign-off simulates. It
+calls `signoff extract` itself first. `make liberty` runs it, and `make views` copies the result
+into `lib/`. Sign-off reads the built libraries, and its `rebuilt` check compares them with the
+committed ones (figures within 1%).
+
+## Bench
+
+Each cell is driven as in the sign-off configuration, with the same fixture: a `cml_bias` fed
+with 50 uA gives VBN and VBP. The bias cell runs from a supply of its own (`vbias`), so the
+supply that is measured is the cell's alone. Both outputs of a pair carry the same load.
+
+| item | value |
+|---|---|
+| input edge | the `[models] waveform` of `signoff/wucml.toml`, a cml_buf output into 10 fF at tt, rising and falling edges averaged |
+| input levels | VDD - 0.30 V and VDD, true and complement moving together |
+| thresholds | delay at 50% of the input and of each output's own swing, slew from 20% to 80% |
+| slew index | 15, 30, 60, 120, 240 ps (20 to 80%) |
+| load index | 4, 10, 20, 40, 80 fF on each output |
+| transient | Gear, reltol 1e-4, steps of at most 5 ps, 2.5 ns plus 30 ps a femtofarad after the edge |
+
+Each output must settle within 0.5% of its swing over the last tenth of the run, or the pass
+stops. One deck covers one input, edge, side state and slew, with the five loads in turn. Decks
+run in parallel, one folder and one thread each, as many as the cores the process may use.
+
+## Tables
+
+- Delay and transition tables come from each output's edges. Where an input moves the output
+  under more than one state of the other inputs, each entry is the slowest state's. The AND2 has
+  one such state per input (the other input high), so no table needs `when`.
+- Pin capacitance is the charge the input source delivers over one edge divided by the 0.30 V
+  swing, the mean of both edges at 60 ps and 20 fF. The IREF pin of `cml_bias` is a current
+  input, so its capacitance comes from its admittance at 10 MHz with 50 uA flowing.
+- Leakage is the static power of the cell's supply and input sources in every input state, with
+  `when`. For CML this is the tail current times VDD: 251 uW for `cml_buf` and 510 uW for
+  `cml_and2` (two tails) at tt.
+- Energy is booked on the true output only (Y), as `internal_power` from each input. It is the
+  supply energy of the edge beyond the static power, less half of C VDD^2 for each loaded output.
+  A CML pair draws a near constant current, so the table is close to minus C VDD^2. With the
+  switching energy a power tool adds for both output nets, the sum comes back to the small
+  energy the cell really draws.
+
+## Verilog delays
+
+`wucml build` writes the specify block from the committed libraries. Each delay is the centre
+entry of its table (60 ps and 20 fF, about one cml_buf input with its wire), with tt as typ and
+min and max spanning tt and ss. `lib/wucml.shapes` lists the shape digest of each cell's GDS as
+it was characterised. When the digest of a new build differs, or the cell is missing, the build
+stops and names `make views`, which first builds every cell untimed (`wucml build all
+--untimed`), characterises it again and then builds it with delays.
+
+Centre entries of the libraries of commit 00c0635, in ps (rise, fall of the output):
+
+| arc | tt | ss |
+|---|---|---|
+| cml_buf A to Y | 30.6, 55.2 | 33.3, 55.5 |
+| cml_and2 A to Y | 38.4, 66.1 | 42.2, 67.1 |
+| cml_and2 B to Y | 70.1, 92.1 | 75.5, 98.2 |
+| cml_and2 B to Y_N | 70.5, 129.2 | 77.6, 137.5 |
+
+A single-ended output falls more slowly than it rises, because its 50% point is taken on its own
+swing and the falling edge has a long tail as the load comes out of triode. The spec benches time
+the differential crossing instead, so their delays are shorter.
+
+## Checks
+
+signoff's `arcs` check simulates each table again at one grid point, and also capacitance,
+leakage in every state and energy. In the CI run of commit 207bcfd all 77 items passed at
+tt and ss. The IREF capacitance is not simulated again there. `tests/test_liberty.py` compares it
+with a hand sum of the saturated gates on IREF and the nets its resistors join (0.81 of the hand
+sum was measured, and a factor of 2 either way fails). The fault `liberty_delay_halved` halves
+one entry of the committed tt library, and `rebuilt` catches it.
