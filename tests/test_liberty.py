@@ -396,3 +396,81 @@ def test_iref_capacitance_against_the_gates_behind_it():
     # The hand sum leaves out junctions and wiring, and PSP's saturated charge lies below two
     # thirds of the channel; 0.81 of the hand sum was measured. A factor of 2 either way fails.
     assert 0.7 * hand < measured < 1.3 * hand
+
+
+# OPERATING POINTS, WITH NGSPICE'S OUTPUT CANNED
+def canned(monkeypatch, text):
+    monkeypatch.setattr(liberty, "run_ngspice", lambda folder, name, deck, root: text)
+
+
+def bias_cell():
+    return liberty.Cell("cml_bias", ["IREF", "VBN", "VBP", "VDD", "VSS"],
+                        {"IREF": "input", "VBN": "output", "VBP": "output", "VDD": "inout", "VSS": "inout"},
+                        {}, area=395.136, digest="0" * 64)
+
+
+@pytest.mark.parametrize("power, good", [(2.5e-4, True), (1e-12, True), (0.0, False), (-2.5e-4, False)])
+def test_leakage_must_be_drawn(monkeypatch, tmp_path, power, good):
+    cell = fake_cell()
+    canned(monkeypatch, f"power0 = {power:e}\npower1 = 2.5e-04\n")
+    if good:
+        states = liberty.run_leakage(cell, TT, "/pdk", tmp_path, tmp_path)
+        assert states == [({"A": 0}, power), ({"A": 1}, 2.5e-4)]
+    else:
+        with pytest.raises(liberty.LibertyError, match="draws"):
+            liberty.run_leakage(cell, TT, "/pdk", tmp_path, tmp_path)
+
+
+def test_leakage_of_a_missing_state_fails(monkeypatch, tmp_path):
+    canned(monkeypatch, "power0 = 2.5e-04\n")
+    with pytest.raises(liberty.LibertyError, match="power1"):
+        liberty.run_leakage(fake_cell(), TT, "/pdk", tmp_path, tmp_path)
+
+
+@pytest.mark.parametrize("farads, good", [(1.03e-13, True), (0.99e-9, True), (1.01e-9, False),
+                                          (0.0, False), (-1e-13, False)])
+def test_iref_capacitance_limits(monkeypatch, tmp_path, farads, good):
+    canned(monkeypatch, f"farads = {farads:e}\n")
+    if good:
+        assert liberty.run_reference(bias_cell(), TT, "/pdk", tmp_path, tmp_path) == {"IREF": farads}
+    else:
+        with pytest.raises(liberty.LibertyError, match="IREF capacitance"):
+            liberty.run_reference(bias_cell(), TT, "/pdk", tmp_path, tmp_path)
+
+
+def test_reference_deck_only_for_an_iref_cell(monkeypatch, tmp_path):
+    canned(monkeypatch, "farads = 1e-13\n")
+    with pytest.raises(liberty.LibertyError, match="only a cell"):
+        liberty.run_reference(fake_cell(), TT, "/pdk", tmp_path, tmp_path)
+
+
+def test_leakage_deck_sums_every_source_at_its_level():
+    deck, states = liberty.leakage_deck(fake_cell(), TT, "/pdk", "build")
+    assert states == [{"A": 0}, {"A": 1}]
+    assert "let power1 = - 1.2 * i(v.x1.vvdd) - 1.2 * i(v.x1.va) - 0.9 * i(v.x1.va_n)" in deck
+    assert "let power0 = - 1.2 * i(v.x0.vvdd) - 0.9 * i(v.x0.va) - 1.2 * i(v.x0.va_n)" in deck
+
+
+def and2_cell():
+    ports = ["A", "A_N", "B", "B_N", "Y", "Y_N", "VBN", "VBP", "VDD", "VSS"]
+    directions = {port: "input" for port in ports}
+    directions.update({"Y": "output", "Y_N": "output", "VDD": "inout", "VSS": "inout"})
+    return liberty.Cell("cml_and2", ports, directions,
+                        {"Y": Expression("A & B"), "Y_N": Expression("~(A & B)")},
+                        fixture="vbias VDDB 0 {vdd}", area=282.24, digest="0" * 64)
+
+
+def test_arc_deck_moves_the_pair_holds_the_side_and_loads_both_outputs():
+    job = liberty.Job(and2_cell(), TT, "B", True, {"A": 1}, 60, Path("."))
+    deck, outputs, crossing, start, end, probes = liberty.arc_deck(job, WAVEFORM, "/pdk", "build")
+    assert outputs == ["Y", "Y_N"]
+    lines = deck.splitlines()
+    assert "va a 0 1.2" in lines and "va_n a_n 0 0.9" in lines
+    assert any(line.startswith("vb b 0 pwl(0.000000e+00 0.900000") for line in lines)
+    assert any(line.startswith("vb_n b_n 0 pwl(0.000000e+00 1.200000") for line in lines)
+    for load in liberty.LOADS_FF:
+        assert f"alter cload_y = {load * 1e-15:g}" in lines
+        assert f"alter cload_y_n = {load * 1e-15:g}" in lines
+    assert sum(line.startswith("tran ") for line in lines) == len(liberty.LOADS_FF)
+    assert "vbias VDDB 0 {vdd}" in lines
+    assert crossing == pytest.approx(start + 60e-12)         # 50% at 2 units of 30 ps

@@ -480,11 +480,20 @@ def _index(values):
     return [EscapedString(", ".join(f"{value:g}" for value in values))]
 
 
+def _grid(kind, name, variable=None):
+    """A group indexed by input slew (ns) and output load (pF), as a template when given its variable."""
+    group = Group(kind, [name])
+    if variable:
+        group.attributes += [Attribute("variable_1", variable),
+                             Attribute("variable_2", "total_output_net_capacitance")]
+    group.attributes += [Attribute("index_1", _index([slew / 1000 for slew in SLEWS_PS])),
+                         Attribute("index_2", _index([load / 1000 for load in LOADS_FF]))]
+    return group
+
+
 def _table(kind, template, values):
-    group = Group(kind, [template])
-    group.attributes.append(Attribute("index_1", _index([slew / 1000 for slew in SLEWS_PS])))
-    group.attributes.append(Attribute("index_2", _index([load / 1000 for load in LOADS_FF])))
-    group.attributes.append(Attribute("values", _array(values * 1e9)))
+    group = _grid(kind, template)
+    group.attributes.append(Attribute("values", _array(values)))
     return group
 
 
@@ -523,18 +532,8 @@ def library(corner, cells, arcs, leakage, capacitance):
                               Attribute("voltage", corner.vdd),
                               Attribute("temperature", corner.temp)]
     lib.groups.append(conditions)
-    template = Group("lu_table_template", ["delay_5x5"])
-    template.attributes += [Attribute("variable_1", "input_net_transition"),
-                            Attribute("variable_2", "total_output_net_capacitance"),
-                            Attribute("index_1", _index([slew / 1000 for slew in SLEWS_PS])),
-                            Attribute("index_2", _index([load / 1000 for load in LOADS_FF]))]
-    lib.groups.append(template)
-    energy = Group("power_lut_template", ["energy_5x5"])
-    energy.attributes += [Attribute("variable_1", "input_transition_time"),
-                          Attribute("variable_2", "total_output_net_capacitance"),
-                          Attribute("index_1", _index([slew / 1000 for slew in SLEWS_PS])),
-                          Attribute("index_2", _index([load / 1000 for load in LOADS_FF]))]
-    lib.groups.append(energy)
+    lib.groups.append(_grid("lu_table_template", "delay_5x5", "input_net_transition"))
+    lib.groups.append(_grid("power_lut_template", "energy_5x5", "input_transition_time"))
     for cell in cells:
         lib.groups.append(cell_group(cell, corner, arcs, leakage, capacitance))
     return lib
@@ -591,8 +590,8 @@ def timing_group(cell, corner, output, related, tables):
         entry = tables.get((output, related, edge))
         if entry is None:
             raise LibertyError(f"{cell.name} {corner.name}: no {edge} edge of {output} from {related}")
-        timing.groups.append(_table(delay_name, "delay_5x5", entry["delay"]))
-        timing.groups.append(_table(slew_name, "delay_5x5", entry["slew"]))
+        timing.groups.append(_table(delay_name, "delay_5x5", entry["delay"] * 1e9))
+        timing.groups.append(_table(slew_name, "delay_5x5", entry["slew"] * 1e9))
     return timing
 
 
@@ -603,11 +602,7 @@ def power_group(output, related, tables, cell, corner):
         entry = tables.get((output, related, edge))
         if entry is None:
             raise LibertyError(f"{cell.name} {corner.name}: no {edge} edge of {output} from {related}")
-        table = Group(name, ["energy_5x5"])
-        table.attributes.append(Attribute("index_1", _index([slew / 1000 for slew in SLEWS_PS])))
-        table.attributes.append(Attribute("index_2", _index([load / 1000 for load in LOADS_FF])))
-        table.attributes.append(Attribute("values", _array(entry["energy"] * 1e12)))
-        group.groups.append(table)
+        group.groups.append(_table(name, "energy_5x5", entry["energy"] * 1e12))
     return group
 
 
