@@ -11,7 +11,7 @@ VDD and VSS on Metal1 and the bias lines VBN and VBP on Metal3.
 ## Commands
 
     make          # set-up (two venvs) and the main job: build every cell under build/
-    make test     # the project's tests, the stick cases, then signoff run, whole
+    make test     # Liberty pass, the project's tests, stick cases, wucml char cml_buf, then signoff run, whole
 
 `make demo` tiles, routes and merges the block `cml_demo1` under `build/demo/` (`doc/demo.md`).
 `make liberty` extracts the cells with `signoff extract` and characterises them at tt and ss into

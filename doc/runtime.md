@@ -4,7 +4,36 @@ CI must end within 60 minutes, also on a machine with 2 cores. We time each step
 (the command `.ci/run` calls) on a clean clone with an empty HOME, once on all 8 cores of the
 development machine and once under `taskset -c 0,1`. Each issue renews this table.
 
-## Commit 69f90cd
+## Commit 66e83ad
+
+Both runs were made on 2026-12-20 from a clean clone of commit 66e83ad with an empty HOME, one
+after the other, with `make STEP` for each step in turn, timed with the shell clock to a tenth of
+a second by a short loop that was not committed. The sign-off step was timed as `signoff run
+signoff/wucml.toml` alone, because `make signoff` builds, routes and characterises again first.
+`make liberty` builds the cells again (4 s) before the Liberty pass. The clones lay outside the
+project's parent folder, so signoff's lock check had nothing to compare and took no time.
+
+| step | 8 cores (s) | 2 cores (s) | target on 2 cores |
+|---|---|---|---|
+| `make setup`, two venvs | 122.4 | 105.5 | 4 min |
+| `make build`, seven cells | 4.6 | 4.0 | 1 min |
+| `make liberty`, extraction and Liberty pass at tt and ss | 89.7 | 279.8 | 15 min, with the spec benches |
+| `make demo`, `cml_demo1` tiled, routed and merged | 11.6 | 12.3 | 6 min |
+| `make pytest`, 689 tests | 52.6 | 66.0 | |
+| `make sticks`, stick-case report | 1.4 | 2.1 | |
+| `make char`, `wucml char cml_buf --corners tt,ss` | 33.2 | 40.6 | |
+| `signoff run`, whole | 114.1 | 284.0 | 25 min |
+| total | 429.6 | 794.3 | 55 min |
+
+The Liberty pass runs 60 decks of five transients each and four operating-point decks, as many
+at a time as the process has cores. It takes 21% of the total on 8 cores and 35% on 2 cores.
+Inside the sign-off, the arcs check now simulates the tables again, which took 38 s on 8 cores
+and 247 s on 2 cores, side by side with logic and spec (262 s on 2 cores). The three faults
+took 20 s. Setup grew from about 40 s, because the new Python packages (liberty-parser, sympy)
+are fetched and one of them is built from source. The total on 2 cores is 13.2 minutes, well
+inside the 60-minute bound.
+
+## Commit 69f90cd (earlier)
 
 Both runs were made on 2026-12-19 from a clean clone of commit 69f90cd, one after the other, with
 `make STEP` for each step in turn, timed with the shell clock to a tenth of a second by a short
