@@ -200,11 +200,25 @@ def test_project_configuration_reads():
 
 def test_configuration_without_a_waveform_fails(tmp_path):
     path = tmp_path / "bare.toml"
-    path.write_text('[library]\ncells = ["cml_buf"]\n')
+    path.write_text(f'include = "{ROOT / "signoff/wucml.limits.toml"}"\n[library]\ncells = ["cml_buf"]\n')
     with pytest.raises(liberty.LibertyError, match="waveform"):
         liberty.read_config(str(path))
     with pytest.raises(liberty.LibertyError):
         liberty.read_config(str(tmp_path / "missing.toml"))
+
+
+def test_configuration_without_corners_fails(tmp_path):
+    path = tmp_path / "alone.toml"
+    path.write_text('[models]\nwaveform = [[0, 0], [1, 1]]\n')
+    with pytest.raises(liberty.LibertyError, match="includes no specification"):
+        liberty.read_config(str(path))
+    limits = tmp_path / "limits.toml"
+    limits.write_text('kind = "cells"\n[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = 1.2\n')
+    with pytest.raises(liberty.LibertyError, match="has no temp"):
+        liberty.read_corners(limits)
+    limits.write_text('kind = "cells"\n')
+    with pytest.raises(liberty.LibertyError, match="declares no corner"):
+        liberty.read_corners(limits)
 
 
 # TABLES

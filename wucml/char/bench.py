@@ -6,7 +6,8 @@ from pathlib import Path
 from typing import NamedTuple
 
 from .arcs import ArcError, read_arcs, worst
-from .pex import split_instance, subcircuit
+from .liberty import read_corners
+from .pex import ROOT, split_instance, subcircuit
 
 SWING = 0.3                             # V, every CML pin
 FRACTION = 0.8                          # of the settled swing, for the toggle criterion
@@ -24,24 +25,13 @@ class CharError(RuntimeError):
     pass
 
 
-class Corner(NamedTuple):
-    vdd: float
-    temp: float
-    mos: str
-    res: str
-    cap: str
-
-
 class Cell(NamedTuple):
     levels: dict                        # pair level -> input pin
     states: tuple                       # settled input states, each a dict of pin -> 0 or 1
     sequence: tuple                     # (time in holds, pin, value) steps of the delay deck
 
 
-CORNERS = {
-    "tt": Corner(1.2, 25, "mos_tt", "res_typ", "cap_typ"),
-    "ss": Corner(1.08, 125, "mos_ss", "res_wcs", "cap_wcs"),
-}
+CORNERS = read_corners(ROOT / "signoff" / "wucml.limits.toml")
 
 # The inputs step from the operating point to each state in turn, one hold apiece. The AND2
 # runs AB = 10, 11, 01, 11, 10, 00. B rises into A = 1 first, from the operating point, because
@@ -108,14 +98,11 @@ def header(title, corner, root):
     if corner not in CORNERS:
         raise CharError(f"unknown corner {corner!r}; wucml char knows {', '.join(CORNERS)}")
     c = CORNERS[corner]
-    models = Path(root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
     return f"""{title}, {corner}
-.lib {models / 'cornerMOSlv.lib'} {c.mos}
-.lib {models / 'cornerRES.lib'} {c.res}
-.lib {models / 'cornerCAP.lib'} {c.cap}
+{c.models(root)}
 .option seed=1
-.temp {c.temp}
-.param vdd={c.vdd}
+.temp {c.temp:g}
+.param vdd={c.vdd:g}
 """
 
 

@@ -82,21 +82,13 @@ def level(text, vdd):
     return float(eval(expression, {"__builtins__": {}}, {}))
 
 
-def read_config(path=CONFIG):
+def read_corners(path):
+    """The corners of the specification, by name."""
     try:
         with open(path, "rb") as handle:
-            config = tomllib.load(handle)
-        include = config.get("include")
-        corners = []
-        if include:
-            with open(include, "rb") as handle:
-                corners = tomllib.load(handle).get("corner", [])
+            corners = tomllib.load(handle).get("corner", [])
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise LibertyError(f"{path}: {error}") from None
-    waveform = config.get("models", {}).get("waveform")
-    if not waveform:
-        raise LibertyError(f"{path} declares no [models] waveform")
-    measure.check_waveform(waveform)
     table = {}
     for corner in corners:
         try:
@@ -105,8 +97,23 @@ def read_config(path=CONFIG):
         except KeyError as error:
             raise LibertyError(f"corner {corner.get('name')!r} has no {error.args[0]}") from None
     if not table:
-        raise LibertyError(f"{path} and its include declare no corner")
-    return config, table, waveform
+        raise LibertyError(f"{path} declares no corner")
+    return table
+
+
+def read_config(path=CONFIG):
+    try:
+        with open(path, "rb") as handle:
+            config = tomllib.load(handle)
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise LibertyError(f"{path}: {error}") from None
+    if not config.get("include"):
+        raise LibertyError(f"{path} includes no specification with corners")
+    waveform = config.get("models", {}).get("waveform")
+    if not waveform:
+        raise LibertyError(f"{path} declares no [models] waveform")
+    measure.check_waveform(waveform)
+    return config, read_corners(config["include"]), waveform
 
 
 def lef_area(path):

@@ -84,8 +84,8 @@ figure fails the call.
 ## Results
 
 `wucml char cml_buf --corners tt,ss` and `wucml char cml_and2 --corners tt,ss --jobs 3` at commit
-b760a34 with the working tree of issue 9, on the shapes b53b27c98603 (`cml_buf`), 6ca10a7c7fdd
-(`cml_and2`) and f30448127adf (`cml_bias`):
+5595682, on the shapes b53b27c98603 (`cml_buf`), 6ca10a7c7fdd (`cml_and2`) and f30448127adf
+(`cml_bias`). The `cml_buf` rows are also what CI printed for that commit.
 
 | cell | corner | swing (V) | tail (uA) | upper delay (ps) | worst upper arc | upper toggle (GHz) | lower delay (ps) | worst lower arc | lower toggle (GHz) |
 |---|---|---|---|---|---|---|---|---|---|

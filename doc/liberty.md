@@ -36,8 +36,8 @@ run in parallel, one folder and one thread each, as many as the cores the proces
   swing, the mean of both edges at 60 ps and 20 fF. The IREF pin of `cml_bias` is a current
   input, so its capacitance comes from its admittance at 10 MHz with 50 uA flowing.
 - Leakage is the static power of the cell's supply and input sources in every input state, with
-  `when`. For CML this is the tail current times VDD: 251 uW for `cml_buf` and 510 uW for
-  `cml_and2` (two tails) at tt.
+  `when`. For CML this is the tail current times VDD. The libraries of commit 00c0635 give
+  251 uW for `cml_buf` and 510 uW for `cml_and2` (two tails) at tt.
 - Energy is booked on the true output only (Y), as `internal_power` from each input. It is the
   supply energy of the edge beyond the static power, less half of C VDD^2 for each loaded output.
   A CML pair draws a near constant current, so the table is close to minus C VDD^2. With the
