@@ -1,5 +1,8 @@
-PY311 ?= /root/.pyenv/versions/3.11.7/bin/python
-PY312 ?= /root/.pyenv/versions/3.12.1/bin/python
+# INTERPRETERS: python3.11 and python3.12 from PATH when they start with an empty HOME, which
+# a pyenv shim may not, else the paths below. make PY311=... PY312=... chooses others.
+interpreter = $(or $(shell env HOME= python$(1) -c 'import sys; print(sys.executable)' 2>/dev/null),$(2))
+PY311 ?= $(call interpreter,3.11,/root/.pyenv/versions/3.11.7/bin/python)
+PY312 ?= $(call interpreter,3.12,/root/.pyenv/versions/3.12.1/bin/python)
 VENV := .venv
 VENV_PEX := .venv-pex
 PYTHON := $(VENV)/bin/python

@@ -1,14 +1,19 @@
 import dataclasses
+import errno
 import os
 import shutil
+import signal
+import socket
 import subprocess
 import sys
+import tempfile
 from pathlib import Path
 
 import pytest
 
-from wucml import build, draw, template
+from wucml import build, cli, draw, kit, template
 from wucml.cells import catalogue, lookup
+from wucml.kit import new_layout
 from wucml.stick import StickError, parse
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -46,11 +51,27 @@ def test_bad_input_fails_in_one_line_and_writes_nothing(tmp_path, args, words):
     assert not (tmp_path / "build").exists()
 
 
-def test_missing_pdk_root_fails(tmp_path):
-    result = run_cli("build", "cml_buf", "--out", str(tmp_path / "build"), env=kit_env(PDK_ROOT=None))
-    assert result.returncode == 2
-    assert "PDK_ROOT is not set" in result.stderr
+@pytest.mark.parametrize("unset", [None, ""])
+def test_unset_pdk_root_reads_the_default(tmp_path, unset):
+    result = run_cli("build", "cml_tap", "--out", str(tmp_path / "build"), env=kit_env(PDK_ROOT=unset))
+    assert result.returncode == 0, result.stderr
+    assert (tmp_path / "build/gds/cml_tap.gds").is_file()
+
+
+def test_default_without_the_kit_fails(tmp_path, capsys, monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    monkeypatch.setattr(kit, "DEFAULT_ROOT", str(tmp_path / "nokit"))
+    assert cli.main(["build", "cml_buf", "--out", str(tmp_path / "build")]) == 2
+    error = capsys.readouterr().err
+    assert error == f"wucml build: PDK_ROOT is not set and its default {tmp_path}/nokit has no ihp-sg13g2\n"
     assert not (tmp_path / "build").exists()
+
+
+def test_default_is_the_makefiles_and_the_readmes():
+    assert f"PDK_ROOT ?= {kit.DEFAULT_ROOT}\n" in (ROOT / "Makefile").read_text()
+    assert f"PDK_ROOT=${{PDK_ROOT:-{kit.DEFAULT_ROOT}}}\n" in (ROOT / ".ci/run").read_text()
+    readme = " ".join((ROOT / "README.md").read_text().split())
+    assert f"the Makefile, `wucml` and the Python package all read the kit under `{kit.DEFAULT_ROOT}`" in readme
 
 
 def test_pdk_root_without_the_kit_fails(tmp_path):
@@ -59,6 +80,33 @@ def test_pdk_root_without_the_kit_fails(tmp_path):
     assert result.returncode == 2
     assert "has no ihp-sg13g2" in result.stderr
     assert not (tmp_path / "build").exists()
+
+
+# FILE-SYSTEM FAILURES
+# Under root, chmod does not stop writes. These tests put a file in the way on the real file
+# system, and stand in for a read-only one by raising its error.
+def test_out_naming_a_file_fails_in_one_line(tmp_path):
+    (tmp_path / "afile").write_text("")
+    result = run_cli("build", "cml_tap", "--out", str(tmp_path / "afile"), env=kit_env())
+    assert result.returncode == 1
+    assert result.stderr == f"wucml build: {tmp_path}/afile is a file, not a folder\n"
+
+
+def test_out_under_a_file_fails_in_one_line(tmp_path):
+    (tmp_path / "afile").write_text("")
+    result = run_cli("build", "cml_tap", "--out", str(tmp_path / "afile/build"), env=kit_env())
+    assert result.returncode == 1
+    assert result.stderr == f"wucml build: {tmp_path}/afile/build: a folder on this path is a file\n"
+
+
+def test_read_only_out_fails_in_one_line(tmp_path, capsys, monkeypatch):
+    def refuse(prefix, dir):
+        raise OSError(errno.EROFS, os.strerror(errno.EROFS), str(Path(dir) / f"{prefix}x"))
+
+    monkeypatch.setattr(tempfile, "mkdtemp", refuse)
+    assert cli.main(["build", "cml_tap", "--out", str(tmp_path / "build")]) == 1
+    assert capsys.readouterr().err == f"wucml build: {tmp_path}/build: Read-only file system\n"
+    assert list((tmp_path / "build").iterdir()) == []
 
 
 # VIEWS
@@ -138,6 +186,105 @@ def test_every_cell_fits_its_sites():
         assert box.left >= -1e-9 and box.right <= template.tpl.width(spec.sites) + 1e-9, name
 
 
+# VIEWS PUT IN PLACE TOGETHER
+def snapshot(out):
+    return {str(path.relative_to(out)): path.read_bytes() if path.is_file() else "folder"
+            for path in sorted(out.rglob("*"))}
+
+
+@pytest.fixture
+def old_views(tmp_path):
+    """A built cml_buf whose files hold marks, so that no new file can pass for an old one."""
+    out = tmp_path / "build"
+    build.build("cml_buf", out, untimed=True)
+    for path in out.rglob("*.*"):
+        path.write_text(f"old {path.name}\n")
+    return out, snapshot(out)
+
+
+def raising(error):
+    def fault():
+        raise error
+    return fault
+
+
+def faults_at(monkeypatch, path, *faults):
+    """The n-th os.replace onto path calls faults[n] first; returns out as each fault found it."""
+    real, found = os.replace, []
+
+    def replace(source, target):
+        if Path(target) == path and len(found) < len(faults):
+            found.append(snapshot(path.parents[1]))
+            faults[len(found) - 1]()
+        return real(source, target)
+
+    monkeypatch.setattr(os, "replace", replace)
+    return found
+
+
+@pytest.mark.parametrize("error", [OSError(errno.EROFS, os.strerror(errno.EROFS)), KeyboardInterrupt()])
+def test_third_view_failing_leaves_every_view_as_before(old_views, monkeypatch, error):
+    out, before = old_views
+    found = faults_at(monkeypatch, out / "lef/cml_buf.lef", raising(error))
+    with pytest.raises(type(error)):
+        build.build("cml_buf", out, untimed=True)
+    assert found[0]["cdl/cml_buf.cdl"].startswith(b"* ")
+    assert found[0]["gds/cml_buf.gds"] != before["gds/cml_buf.gds"]
+    assert snapshot(out) == before
+
+
+def test_last_view_failing_on_a_first_build_leaves_no_view(tmp_path, monkeypatch):
+    out = tmp_path / "build"
+    faults_at(monkeypatch, out / "verilog/cml_buf.v", raising(OSError(errno.ENOSPC, os.strerror(errno.ENOSPC))))
+    with pytest.raises(OSError, match=f"No space left on device: '{out}/verilog/cml_buf.v'"):
+        build.build("cml_buf", out, untimed=True)
+    assert snapshot(out) == {}
+
+
+def test_stop_during_the_restore_waits_until_it_ends(old_views, monkeypatch):
+    out, before = old_views
+    faults_at(monkeypatch, out / "lef/cml_buf.lef", raising(OSError(errno.EROFS, os.strerror(errno.EROFS))),
+              lambda: os.kill(os.getpid(), signal.SIGINT))
+    with pytest.raises(KeyboardInterrupt):
+        build.build("cml_buf", out, untimed=True)
+    assert snapshot(out) == before
+
+
+def test_sigterm_puts_the_old_views_back(old_views, monkeypatch):
+    out, before = old_views
+    faults_at(monkeypatch, out / "lef/cml_buf.lef", lambda: os.kill(os.getpid(), signal.SIGTERM))
+    previous = signal.getsignal(signal.SIGTERM)
+    with pytest.raises(SystemExit) as stopped:
+        cli.main(["build", "cml_buf", "--out", str(out), "--untimed"])
+    assert stopped.value.code == 128 + signal.SIGTERM
+    assert snapshot(out) == before and signal.getsignal(signal.SIGTERM) == previous
+
+
+def test_read_only_view_folder_fails_in_one_line(old_views, monkeypatch, capsys):
+    out, before = old_views
+    faults_at(monkeypatch, out / "gds/cml_buf.digest", raising(OSError(errno.EROFS, os.strerror(errno.EROFS))))
+    assert cli.main(["build", "cml_buf", "--out", str(out), "--untimed"]) == 1
+    assert capsys.readouterr().err == f"wucml build: {out}/gds/cml_buf.digest: Read-only file system\n"
+    assert snapshot(out) == before
+
+
+def test_build_names_the_folder_it_wrote(tmp_path):
+    result = run_cli("build", "cml_tap", "--out", "views", env=kit_env(), cwd=tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.splitlines()[-1] == f"cdl, gds, lef and verilog views in {(tmp_path / 'views').resolve()}"
+
+def test_build_removes_only_the_scratch_of_ended_builds(tmp_path):
+    ended = subprocess.Popen(["true"])
+    ended.wait()
+    host = socket.gethostname()
+    kept = [f".build-{host}-{os.getpid()}-running", f".build-{host}-{os.getppid()}-parent",
+            f".build-otherhost-{ended.pid}-elsewhere", f".build-{host}-pid-garbled", "notes"]
+    for name in kept + [f".build-{host}-{ended.pid}-ended"]:
+        (tmp_path / name).mkdir()
+    build.build("cml_tap", tmp_path)
+    assert sorted(path.name for path in tmp_path.iterdir()) == sorted(kept + list(build.VIEWS))
+
+
 # TEMPLATE
 def test_template_note_is_current():
     assert (ROOT / "doc/template.md").read_text() == template.markdown()
@@ -187,7 +334,7 @@ def buf_sticks(**replace):
 def draw_with(text, devices=None):
     from wucml.cells.buf import cml_buf
     from wucml.netlist import devices as read_devices
-    layout = draw.new_layout()
+    layout = new_layout()
     return draw.draw_logic(layout, parse(text), devices or read_devices(cml_buf()))
 
 

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from wucml import cli
+from wucml import cli, kit
 from wucml.char import bench, compare, pex, run
 from wucml.char.arcs import Arc
 from wucml.char.bench import CharError
@@ -320,7 +320,7 @@ def char(tmp_path, capsys, *words):
     (["cml_buf", "--corners", "tt,fast"], "unknown corner 'fast'"),
     (["cml_buf", "--corners", "tt,"], "empty corner name"),
     (["cml_buf", "--corners", "tt,tt"], "named twice"),
-    (["cml_buf", "--jobs", "0"], "--jobs must be at least 1"),
+    (["cml_buf", "--jobs", "0"], "argument --jobs: must be at least 1, got 0"),
     (["cml_buf"], "gds/cml_buf.gds is missing; run wucml build cml_buf"),
 ])
 def test_bad_request_fails_in_one_line_and_writes_nothing(tmp_path, capsys, monkeypatch, words, message):
@@ -331,10 +331,11 @@ def test_bad_request_fails_in_one_line_and_writes_nothing(tmp_path, capsys, monk
     assert not (tmp_path / "build").exists()
 
 
-def test_missing_pdk_root_fails(tmp_path, capsys, monkeypatch):
+def test_unset_pdk_root_without_the_kit_at_the_default_fails(tmp_path, capsys, monkeypatch):
     monkeypatch.delenv("PDK_ROOT", raising=False)
+    monkeypatch.setattr(kit, "DEFAULT_ROOT", str(tmp_path / "nokit"))
     code, error = char(tmp_path, capsys, "cml_buf")
-    assert code != 0 and "PDK_ROOT is not set" in error
+    assert code != 0 and f"PDK_ROOT is not set and its default {tmp_path}/nokit has no ihp-sg13g2" in error
     assert not (tmp_path / "build").exists()
 
 

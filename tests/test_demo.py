@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 from wucml.demo.floorplan import FloorplanError, plan, write_def
-from wucml.demo.flow import DemoError, write_cdl, write_verilog
+from wucml.demo.flow import LAYER_MAP, TECH_LEF, DemoError, write_cdl, write_verilog
 from wucml.demo.pins import pin_list
 from wucml.demo.table import CML_DEMO1, Block, Instance, TableError, chain
 from wucml.demo.tile import (TAP, Placed, TilingError, fill_cells, latchup_worst, longest_run, sites_of,
@@ -267,6 +267,27 @@ def test_demo_bad_input_fails_in_one_line_and_writes_nothing(tmp_path, problem, 
     assert len(result.stderr.strip().splitlines()) == 1
     assert result.stderr.startswith("wucml demo: ") and words in result.stderr
     assert not (out / "demo").exists()
+
+
+
+# A kit folder that lacks a file of the kit is the kit's fault, not the build's
+@pytest.mark.parametrize("present, missing", [((), TECH_LEF), ((TECH_LEF,), LAYER_MAP)])
+def test_missing_kit_file_names_the_kit_under_pdk_root(tmp_path, present, missing):
+    kit = tmp_path / "kit"
+    (kit / "ihp-sg13g2").mkdir(parents=True)
+    for name in present:
+        (kit / name).parent.mkdir(parents=True, exist_ok=True)
+        (kit / name).write_text("")
+    out = tmp_path / "out"
+    out.mkdir()
+    env = dict(os.environ, PDK_ROOT=str(kit), PYTHONPATH=str(ROOT), PATH=search_path(tmp_path, openroad=True))
+
+    result = subprocess.run([sys.executable, "-m", "wucml.cli", "demo", "--out", str(out)],
+                            capture_output=True, text=True, env=env, cwd=tmp_path)
+    assert result.returncode == 2
+    assert result.stderr == (f"wucml demo: {kit / missing} is missing; it is a file of the ihp-sg13g2 kit "
+                             f"under PDK_ROOT ({kit})\n")
+    assert list(out.iterdir()) == []
 
 
 # BENCH AGAINST THE TABLE

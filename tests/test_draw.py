@@ -2,6 +2,7 @@ import klayout.db as db
 import pytest
 
 from wucml import draw
+from wucml.kit import new_layout
 from wucml.netlist import Resistor
 from wucml.stick import parse
 from wucml.template import tpl
@@ -29,7 +30,7 @@ DIVIDER_NETLIST = [rppd("upper", "Y", "M"), rppd("middle", "M", "N"), rppd("lowe
 
 
 def render(text, devices=PULL, resistors=()):
-    layout = draw.new_layout()
+    layout = new_layout()
     return layout, draw.draw_logic(layout, parse(text), devices, resistors=resistors)
 
 

@@ -1,46 +1,13 @@
 import hashlib
-import os
-import sys
 
 import klayout.db as db
 
 from .stick import RPPD_MARGIN, SUPPLIES, StickError, devices_of, match_netlist, match_resistors
 from .template import tpl as default_template
 
-_KIT_LIBRARY = None
-
 
 class DrawError(RuntimeError):
     pass
-
-
-def kit_library():
-    global _KIT_LIBRARY
-    if _KIT_LIBRARY is not None:
-        return _KIT_LIBRARY
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise DrawError("PDK_ROOT is not set; it must hold ihp-sg13g2")
-    python = os.path.join(root, "ihp-sg13g2", "libs.tech", "klayout", "python")
-    if not os.path.isdir(python):
-        raise DrawError(f"PDK_ROOT has no ihp-sg13g2 KLayout library ({python})")
-    for path in (python, os.path.join(python, "pycell4klayout-api", "source", "python")):
-        if path not in sys.path:
-            sys.path.insert(0, path)
-    import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
-    library = db.Library.library_by_name("SG13_dev")
-    if library is None:
-        raise DrawError("the kit's PCell library SG13_dev did not load")
-    _KIT_LIBRARY = library
-    return library
-
-
-def new_layout():
-    kit_library()
-    layout = db.Layout()
-    layout.technology_name = "sg13g2"
-    layout.dbu = 0.001
-    return layout
 
 
 class Canvas:

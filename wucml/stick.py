@@ -1,6 +1,9 @@
 import math
 from dataclasses import dataclass, field
 
+from .kit import new_layout
+from .template import tpl
+
 SUPPLIES = ("VDD", "VSS")
 KINDS = ("nmos", "pmos")
 BANDS = {"tail": "nmos", "pair": "nmos", "load": "pmos"}
@@ -198,7 +201,6 @@ def check(sticks, source="<sticks>"):
     for name in names:
         if names.count(name) > 1:
             raise StickError(f"{source}: strip {name} given twice")
-    from .template import tpl
     width = tpl.width(sticks.sites)
     for strip in sticks.strips:
         where = f"{source}:{strip.line}"
@@ -507,11 +509,9 @@ def register(name, drawer):
 
 def to_layout(module, pitch=None):
     """Draw a cell module's sticks as kit PCells and wires; returns a klayout.db.Layout."""
-    from . import draw
-    from .template import tpl as default
     name = module if isinstance(module, str) else getattr(module, "name", None)
     if name not in _DRAWERS:
         raise StickError(f"no drawing is registered for {name!r}; make the module with wucml.cells")
-    layout = draw.new_layout()
-    _DRAWERS[name](layout, pitch or default)
+    layout = new_layout()
+    _DRAWERS[name](layout, pitch or tpl)
     return layout

@@ -1,53 +1,11 @@
-from dataclasses import dataclass, field
-from typing import Callable, Optional
-
-from ..netlist import mos
-from ..stick import Sticks, register
-
-SUPPLY_PORTS = [("VBN", "input"), ("VBP", "input"), ("VDD", "inout"), ("VSS", "inout")]
-
-
-def nmos(size):
-    return mos("nmos", size.width, size.length, size.fingers)
-
-
-def pmos(size):
-    return mos("pmos", size.width, size.length, size.fingers)
-
-
-class UnknownCell(KeyError):
-    def __str__(self):
-        return self.args[0]
-
-
-@dataclass
-class CellSpec:
-    name: str
-    kind: str                         # logic, tap or fill
-    ports: list                       # (name, direction) in the schematic's order
-    module: Callable                  # () -> Hdl21 module
-    draw: Callable                    # (layout, template) -> klayout cell
-    sites: int
-    macro_class: str = "CORE"
-    function: dict = field(default_factory=dict)
-    sticks: Optional[Sticks] = None
-
-    def __post_init__(self):
-        register(self.name, self.draw)
-
-    @property
-    def port_names(self):
-        return [name for name, _ in self.ports]
-
-    def lef_pins(self):
-        uses = {"VDD": "POWER", "VSS": "GROUND"}
-        directions = {"input": "INPUT", "output": "OUTPUT", "inout": "INOUT"}
-        return {name: (directions[direction], uses.get(name, "SIGNAL"))
-                for name, direction in self.ports}
+from . import and2, bias, buf, fill, tap
+from .and2 import cml_and2
+from .bias import cml_bias
+from .buf import cml_buf
+from .spec import UnknownCell
 
 
 def catalogue():
-    from . import and2, bias, buf, fill, tap
     cells = [bias.SPEC, buf.SPEC, and2.SPEC, tap.SPEC, *fill.SPECS]
     return {spec.name: spec for spec in cells}
 
@@ -58,9 +16,3 @@ def lookup(cell):
     if name not in cells:
         raise UnknownCell(f"unknown cell {name!r}; the library has {', '.join(sorted(cells))}")
     return cells[name]
-
-
-
-from .and2 import cml_and2  # noqa: E402
-from .bias import cml_bias  # noqa: E402
-from .buf import cml_buf  # noqa: E402

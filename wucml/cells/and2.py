@@ -4,8 +4,8 @@ from .. import bias, sizing
 from ..draw import draw_logic
 from ..netlist import devices, resistors, rppd
 from ..stick import parse
-from . import SUPPLY_PORTS, CellSpec, nmos, pmos
 from .buf import SIZES as UNIT
+from .spec import SUPPLY_PORTS, CellSpec, nmos, pmos
 
 STICKS = """
 cell cml_and2

@@ -4,7 +4,7 @@ from .. import bias, sizing
 from ..draw import draw_logic
 from ..netlist import devices, mos
 from ..stick import parse
-from . import SUPPLY_PORTS, CellSpec
+from .spec import SUPPLY_PORTS, CellSpec
 
 STICKS = """
 cell cml_buf

@@ -1,7 +1,7 @@
 import hdl21 as h
 
 from ..draw import Canvas, draw_frame
-from . import SUPPLY_PORTS, CellSpec
+from .spec import SUPPLY_PORTS, CellSpec
 
 ACTIV_FILL = 1.00           # AFil.a1, least Activ:filler width
 POLY_FILL = 0.70            # GFil.b, least GatPoly:filler width

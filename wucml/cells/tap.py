@@ -1,7 +1,7 @@
 import hdl21 as h
 
 from ..draw import Canvas, draw_frame
-from . import SUPPLY_PORTS, CellSpec
+from .spec import SUPPLY_PORTS, CellSpec
 
 SITES = 3
 TIE = (0.90, 0.36)          # Activ of each tie, x by y; 0.27 um from the sides for NW.e at a row end

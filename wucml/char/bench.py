@@ -5,6 +5,7 @@ import subprocess
 from pathlib import Path
 from typing import NamedTuple
 
+from ..kit import KitError, kit_folder, pdk_root
 from .arcs import ArcError, read_arcs, worst
 from .liberty import read_corners
 from .pex import ROOT, split_instance, subcircuit
@@ -53,12 +54,11 @@ TROUBLE = re.compile(r"(?i)^\s*error\b|\bfailed\b|^\s*fatal")
 
 
 def kit_root():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise CharError("PDK_ROOT is not set; it must hold ihp-sg13g2")
-    if not (Path(root) / "ihp-sg13g2").is_dir():
-        raise CharError(f"PDK_ROOT ({root}) has no ihp-sg13g2")
-    return root
+    try:
+        kit_folder()
+    except KitError as error:
+        raise CharError(str(error)) from None
+    return str(pdk_root())
 
 
 # NETLISTS

@@ -12,6 +12,7 @@ from pathlib import Path
 import numpy as np
 from liberty.types import Attribute, EscapedString, Group
 
+from ..kit import KitError, kit_folder, pdk_root
 from . import measure
 from .function import Expression, side_states, when
 
@@ -650,10 +651,9 @@ def main(argv=None):
     parser.add_argument("--no-extract", action="store_true",
                         help="use the netlists already in build/extracted")
     args = parser.parse_args(argv)
-    root = os.environ.get("PDK_ROOT")
+    root = str(pdk_root())
     try:
-        if not root:
-            raise LibertyError("PDK_ROOT is not set")
+        kit_folder()
         config, corners, waveform = read_config(args.config)
         wanted = args.corners.split(",")
         unknown = [name for name in wanted if name not in corners]
@@ -676,7 +676,7 @@ def main(argv=None):
             (out / f"{LIBRARY}_{corner.name}.lib").write_text(text)
             print(f"{out / f'{LIBRARY}_{corner.name}.lib'}: {len(cells)} cells")
         (out / f"{LIBRARY}.shapes").write_text(shapes_file(cells))
-    except (LibertyError, measure.MeasureError, OSError) as error:
+    except (LibertyError, KitError, measure.MeasureError, OSError) as error:
         print(f"wucml.char.liberty: {error}", file=sys.stderr)
         return 1
     return 0
@@ -684,7 +684,8 @@ def main(argv=None):
 
 def extract(config, names):
     try:
-        result = subprocess.run(["signoff", "extract", config, *names], capture_output=True, text=True)
+        result = subprocess.run(["signoff", "extract", config, *names], capture_output=True, text=True,
+                                env=dict(os.environ, PDK_ROOT=str(pdk_root())))
     except FileNotFoundError:
         raise LibertyError("signoff is not on PATH") from None
     if result.returncode != 0:

@@ -8,6 +8,7 @@ import tempfile
 from pathlib import Path
 
 from ..bias import MOST_CELLS
+from ..kit import pdk_root
 
 CORNERS = {
     "tt": {"vdd": 1.2, "temp": 25, "mos": "mos_tt", "res": "res_typ"},
@@ -122,7 +123,7 @@ def _ngspice(text, name, workdir):
     """Run one deck in workdir with the kit's ngspice set-up; returns its standard output."""
     path = Path(workdir) / name
     path.write_text(text)
-    root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    root = str(pdk_root())
     init = Path(root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
     if not init.is_file():
         raise LoopError(f"no ngspice set-up for the kit at {init}")

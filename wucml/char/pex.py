@@ -4,6 +4,8 @@ import subprocess
 from collections import Counter
 from pathlib import Path
 
+from ..kit import pdk_root
+
 ROOT = Path(__file__).resolve().parents[2]
 KPEX = ROOT / ".venv-pex" / "bin" / "kpex"
 SUBSTRATE = "sub!"                      # kpex's substrate net, a port of every extracted cell
@@ -177,7 +179,7 @@ def extract(cell, gds, cdl, folder, kpex=KPEX):
     if not Path(kpex).is_file():
         raise PexError(f"no klayout-pex at {kpex}; run make setup")
     command = kpex_command(gds, cell, folder, kpex)
-    env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    env = dict(os.environ, PDK_ROOT=str(pdk_root()), PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     with open(folder / "kpex.log", "w") as log:
         try:
             result = subprocess.run(command, cwd=folder, env=env, stdout=log, stderr=subprocess.STDOUT,

@@ -9,6 +9,7 @@ import klayout.db as db
 
 from ..build import check_kit
 from ..cells import lookup
+from ..kit import KIT, pdk_root
 from .floorplan import cell_names, plan, write_def
 from .pins import pin_list
 from .table import CML_DEMO1, nets
@@ -37,14 +38,18 @@ def inputs(block, built):
             raise DemoError(f"{name} is a {lookup(name).kind} cell; the tiler places taps and fills itself")
     floorplan = plan(block)
     used = sorted({cell.cell for cell in floorplan.placed})
-    root = Path(os.environ["PDK_ROOT"])
-    files = {"tech": root / TECH_LEF, "map": root / LAYER_MAP, "site": built / "lef" / "wucml_site.lef"}
-    files |= {f"lef:{name}": built / "lef" / f"{name}.lef" for name in used}
-    files |= {f"gds:{name}": built / "gds" / f"{name}.gds" for name in used}
-    for path in files.values():
+    root = pdk_root()
+    kit_files = {"tech": root / TECH_LEF, "map": root / LAYER_MAP}
+    for path in kit_files.values():
+        if not path.is_file():
+            raise DemoError(f"{path} is missing; it is a file of the {KIT} kit under PDK_ROOT ({root})")
+    built_files = {"site": built / "lef" / "wucml_site.lef"}
+    built_files |= {f"lef:{name}": built / "lef" / f"{name}.lef" for name in used}
+    built_files |= {f"gds:{name}": built / "gds" / f"{name}.gds" for name in used}
+    for path in built_files.values():
         if not path.is_file():
             raise DemoError(f"{path} is missing; run wucml build all first")
-    return floorplan, used, files
+    return floorplan, used, kit_files | built_files
 
 
 # NETLISTS

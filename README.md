@@ -21,6 +21,36 @@ those libraries, copies the small built views into `cdl/`, `lef/` and `verilog/`
 block's pin list into `demo/` and rewrites `doc/template.md`. The committed copies must equal the
 rebuilt ones, or sign-off fails.
 
+`make` installs the command `wucml` in `.venv/bin`. To run it as written below, put it on PATH in
+the shell with `. .venv/bin/activate`, or call it as `.venv/bin/wucml`.
+
+    wucml cells                    # every cell with its kind, sites and function
+    wucml sticks cml_and2 --show   # columns, strips, and the Euler order of each strip and pull network
+    wucml build cml_buf            # build/cdl, build/gds (with the shape digest), build/lef, build/verilog
+    wucml char cml_buf             # swing, tail, delays and toggle rate on the klayout-pex netlist (doc/extraction.md)
+    wucml demo cml_demo1           # build/demo: floorplan DEF, routed ODB and DEF, GDS, Verilog, CDL, pin list
+
+`wucml COMMAND --help` describes each argument. A refused request ends in one line on stderr and
+a non-zero exit code. `wucml build` puts a cell's views in place together, so a build that fails
+or is stopped leaves the views it found. It writes specify delays only while the cell's shape
+digest equals the one in `lib/wucml.shapes`, so a changed layout stops it with a message to run
+`make views`. `python -m wucml.char.loop` prints the open-loop gain of the bias loop on the
+extracted netlists (`doc/bias.md`).
+
+From Python, a cell's Hdl21 module and its layout as a `klayout.db.Layout` come from the cell
+function and `wucml.stick.to_layout`:
+
+<!-- wucml example -->
+```python
+import wucml
+from wucml import bias
+from wucml.template import tpl
+
+m = wucml.cells.cml_and2(tail=bias.nominal)
+layout = wucml.stick.to_layout(m, pitch=tpl)
+print(m.name, layout.cell(m.name).dbbox())
+```
+
 ## Cells
 
 | cell | function | sites | area (um2) |
@@ -42,32 +72,38 @@ the extracted cells at tt and ss. The AND2's lower-pair drive was chosen by the 
 `benches/headroom.py` (`doc/headroom.md`). The other decks in `benches/` are design studies, each
 naming how it is run.
 
-    wucml sticks cml_and2 --show   # columns, strips, and the Euler order of each strip and pull network
-    wucml build cml_buf            # build/cdl, build/gds (with the shape digest), build/lef, build/verilog
-    wucml char cml_buf             # swing, tail, delays and toggle rate on the klayout-pex netlist (doc/extraction.md)
-    wucml demo cml_demo1           # build/demo: floorplan DEF, routed ODB and DEF, GDS, Verilog, CDL, pin list
-
-From Python, `wucml.cells.cml_buf(tail=wucml.bias.nominal)` gives the Hdl21 module and
-`wucml.stick.to_layout(module, pitch=wucml.template.tpl)` its layout. `wucml build` writes
-specify delays only while the cell's shape digest equals the one in `lib/wucml.shapes`, so a
-changed layout stops it with a message to run `make views`. `python -m wucml.char.loop`
-prints the open-loop gain of the bias loop on the extracted netlists (`doc/bias.md`).
-
 ## What the project needs
 
 - `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` is signed off;
   `SIGNOFF OPEN` means every failure is listed in `signoff/pending`, which CI prints.
-- The IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), ngspice, KLayout, Magic, Netgen,
-  Icarus Verilog and OpenROAD on PATH.
-- Python 3.11 and 3.12 (the Makefile names their paths in `PY311` and `PY312`). `.venv` holds
-  hdl21, ihp-hdl21, klayout, liberty-parser and pytest, and `.venv-pex` holds klayout-pex. They
-  are kept apart because hdl21 pins protobuf 4 and klayout-pex needs a newer one. Every version
-  is pinned in `requirements*.txt`, and all of them are served by PyPI.
+- The IHP SG13G2 kit under `PDK_ROOT`. When `PDK_ROOT` is unset, the Makefile, `wucml` and the
+  Python package all read the kit under `/opt/pdk`.
+- ngspice, KLayout, Magic, Netgen, Icarus Verilog and OpenROAD on PATH.
+- Python 3.11 and 3.12. The Makefile takes `python3.11` and `python3.12` from PATH when they
+  start with an empty HOME, and otherwise the pyenv paths it names. `make PY311=... PY312=...`
+  chooses other interpreters. `.venv` holds hdl21, ihp-hdl21, klayout, liberty-parser and
+  pytest, and `.venv-pex` holds klayout-pex. They are kept apart because hdl21 pins protobuf 4
+  and klayout-pex needs a newer one. Every version is pinned in `requirements*.txt`, and all of
+  them are served by PyPI.
+
+## Not built yet
+
+The library grows cell by cell. These expected calls are not built yet:
+
+- `wucml build cml_latch`, and the same for the other later cells `cml_mux2`, `cml_xor2`,
+  `cml_dff`, `cml_term` and `cml2cmos`. Until they are drawn, `wucml build` refuses them as
+  unknown cells.
+- `wucml.cells.cml_mux2(tail=bias.nominal)`. The example above has the same shape with
+  `cml_and2`.
+- `make shuttle-check`, the full deck with density and the antenna check on the filled
+  demonstrator.
+
+`signoff/pending` is the one list of open items, each with its reason.
 
 ## Layout of the repository
 
-`wucml/` holds the template, hand model, sticks, drawing, cells and view writers, and
-`wucml/char/` the characterisation. `lib/` holds the Liberty libraries and the shape digests
-they were measured on. `signoff/` holds the configuration, the locked specification and the
-open items. `doc/` holds the notes,
-`tests/` the project's tests with our own cases in `tests/cases/`.
+`wucml/` holds the kit's loading, the template, hand model, sticks, drawing, cells and view
+writers, and `wucml/char/` the characterisation. `lib/` holds the Liberty libraries and the shape
+digests they were measured on. `signoff/` holds the configuration, the locked specification and
+the open items. `doc/` holds the notes, `tests/` the project's tests with our own cases in
+`tests/cases/`.
