@@ -53,8 +53,10 @@ ROWS = {
 STATES = ("00", "01", "11", "10")
 FIGURES = ([f"state {state} {name}" for state in STATES for name in ("swing_v", "tail_ua", "tail_v")]
            + ["arc lower fall", "arc lower rise", "arc upper rise", "arc upper fall",
-              "current drive_ua", "current bleed_ua", "gate high_v", "gate low_v"])
-HEADS = ("state", "arc", "current", "gate")
+              "current drive_ua", "current bleed_ua", "gate high_v", "gate low_v",
+              "glitch rise", "glitch fall"])
+HEADS = ("state", "arc", "current", "gate", "glitch")
+CHAINS = ("lr", "lf", "ur", "uf", "grise", "gfall")
 PAIR = re.compile(r"(\w+) = (\S*)")
 FAILURE = re.compile(r"^\s*Error\b|failed!")
 
@@ -98,7 +100,8 @@ def deck(row, corner, folder):
     lines = [f"headroom {row} {corner}", *CORNERS[corner],
              ".param " + " ".join(f"{name}={value}" for name, value in parameters.items()),
              f".include {include}",
-             f"xdrive b b_n bs bs_n vbn vbp vdd drive_vss {drive}",
+             *(f"xdrive_{chain} b_{chain} b_n_{chain} bs_{chain} bs_n_{chain} "
+               f"vbn_{chain} vbp_{chain} vdd drive_vss_{chain} {drive}" for chain in CHAINS),
              ".end"]
     return "\n".join(lines) + "\n"
 
@@ -145,13 +148,14 @@ def table_line(row, corner, values):
              f"{values['arc lower fall']:.0f}/{values['arc lower rise']:.0f}",
              f"{values['arc upper rise']:.0f}/{values['arc upper fall']:.0f}",
              f"{extra:.0f}",
-             f"{values['gate high_v']:.3f}/{values['gate low_v']:.3f}"]
+             f"{values['gate high_v']:.3f}/{values['gate low_v']:.3f}",
+             f"{values['glitch rise']:.3f}/{values['glitch fall']:.3f}"]
     return "| " + " | ".join(cells) + " |"
 
 
 HEADER = ["row", "corner", "swing 00/01/11/10 (V)", "tail (uA)", "tail node (V)",
           "lower arc fall/rise (ps)", "upper arc rise/fall (ps)", "extra current (uA)",
-          "lower gate high/low (V)"]
+          "lower gate high/low (V)", "glitch with A low, B rise/fall (V)"]
 
 
 def choose(text, known, what):

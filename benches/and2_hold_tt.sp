@@ -1,0 +1,10 @@
+wucml and2 hold: the lower arc's rising edge after B was held low for 0.5 to 32 ns, extracted, tt
+* run from benches/ after signoff extract signoff/wucml.toml cml_bias cml_buf cml_and2:
+* cp $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit . && ngspice -b and2_hold_tt.sp
+.param vdd=1.2
+.temp 25
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include and2_hold.inc
+.end
