@@ -222,7 +222,8 @@ plan was changed for every row, and no requirement or limit was eased.
        ss, paying in current where it must, before the AND2 is drawn.
      - ``benches/headroom.py`` at commit d3b8031 and ``and2_delay_lower`` in the sign-off run of
        commit 19c212d. Not met: no drive meets 60 ps with the swing in bounds. The drawn cell takes
-       100.5 ps at ss extracted, and the row stays pending with its figures (``doc/headroom.md``).
+       104.3 ps at ss extracted from the settled state (sign-off run of commit 7eaa705, row U11),
+       and the row stays pending with its figures (``doc/headroom.md``).
    * - R2
      - 4:1 mirror tails at ss give 147 to 165 uA at 0.15 V and 178 to 192 uA at 0.25 V. The
        AND2's tail node sits near 0.23 to 0.27 V and the buffer's at 0.37 V, so the AND2's tail
@@ -288,3 +289,88 @@ This row was added in issue 7, from the risks listed in the plan. It was measure
        cell), and ``benches/skew_check.sp`` checks the split against 0.69 R C on one cell.
      - ``demo1`` bench in the ``signoff run`` of commit 5c02702: no pair of ``cml_demo1`` is more
        than 0.9 ps apart at tt or ss, against 35 to 38 ps a stage. No spec row bounds the skew.
+
+Cases from a new user's first steps
+-----------------------------------
+
+These rows were added in issue 15. The library was tried on a fresh clone by reading only the
+README, and the AND2's bench was read against a chain that holds B low for long.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - U1
+     - The README's Python example raised ``AttributeError``, because ``import wucml`` did not
+       reach ``wucml.cells``.
+     - medium
+     - The package loads ``cells``, ``bias``, ``stick`` and ``template`` on first use.
+     - ``tests/test_cli.py`` runs the README's marked example in a fresh interpreter.
+   * - U2
+     - Each ``wucml`` line of the README gave ``command not found`` after ``make``.
+     - medium
+     - The README says to activate ``.venv`` or to call ``.venv/bin/wucml``.
+     - ``tests/test_cli.py`` parses each README line with the command's own parser.
+   * - U3
+     - A read-only ``build/`` or an ``--out`` that names a file ended in a traceback.
+     - low
+     - One line naming the path and the cause, and a non-zero exit code.
+     - ``tests/test_build.py``, four cases.
+   * - U4
+     - A failure while the views were moved left a cell's CDL and digest new and its GDS, LEF and
+       Verilog old, and stopped builds left scratch folders behind.
+     - high
+     - The old views are kept aside and put back on any failure or signal. Scratch folders carry
+       the process number, and a build removes those of ended builds.
+     - ``tests/test_build.py``: the third view's write fails and every view is as before.
+   * - U5
+     - ``wucml demo --threads 0`` was accepted, and OpenROAD then took every core.
+     - medium
+     - ``--threads`` and ``--jobs`` take whole numbers of at least 1.
+     - ``tests/test_cli.py``, with 0, -3, 1.5, a word and nothing.
+   * - U6
+     - A kit without its technology LEF gave "run wucml build all first". Only the Makefile
+       applied the README's default for PDK_ROOT.
+     - medium
+     - The message names the kit file. ``wucml`` and the Makefile share the default ``/opt/pdk``.
+     - ``tests/test_demo.py`` and ``tests/test_build.py``.
+   * - U7
+     - No command listed the cells, ``build`` did not say where it wrote, and several arguments
+       had no help.
+     - low
+     - ``wucml cells``, the folder printed after a build, and help on every argument.
+     - ``tests/test_cli.py`` walks every argument of every command.
+   * - U8
+     - The README did not say which expected calls are not built yet.
+     - low
+     - A README section names them and points at ``signoff/pending``.
+     - The README.
+   * - U9
+     - The Makefile named its interpreters by paths of one machine.
+     - medium
+     - ``python3.11`` and ``python3.12`` from PATH when they start with an empty HOME, the old
+       paths as the fallback, ``PY311`` and ``PY312`` to override.
+     - ``.ci/run`` on a fresh clone with an empty HOME.
+   * - U10
+     - ``wucml/stick.py`` and ``wucml/draw.py`` imported each other.
+     - low
+     - The kit's loading moved to ``wucml/kit.py``, and the cell description to
+       ``wucml/cells/spec.py``.
+     - ``tests/test_imports.py`` fails on any import circle in the package.
+   * - U11
+     - The ``and2`` bench held B low for about 1 ns before the lower arc's rising edge, drove
+       each input from one ``cml_buf`` and left its load unloaded. The node between the pairs
+       keeps rising for tens of ns while B is low, so the bench read 90.2 and 100.5 ps at tt and
+       ss where a chain that holds B low for long sees 94.4 and 104.3 ps.
+     - high
+     - Each edge of the ``and2`` bench starts from the DC operating point of the state before it,
+       on a chain of its own. Every bench that times an arc and the headroom study drive the
+       inputs through two ``cml_buf`` and load the load. The glitch when B switches with A low is
+       printed.
+     - Sign-off run of commit 7eaa705, ``benches/and2_hold_tt.sp`` and ``benches/and2_hold_ss.sp``
+       (``doc/headroom.md``), and ``tests/test_glitch.py``.

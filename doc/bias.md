@@ -106,9 +106,10 @@ We did not search for one by simulation beyond the bench's start from zero.
 
 ## Measured figures
 
-From `signoff run signoff/wucml.toml` at commit e915511, on the netlists of `signoff extract`,
-with the benches `benches/bias.sp` and `benches/buf.sp`. Two values in a cell are the two cases
-that the bench prints, and the row judges both.
+From `signoff run signoff/wucml.toml` on the netlists of `signoff extract`, with the benches
+`benches/bias.sp` (run at commit e915511) and `benches/buf.sp` (run at commit 7eaa705, where the
+buffer is driven through two `cml_buf` and drives one that drives another). Two values in a cell
+are the two cases that the bench prints, and the row judges both.
 
 | figure | row | tt | ss | limit |
 |---|---|---|---|---|
@@ -116,10 +117,15 @@ that the bench prints, and the row judges both.
 | replica swing (V) | `bias_swing` | 0.314 | 0.298 | 0.27 to 0.33 |
 | VBP overshoot, 1 / 64 units (%) | `bias_overshoot` | 0 / 0 | 0 / 0 | at most 20 |
 | VBP settling, 1 / 64 units (ns) | `bias_settle` | 6.3 / 93.8 | 8.9 / 119.0 | at most 200 |
-| buffer swing, Y / Y_N (V) | `buf_swing` | 0.307 / 0.306 | 0.279 / 0.279 | 0.25 to 0.35 |
-| buffer tail, A low / high (uA) | `buf_tail` | 208.8 / 208.8 | 192.9 / 192.9 | 180 to 220 |
-| buffer delay, fall / rise (ps) | `buf_delay` | 32.3 / 32.3 | 34.1 / 34.2 | at most 40 |
-| buffer tail against a three-device tail (%) | `buf_tail_match` | 0.14 | 0.03 | at most 5 |
+| buffer swing, Y / Y_N (V) | `buf_swing` | 0.307 / 0.307 | 0.277 / 0.277 | 0.25 to 0.35 |
+| buffer tail, A low / high (uA) | `buf_tail` | 208.8 / 208.9 | 192.9 / 192.9 | 180 to 220 |
+| buffer delay, fall / rise (ps) | `buf_delay` | 31.6 / 31.7 | 33.6 / 33.7 | at most 40 |
+| buffer tail against a three-device tail (%) | `buf_tail_match` | 0.18 | 0.05 | at most 5 |
+
+The buffer bench starts from the DC operating point with A low, so its rising edge leaves a
+settled state, and holds A high for 1 ns before the falling edge. Holding it for 2 ns moved the
+falling delay by 0.02 ps at tt and 0.01 ps at ss (`signoff sim signoff/wucml.toml buf --at
+hold=2n` at commit 7eaa705).
 
 The supply current of `cml_bias` is 429 uA at tt and 389 uA at ss, IREF included (the loop run
 above, at the operating point).

@@ -58,28 +58,33 @@ current drawing, the kit's DRC found no violation, and LVS matched the block.
 
 ## Bench
 
-`benches/demo1.sp` drives IN/IN_N from a `cml_buf` and loads OUT/OUT_N with one more, as the `buf`
-bench does for one cell, and holds EN high and EN_N low. The block is fed by its own
-`cml_bias`. The driver and load share a second one. Sign-off runs it on the extracted block at
-tt and ss. Figures are from the `signoff run` at commit 19c212d, except the first two rows of the
-second table, which are from the run at commit 5c02702 before the AND2 joined.
+`benches/demo1.sp` drives IN/IN_N through two `cml_buf` in series and loads OUT/OUT_N with a
+`cml_buf` that drives another, as in a chain, and holds EN high and EN_N low. The block is fed by
+its own `cml_bias`. The drivers and loads share a second one. The run starts from the DC operating
+point with IN low, IN rises at 2 ns and falls 2 ns later. The rising edge therefore leaves a
+settled state. Holding IN high for 4 ns instead moved the falling chain delay by 0.46 ps at ss
+(`signoff sim signoff/wucml.toml demo1 --corner ss --at hold=4n` at commit 7eaa705), and the
+rising one not at all. Sign-off runs the bench on the extracted block at tt and ss. Figures are
+from the `signoff run` at commit 7eaa705, except the first two rows of the second table, which
+are from the run at commit 5c02702, before the AND2 joined and before the bench drove and loaded
+the block as a chain does.
 
 | figure | tt | ss | spec row |
 |---|---|---|---|
-| output swing (V) | 0.305, 0.304 | 0.273, 0.272 | `demo1_swing`, 0.25 to 0.35 |
-| chain delay, fall and rise (ps) | 478.5, 481.9 | 510.2, 516.0 | |
-| per stage, 13 stages (ps) | 36.8, 37.1 | 39.2, 39.7 | `demo1_stage_delay`, at most 40 |
+| output swing (V) | 0.307, 0.306 | 0.275, 0.275 | `demo1_swing`, 0.25 to 0.35 |
+| chain delay, fall and rise (ps) | 478.9, 482.2 | 510.4, 516.3 | |
+| per stage, 13 stages (ps) | 36.8, 37.1 | 39.3, 39.7 | `demo1_stage_delay`, at most 40 |
 
 | chain | tt (ps) | ss (ps) |
 |---|---|---|
 | twelve buffers, 5c02702, fall and rise | 423.5, 424.7 | 452.3, 453.5 |
 | 12 x `buf` bench delay, 5c02702, fall and rise | 387.9, 387.7 | 409.8, 409.6 |
-| with the AND2, 19c212d, fall and rise | 478.5, 481.9 | 510.2, 516.0 |
-| 12 x `buf` bench plus the AND2's upper arc, fall and rise | 423.0, 425.8 | 446.5, 450.5 |
+| with the AND2, 7eaa705, fall and rise | 478.9, 482.2 | 510.4, 516.3 |
+| 12 x `buf` bench plus the AND2's upper arc, 7eaa705, fall and rise | 414.0, 419.0 | 440.2, 446.2 |
 
 Before the AND2 joined, the routing added about 3 ps a stage (9% at tt, 10% at ss). With it the
-chain is 55 to 66 ps slower than twelve `buf` delays and one AND2 upper arc, so the wider block
-costs 4 to 5 ps a stage in wiring. The AND2's delay on the chain is its upper arc, because EN
+chain is 63 to 70 ps slower than twelve `buf` delays and one AND2 upper arc, so the wider block
+costs about 5 ps a stage in wiring. The AND2's delay on the chain is its upper arc, because EN
 holds B high. At the earlier commit the 40 um pair n4/n4_N from the end of row 0 up to the start
 of row 1 had the most capacitance (12.5 fF a wire, against 3 to 5 fF elsewhere). That pair now
 runs from the AND2's output, `gated`, and its wires were not summed again.
@@ -110,8 +115,8 @@ half the difference is the cell's.
 A negative value means that the true wire is early. No pair is more than 0.9 ps apart, against
 35 ps a stage. These figures are from the run at commit 5c02702, with the twelve buffers only.
 
-In the run at commit 19c212d every buffer's pair stays within 1.7 ps, but the AND2's output pair
-`gated` is skewed by 6.7 ps at tt and 8.4 ps at ss, its true wire late. Inside the cell, Y carries
+In the run at commit 7eaa705 every buffer's pair stays within 1.9 ps, but the AND2's output pair
+`gated` is skewed by 6.5 ps at tt and 8.3 ps at ss, its true wire late. Inside the cell, Y carries
 the lower pair's B_N drains, which Y_N lacks, and 5.9 fF of wiring against 2.1 fF on Y_N
 (`doc/headroom.md`). The wiring alone gives 0.69 x 1.5 kohm x 3.8 fF = 3.9 ps, or 5.4 ps with
 the 1.37 factor that `benches/skew_check.sp` showed below. We did not measure how the rest
@@ -149,7 +154,7 @@ decides row 1.
 - Density fill, a sealring and the kit's antenna check on the block are not run
   (`brief:shuttle:deck`, `brief:shuttle:antenna`).
 - `cml_latch` joins the table when it is drawn (`brief:demo:first`).
-- The AND2's output pair is skewed by 8.4 ps at ss. Part of it is the cell's unequal wiring and
+- The AND2's output pair is skewed by 8.3 ps at ss. Part of it is the cell's unequal wiring and
   drains.
 - Mismatch between the two wires of a pair is estimated from extracted capacitance only. Wire
   resistance is not extracted (`parasitics = "c"`).

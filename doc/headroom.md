@@ -39,55 +39,59 @@ shift pair's gates lie in the tail band.
 ## Study
 
 `benches/headroom.py` runs each drive of the lower pair on one AND2 core. The core is fed by the
-schematic `cml_bias` with its own VBN and VBP, never fixed voltages. A and B arrive through
-`cml_buf` drivers, and Y drives one `cml_buf`. The deck holds each input state for 0.5 ns and
-reads the swing (Y minus Y_N), the tail current and the tail node in each. The lower arc is
+schematic `cml_bias` with its own VBN and VBP, never fixed voltages. A and B each arrive through
+two `cml_buf` in series, and Y drives a `cml_buf` that drives another, as in a chain. Each edge is
+timed on a chain of its own that starts from the DC operating point of the state before the edge,
+so every arc leaves a settled state (see Holding B low below). The deck reads the swing (Y minus
+Y_N), the tail current and the tail node in each state just before its edge. The lower arc is
 B to Y with A high, shift included. The upper arc is A to Y with B high. Both are measured at the
-differential zero crossings. The table comes from `python3 benches/headroom.py --jobs 4` at commit
-d3b8031 (17 s on 8 cores). Tail and tail node give the least and the greatest over the four
-states, and the extra current is what the drive draws beside the core.
+differential zero crossings. The glitch is how far Y minus Y_N moves toward zero when B switches
+with A low, where Y must stay low. The table comes from `python3 benches/headroom.py --jobs 4` at
+commit 7eaa705 (34 s on 8 cores). Tail and tail node give the least and the greatest over the
+four states. The extra current is what the drive draws beside the core, averaged over the four
+states.
 
-| row | corner | swing 00/01/11/10 (V) | tail (uA) | tail node (V) | lower arc fall/rise (ps) | upper arc rise/fall (ps) | extra current (uA) | lower gate high/low (V) |
-|---|---|---|---|---|---|---|---|---|
-| pin8 | tt | 0.365 0.319 0.269 0.357 | 213-221 | 0.432-0.498 | 32/59 | 36/27 | 0 | 1.198/0.894 |
-| pin8 | ss | 0.359 0.305 0.218 0.341 | 201-209 | 0.317-0.381 | 31/63 | 41/26 | 0 | 1.077/0.793 |
-| pin24 | tt | 0.415 0.316 0.277 0.385 | 216-228 | 0.477-0.577 | 33/95 | 42/30 | 0 | 1.198/0.899 |
-| pin24 | ss | 0.407 0.304 0.219 0.373 | 205-216 | 0.365-0.466 | 29/104 | 50/28 | 0 | 1.077/0.796 |
-| follower | tt | 0.086 0.069 0.068 0.084 | 75-90 | 0.041-0.051 | 49/80 | 27/27 | 107 | 0.577/0.321 |
-| follower | ss | 0.033 0.023 0.023 0.030 | 24-33 | 0.015-0.021 | 65/121 | 43/44 | 101 | 0.466/0.233 |
-| shift_pmos | tt | 0.211 0.176 0.198 0.218 | 159-176 | 0.116-0.149 | 76/103 | 27/27 | 197 | 0.757/0.283 |
-| shift_pmos | ss | 0.249 0.211 0.214 0.250 | 164-177 | 0.156-0.183 | 86/115 | 30/30 | 182 | 0.812/0.250 |
-| rc_shift | tt | 0.324 0.299 0.289 0.318 | 207-211 | 0.358-0.392 | 34/55 | 32/29 | 23 | 1.064/0.746 |
-| rc_shift | ss | 0.313 0.273 0.243 0.301 | 190-197 | 0.239-0.273 | 34/59 | 35/29 | 22 | 0.936/0.646 |
-| shift100 | tt | 0.344 0.309 0.311 0.339 | 210-216 | 0.394-0.438 | 77/100 | 32/30 | 109 | 1.125/0.719 |
-| shift100 | ss | 0.335 0.285 0.283 0.328 | 195-202 | 0.269-0.313 | 81/109 | 33/31 | 103 | 0.992/0.588 |
-| shift200 | tt | 0.336 0.306 0.304 0.330 | 209-214 | 0.381-0.420 | 59/76 | 32/30 | 213 | 1.102/0.733 |
-| shift200 | ss | 0.324 0.280 0.269 0.317 | 193-200 | 0.256-0.294 | 61/84 | 34/31 | 200 | 0.966/0.616 |
-| shift300 | tt | 0.318 0.295 0.295 0.314 | 206-209 | 0.343-0.374 | 53/69 | 31/30 | 312 | 1.044/0.639 |
-| shift300 | ss | 0.300 0.260 0.256 0.295 | 186-193 | 0.217-0.247 | 56/78 | 32/31 | 289 | 0.905/0.537 |
-| shift200_bleed | tt | 0.487 0.418 0.414 0.310 | 208-214 | 0.375-0.420 | 69/67 | 36/33 | 241 | 1.102/0.734 |
-| shift200_bleed | ss | 0.449 0.360 0.345 0.294 | 192-200 | 0.251-0.294 | 70/73 | 37/33 | 227 | 0.966/0.617 |
-| ideal | tt | 0.334 0.304 0.305 0.330 | 209-214 | 0.379-0.417 | 33/47 | 32/30 | 0 | 1.098/0.702 |
-| ideal | ss | 0.328 0.282 0.274 0.321 | 194-201 | 0.261-0.301 | 33/50 | 33/31 | 0 | 0.976/0.607 |
-| ideal_pin_swing | tt | 0.333 0.305 0.287 0.327 | 209-214 | 0.381-0.418 | 33/47 | 33/29 | 0 | 1.099/0.793 |
-| ideal_pin_swing | ss | 0.326 0.285 0.242 0.313 | 195-201 | 0.266-0.304 | 32/50 | 36/29 | 0 | 0.977/0.693 |
+| row | corner | swing 00/01/11/10 (V) | tail (uA) | tail node (V) | lower arc fall/rise (ps) | upper arc rise/fall (ps) | extra current (uA) | lower gate high/low (V) | glitch with A low, B rise/fall (V) |
+|---|---|---|---|---|---|---|---|---|---|
+| pin8 | tt | 0.359 0.327 0.274 0.355 | 214-220 | 0.431-0.499 | 30/59 | 36/27 | 0 | 1.199/0.892 | 0.169/0.008 |
+| pin8 | ss | 0.354 0.308 0.214 0.338 | 202-208 | 0.316-0.381 | 28/65 | 43/25 | 0 | 1.076/0.796 | 0.145/0.005 |
+| pin24 | tt | 0.391 0.342 0.293 0.389 | 218-226 | 0.475-0.579 | 31/97 | 44/30 | 0 | 1.199/0.892 | 0.218/0.017 |
+| pin24 | ss | 0.386 0.323 0.221 0.381 | 206-215 | 0.363-0.466 | 24/106 | 54/28 | 0 | 1.076/0.796 | 0.193/0.010 |
+| follower | tt | 0.085 0.069 0.068 0.085 | 75-90 | 0.041-0.051 | 50/89 | 26/26 | 107 | 0.577/0.319 | 0.065/0.008 |
+| follower | ss | 0.032 0.023 0.022 0.031 | 24-32 | 0.015-0.021 | 68/149 | 42/43 | 101 | 0.465/0.236 | 0.028/0.007 |
+| shift_pmos | tt | 0.215 0.196 0.196 0.215 | 166-174 | 0.131-0.149 | 73/123 | 27/27 | 196 | 0.758/0.289 | 0.204/0.107 |
+| shift_pmos | ss | 0.243 0.209 0.209 0.243 | 163-174 | 0.154-0.177 | 86/136 | 30/29 | 181 | 0.807/0.253 | 0.226/0.110 |
+| rc_shift | tt | 0.321 0.303 0.294 0.319 | 208-211 | 0.361-0.394 | 34/58 | 32/29 | 23 | 1.069/0.738 | 0.164/0.014 |
+| rc_shift | ss | 0.310 0.274 0.245 0.301 | 191-197 | 0.241-0.274 | 33/62 | 35/29 | 22 | 0.939/0.645 | 0.139/0.005 |
+| shift100 | tt | 0.337 0.314 0.312 0.337 | 211-215 | 0.394-0.439 | 78/105 | 31/30 | 109 | 1.124/0.718 | 0.200/0.019 |
+| shift100 | ss | 0.328 0.285 0.280 0.327 | 196-201 | 0.268-0.313 | 82/114 | 33/31 | 103 | 0.990/0.588 | 0.194/0.015 |
+| shift200 | tt | 0.331 0.310 0.306 0.330 | 210-213 | 0.381-0.421 | 58/79 | 32/29 | 213 | 1.102/0.732 | 0.192/0.016 |
+| shift200 | ss | 0.319 0.279 0.267 0.316 | 194-199 | 0.254-0.293 | 61/86 | 34/30 | 200 | 0.964/0.617 | 0.175/0.009 |
+| shift300 | tt | 0.314 0.297 0.296 0.314 | 206-209 | 0.344-0.374 | 52/74 | 31/29 | 312 | 1.044/0.638 | 0.201/0.028 |
+| shift300 | ss | 0.295 0.259 0.253 0.293 | 186-192 | 0.215-0.246 | 55/81 | 32/30 | 289 | 0.902/0.538 | 0.183/0.018 |
+| shift200_bleed | tt | 0.480 0.429 0.422 0.305 | 209-213 | 0.375-0.421 | 69/67 | 36/33 | 241 | 1.102/0.732 | 0.171/0.016 |
+| shift200_bleed | ss | 0.442 0.361 0.343 0.290 | 193-199 | 0.249-0.293 | 70/74 | 37/33 | 227 | 0.964/0.617 | 0.170/0.009 |
+| ideal | tt | 0.330 0.309 0.307 0.329 | 209-213 | 0.379-0.418 | 32/51 | 31/30 | 0 | 1.098/0.699 | 0.198/0.025 |
+| ideal | ss | 0.323 0.282 0.272 0.320 | 194-200 | 0.260-0.301 | 33/54 | 33/31 | 0 | 0.974/0.611 | 0.178/0.014 |
+| ideal_pin_swing | tt | 0.330 0.310 0.290 0.326 | 209-213 | 0.381-0.419 | 33/50 | 32/29 | 0 | 1.099/0.792 | 0.164/0.013 |
+| ideal_pin_swing | ss | 0.324 0.286 0.238 0.310 | 195-200 | 0.265-0.304 | 32/55 | 36/28 | 0 | 0.976/0.696 | 0.142/0.007 |
 
 The rows are these drives:
 
 - pin8 and pin24 drive the lower pair at the pin level, 8 um and 24 um wide. With no shift the
-  off device conducts. The state A = B = 1 swings 0.218 V at ss, and the states with B low swing
-  up to 0.36 V (0.41 V with 24 um), above the 0.35 V bound at both corners.
+  off device conducts. The state A = B = 1 swings 0.214 V at ss, and the states with B low swing
+  up to 0.36 V (0.39 V with 24 um), above the 0.35 V bound at both corners.
 - follower is an NMOS source follower (4 um, about 50 uA a side from VBN). It shifts the gate by
-  about 0.6 V at ss, which leaves the tail node at 0.02 V. The tail then carries 24 to 33 uA and
+  about 0.6 V at ss, which leaves the tail node at 0.02 V. The tail then carries 24 to 32 uA and
   the output swings 0.03 V.
 - shift_pmos is the shift stage with PMOS loads on VBP in place of rppd, with the drop that puts
-  their sources about 0.15 V below VDD. It carried 182 uA at ss, not the 90 uA of review item
+  their sources about 0.15 V below VDD. It carried 181 uA at ss, not the 90 uA of review item
   R4, because the bias cell's VBP sits near 0.17 V there and gives the loads 0.76 V of gate drive.
   It fails for another reason: the PMOS loads swing the lower gate by 0.56 V, the low level
-  starves both tails (164 to 177 uA), and the output swings 0.21 to 0.25 V.
+  starves both tails (163 to 174 uA), and the output swings 0.21 to 0.24 V.
 - rc_shift is the resistive shift with a feed-forward capacitor of review item R3: 10 kohm of
   rppd a side, 250 fF across it and a 10 uA sink. The capacitor is ideal here. Even so, the
-  state A = B = 1 swings 0.243 V at ss. A drawn cmim of that size costs about 170 um2 a side, and
+  state A = B = 1 swings 0.245 V at ss. A drawn cmim of that size costs about 170 um2 a side, and
   the sink's standing current through the driver's load moves the pin level with fanout. Neither
   cost is simulated here.
 - shift100, shift200 and shift300 are the rppd shift stage at 100, 200 and 300 uA, with the load
@@ -100,11 +104,12 @@ The rows are these drives:
 
 We chose shift200. It is the only row that keeps every state's swing inside 0.25 to 0.35 V and
 the tail inside 180 to 220 uA at both corners on the schematic while drawing one unit tail of
-extra current. The tail node stays at or above 0.256 V at ss, the 0.25 V knee of the plan's
-budget. In the state A = B = 1 at ss the shift (0.114 V) plus the lower pair's gate to source
-voltage (0.966 V less the 0.256 V tail node) comes to 0.824 V, inside the budget's 0.83 V.
-shift300 is faster but leaves 0.256 V of swing and a 186 uA tail at ss. shift100 is slower still
-than shift200. The bleed of shift200_bleed slows the falling arc and pushes the swing to 0.49 V.
+extra current. The tail node stays at or above 0.254 V at ss, above the 0.25 V knee of the stack
+budget. In the state A = B = 1 at ss the shift (0.116 V) plus the lower pair's gate to source
+voltage (0.964 V less the 0.254 V tail node) comes to 0.826 V, inside the budget's 0.83 V.
+shift300 is faster but leaves 0.253 V of swing and a 186 uA tail at ss, and draws one and a half
+unit tails. shift100 is slower still than shift200. The bleed of shift200_bleed slows the falling
+arc and pushes the swing to 0.48 V.
 
 The cost against a cell whose lower pair runs at the pin level is:
 
@@ -113,33 +118,77 @@ The cost against a cell whose lower pair runs at the pin level is:
 - Area: the shift stage's tail, the two halves of its pair and the three rppd fill the tail band
   from x = 7.7 um to 23.3 um, 15.6 um of the cell's 24.0 um. The cell is 282.2 um2, against
   101.6 um2 for `cml_buf`.
-- Delay: on the rising lower arc at ss, shift200 takes 84 ps against 50 ps for the ideal shift,
-  so the shift stage costs 34 ps.
+- Delay: on the rising lower arc at ss, shift200 takes 86 ps against 54 ps for the ideal shift,
+  so the shift stage costs 32 ps.
 
 ## Extracted
 
-The sign-off run at commit 19c212d simulated `benches/and2.sp` on the netlist of `signoff
+The sign-off run at commit 7eaa705 simulated `benches/and2.sp` on the netlist of `signoff
 extract` at tt and ss. The bench is the study's, with the drawn cell in place of the core, and
 `wucml.char.arcs` names the worst edge and side state of each pair level.
 
 | figure | tt | ss | limit |
 |---|---|---|---|
-| swing, states 00/01/11/10 (V) | 0.340 0.302 0.302 0.329 | 0.328 0.278 0.268 0.314 | 0.25 to 0.35 |
-| tail (uA) | 208.6 to 214.4 | 192.9 to 200.3 | 180 to 220 |
-| tail against the driven `cml_buf` (%) | 0.22 to 2.06 | 0.37 to 3.26 | at most 5 |
-| upper arc, worst: A to Y rising, B high (ps) | 38.1 | 40.9 | at most 50 |
-| lower arc, worst: B to Y rising, A high (ps) | 90.2 | 100.5 | at most 60 |
+| swing, states 00/01/11/10 (V) | 0.331 0.310 0.306 0.330 | 0.319 0.279 0.267 0.316 | 0.25 to 0.35 |
+| tail (uA) | 209.5 to 213.1 | 193.5 to 199.0 | 180 to 220 |
+| tail against the driven `cml_buf` (%) | 0.33 to 2.03 | 0.33 to 3.12 | at most 5 |
+| upper arc, worst: A to Y rising, B high (ps) | 38.2 | 41.3 | at most 50 |
+| lower arc, worst: B to Y rising, A high (ps) | 94.4 | 104.3 | at most 60 |
+| glitch with A low: Y minus Y_N as B rises, from and nearest zero (V) | -0.331, -0.146 | -0.319, -0.152 | |
+| glitch with A low: Y minus Y_N as B falls, from and nearest zero (V) | -0.310, -0.297 | -0.279, -0.273 | |
 
-The lower arc's falling edge took 69.2 ps at tt and 73.6 ps at ss. The upper arc's falling edge
-took 35.1 and 36.7 ps.
+The lower arc's falling edge took 68.8 ps at tt and 73.2 ps at ss. The upper arc's falling edge
+took 34.7 and 36.5 ps.
 
 The bench and the study were checked against each other on the schematic at ss, with
-`signoff sim signoff/wucml.toml and2 --corner ss --schematic` at commit 19c212d, which runs the
-cell's CDL in place of the study's core. The bench gave swings of 0.269 to 0.326 V, lower arcs of
-61.2 and 83.8 ps and upper arcs of 33.7 and 30.7 ps, as the shift200 row does to the last digit
-it prints. The bench reads the tail current through a replica of the unit tail held at the
-cell's tail node, and that replica read 192.95 to 200.22 uA, where the study's zero-volt source in
-series with the core's tail read 193 to 200 uA.
+`signoff sim signoff/wucml.toml and2 --corner ss --schematic` at commit 7eaa705, which runs the
+cell's CDL in place of the study's core. The bench gave swings of 0.267 to 0.319 V, lower arcs of
+60.8 and 86.6 ps, upper arcs of 33.7 and 30.4 ps and glitches of 0.176 and 0.009 V, as the
+shift200 row does to the last digit it prints. The bench reads the tail current through a
+replica of the unit tail held at the cell's tail node, and that replica read 193.5 to 199.0 uA,
+where the study's zero-volt source in series with the core's tail read 194 to 199 uA.
+
+### Holding B low
+
+While B is low with A high, no current flows through the upper pair, and the node P between the
+pairs floats. It creeps up toward a threshold below the upper pair's high gate for tens of ns,
+and the further it has risen, the longer B takes to pull it down when it rises. The bias loop
+also takes tens of ns to settle after an edge. The bench therefore times every edge from the DC
+operating point of the state before it. Before commit 7eaa705 it held B low for about 1 ns, drove
+each input from one `cml_buf` and left its load buffer unloaded, and read 90.2 ps at tt and
+100.5 ps at ss (sign-off run at commit 19c212d).
+
+`benches/and2_hold_tt.sp` and `benches/and2_hold_ss.sp` time the same edge on the same chain after
+B was held low for 0.5 to 32 ns, starting from the settled state A = B = 1. They were run from
+`benches/` on the netlists that `signoff extract` wrote at commit 7eaa705.
+
+| B held low (ns) | lower arc, tt (ps) | node P, tt (V) | lower arc, ss (ps) | node P, ss (V) |
+|---|---|---|---|---|
+| 0.5 | 89.6 | 0.762 | 101.0 | 0.654 |
+| 1 | 91.1 | 0.792 | 102.7 | 0.684 |
+| 2 | 92.3 | 0.813 | 103.7 | 0.700 |
+| 4 | 93.3 | 0.829 | 104.0 | 0.706 |
+| 8 | 93.9 | 0.839 | 104.1 | 0.706 |
+| 16 | 94.2 | 0.843 | 104.2 | 0.706 |
+| 32 | 94.2 | 0.843 | 104.2 | 0.706 |
+| operating point (`and2` bench) | 94.4 | | 104.3 | |
+
+The figure grows toward the bench's and moves by less than 0.05 ps between 16 and 32 ns. The
+bench's own `hold` parameter only moves the edge in time, and `signoff sim signoff/wucml.toml
+and2 --at hold=1n` at commit 7eaa705 printed every figure as with the default 0.1 ns, at tt and
+at ss.
+
+### Glitch with A low
+
+When B rises with A low, Y must stay low. The tail current moves from the B_N device, which
+feeds Y directly, to the B device, which feeds Y through P and the upper pair's A_N device. Until
+B has pulled P down from where it floated, neither path carries the whole current, Y rises, and
+the load buffer's output follows. Y minus Y_N moved from -0.331 V to -0.146 V at tt and from
+-0.319 V to -0.152 V at ss, so the output kept less than half its swing for a moment. The study
+shows a move of 0.14 to 0.23 V at ss for every drive but the follower, whose output hardly swings,
+because the move comes from P and not from the drive. When B falls with A low, the output moves
+by 0.013 V at tt and 0.007 V at ss. No row of the specification bounds the glitch, and we have not
+simulated what it does to a latch that samples Y.
 
 ## What is not met
 
@@ -147,17 +196,17 @@ No drive in the table meets the lower arc's 60 ps at ss with the swing in bounds
 `and2_delay_lower` stays pending. The rising edge sets it. When B rises, the tail current moves
 from the lower pair's B_N device, which feeds Y directly, to the B device, which must first pull
 the node P down from where it floated while B was low, about a threshold below the high gate of the
-upper pair, before the upper pair can take the current. Even with an ideal shift the core takes 50
-ps at ss on the schematic. The closest rows were pin8 (63 ps, with 0.218 V of swing) and rc_shift
-(59 ps, with an ideal 250 fF capacitor a side and 0.243 V of swing). The drawn cell takes 100.5 ps
-extracted, 16.7 ps above its schematic (83.8 ps in the schematic run above). We did not split that
+upper pair, before the upper pair can take the current. Even with an ideal shift the core takes 54
+ps at ss on the schematic. The closest rows were pin8 (65 ps, with 0.214 V of swing) and rc_shift
+(62 ps, with an ideal 250 fF capacitor a side and 0.245 V of swing). The drawn cell takes 104.3 ps
+extracted, 17.7 ps above its schematic (86.6 ps in the schematic run above). We did not split that
 difference by net. The capacitor lines of the cell's `signoff extract` netlist at commit 19c212d
 add up to 5.7 fF on T, 5.9 fF on Y, 4.2 fF on BS, 4.2 fF on P, 3.9 fF on BS_N and 2.1 fF on Y_N. An
 earlier drawing at commit 093c78f, with the B_N half of the lower pair at the far right of the
-cell, had 8.2 fF on Y and 9.3 fF on T and took 99.4 ps.
+cell, had 8.2 fF on Y and 9.3 fF on T and took 99.4 ps in the bench of that time.
 
 `cml_demo1` passes its chain through the AND2, enabled by the pins EN and EN_N. Its 13 stages
-average 39.7 ps at ss in the same sign-off run, against the `demo1_stage_delay` bound of 40 ps.
-Y is the slower wire of the AND2's output pair. It carries the lower pair's B_N drains besides
-3.8 fF more wiring than Y_N, and in `cml_demo1` the pair's true wire lags by 8.4 ps at ss
+average 39.7 ps at ss in the sign-off run at commit 7eaa705, against the `demo1_stage_delay` bound
+of 40 ps. Y is the slower wire of the AND2's output pair. It carries the lower pair's B_N drains
+besides 3.8 fF more wiring than Y_N, and in `cml_demo1` the pair's true wire lags by 8.3 ps at ss
 (`doc/demo.md`).
