@@ -21,14 +21,19 @@ INDUCTANCE = 1 / (OMEGA**2 * CAPACITANCE)
 TAU_NS = 10.0               # first-order networks: 10 kohm and 1 pF
 
 
-def settling_lines(text):
+def marked_lines(text, begin, end, deck):
+    """The lines of a deck between its begin and end marker lines."""
     lines = text.splitlines()
-    begins = [index for index, line in enumerate(lines) if line.strip() == BEGIN]
-    ends = [index for index, line in enumerate(lines) if line.strip() == END]
+    begins = [index for index, line in enumerate(lines) if line.strip() == begin]
+    ends = [index for index, line in enumerate(lines) if line.strip() == end]
     if len(begins) != 1 or len(ends) != 1 or ends[0] < begins[0]:
-        raise ValueError(f"bias deck must hold one '{BEGIN}' line followed by one '{END}' line, "
+        raise ValueError(f"{deck} deck must hold one '{begin}' line followed by one '{end}' line, "
                          f"found {len(begins)} and {len(ends)}")
     return lines[begins[0] + 1:ends[0]]
+
+
+def settling_lines(text):
+    return marked_lines(text, BEGIN, END, "bias")
 
 
 # SYNTHETIC VBP WAVEFORMS

@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from test_benches import read_values, run_deck
+from test_benches import marked_lines, read_values, run_deck
 
 DECK = Path(__file__).resolve().parents[1] / "benches" / "and2.sp"
 BEGIN = "* GLITCH WITH A LOW"
@@ -12,13 +12,7 @@ LOW = -0.33                 # Y - Y_N with A low, before the edge
 
 
 def glitch_lines(text):
-    lines = text.splitlines()
-    begins = [index for index, line in enumerate(lines) if line.strip() == BEGIN]
-    ends = [index for index, line in enumerate(lines) if line.strip() == END]
-    if len(begins) != 1 or len(ends) != 1 or ends[0] < begins[0]:
-        raise ValueError(f"and2 deck must hold one '{BEGIN}' line followed by one '{END}' line, "
-                         f"found {len(begins)} and {len(ends)}")
-    return lines[begins[0] + 1:ends[0]]
+    return marked_lines(text, BEGIN, END, "and2")
 
 
 def chain(edge, bumps):
