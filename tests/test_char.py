@@ -223,7 +223,7 @@ def test_toggle_holds_the_other_input_high():
     text = bench.toggle_deck("cml_and2", "lower", "ss", {**netlists(), "dut": MAGIC_BUF.replace("cml_buf", "cml_and2")},
                              4e9, "/opt/pdk")
     assert "va a0 0 pwl(0 {vdd} 1 {vdd})" in text
-    assert re.search(r"^vb b0 0 pwl\(0 \{vdd - 0.3\} 5e-10 \{vdd - 0.3\}", text, re.M)
+    assert re.search(r"^vb b0 0 pwl\(0 \{vdd - 0.3\} 1e-09 \{vdd - 0.3\}", text, re.M)
 
 
 @pytest.mark.parametrize("level, frequency", [("lower", 4e9), ("upper", 0.0)])
@@ -248,7 +248,31 @@ def test_delay_deck_measures_every_and2_state_and_arc():
     # the lower pair rises first, from the operating point
     assert re.findall(r'echo "arc (\w+ \w+ \w+ side \S+)', text) == \
         ["lower B rise side A:1", "upper A fall side B:1", "upper A rise side B:1", "lower B fall side A:1"]
-    assert "td=4e-10 targ out val=0 rise=1 td=4e-10" in text
+    assert "td=9e-10 targ out val=0 rise=1 td=9e-10" in text
+
+
+def buffers(text):
+    """Each cml_buf of a deck, as its input node and its output node."""
+    found = {}
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].startswith("x") and words[-1] == "cml_buf":
+            assert words[1] not in found, f"two cml_buf on {words[1]}"
+            found[words[1]] = words[3]
+    return found
+
+
+@pytest.mark.parametrize("deck", ["delay", "toggle"])
+def test_inputs_pass_two_buffers_and_the_load_drives_another(deck):
+    nets = {**netlists(), "dut": MAGIC_BUF.replace("cml_buf", "cml_and2")}
+    if deck == "delay":
+        text = bench.delay_deck("cml_and2", "tt", nets, "/opt/pdk")
+    else:
+        text = bench.toggle_deck("cml_and2", "lower", "tt", nets, 4e9, "/opt/pdk")
+    chain = buffers(text)
+    assert chain[chain["a0"]] == "a" and chain[chain["b0"]] == "b"
+    assert re.search(r"^xdut a a_n b b_n y y_n ", text, re.M)
+    assert chain["y"] in chain and len(chain) == 6
 
 
 def test_unknown_corner_in_a_deck_fails():

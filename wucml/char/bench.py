@@ -15,7 +15,9 @@ FRACTION = 0.8                          # of the settled swing, for the toggle c
 TOGGLE_LOW, TOGGLE_HIGH = 2e9, 32e9     # Hz, the bisection's bracket
 TOGGLE_STEPS = 8
 TOGGLE_PERIODS = 6
-HOLD = 0.5e-9                           # s, each settled state
+# Holding each state twice as long moves no delay by as much as 0.1 ps. From 0.5 ns to 1 ns
+# the AND2's swing still grew by up to 2%.
+HOLD = 1e-9                             # s, each settled state
 EDGE = 20e-12                           # s, the ideal sources' ramps
 MAX_STEP = 5e-12
 TIMEOUT = 600                           # s, a hung run fails
@@ -36,8 +38,8 @@ CORNERS = read_corners(ROOT / "signoff" / "wucml.limits.toml")
 
 # The inputs step from the operating point to each state in turn, one hold apiece. The AND2
 # runs AB = 10, 11, 01, 11, 10, 00. B rises into A = 1 first, from the operating point, because
-# the node between its pairs floats while B is low and keeps drifting for nanoseconds, and the
-# arc is slowest from the settled state.
+# the node between its pairs floats while B is low and keeps drifting for tens of nanoseconds,
+# and the arc is slowest from the settled state.
 CELLS = {
     "cml_buf": Cell({"upper": "A"},
                     ({"A": 1}, {"A": 0}),
@@ -124,19 +126,21 @@ def pwl(steps, edge=EDGE):
 
 
 def circuit(cell, netlists, sources):
-    """Bias, one cml_buf driver per input, the cell under test and one cml_buf load."""
+    """Bias, two cml_buf in series driving each input, the cell under test, and a cml_buf load
+    that drives another, as in a chain."""
     pins = list(CELLS[cell].levels.values())
     lines = [netlists["cml_bias"], netlists["cml_buf"], rename(netlists["dut"], cell, "dut"),
              "* SUPPLY AND BIAS", "vdd vdd 0 {vdd}", "iref vdd iref 50u",
-             "xbias iref vbn vbp vdd 0 cml_bias", "", "* SOURCES THROUGH CML_BUF DRIVERS"]
+             "xbias iref vbn vbp vdd 0 cml_bias", "", "* SOURCES THROUGH TWO CML_BUF IN SERIES"]
     for pin in pins:
         true, complement = sources[pin]
         name = pin.lower()
         lines += [f"v{name} {name}0 0 pwl({true})", f"v{name}_n {name}0_n 0 pwl({complement})",
-                  f"xdrive_{name} {name}0 {name}0_n {name} {name}_n vbn vbp vdd 0 cml_buf"]
+                  f"xfirst_{name} {name}0 {name}0_n {name}_mid {name}_mid_n vbn vbp vdd 0 cml_buf",
+                  f"xsecond_{name} {name}_mid {name}_mid_n {name} {name}_n vbn vbp vdd 0 cml_buf"]
     ports = " ".join(f"{pin.lower()} {pin.lower()}_n" for pin in pins)
-    lines += ["", "* DEVICE UNDER TEST AND ONE CML_BUF LOAD", f"xdut {ports} y y_n vbn vbp vdd 0 dut",
-              "xload y y_n z z_n vbn vbp vdd 0 cml_buf", ""]
+    lines += ["", "* DEVICE UNDER TEST AND A LOADED CML_BUF LOAD", f"xdut {ports} y y_n vbn vbp vdd 0 dut",
+              "xload y y_n z z_n vbn vbp vdd 0 cml_buf", "xnext z z_n w w_n vbn vbp vdd 0 cml_buf", ""]
     return "\n".join(lines) + "\n"
 
 
@@ -155,7 +159,7 @@ def delay_deck(cell, corner, netlists, root):
         steps = [(time * HOLD, value) for time, name, value in bench.sequence if name == pin]
         sources[pin] = differential(steps)
     probes = [f"@n.xdut.{name}.nsg13_lv_pmos[ids]" for name in loads(netlists["dut"], cell)]
-    lines = [header(f"wucml char: {cell} swing, tail and arcs, one cml_buf load", corner, root),
+    lines = [header(f"wucml char: {cell} swing, tail and arcs, in a chain of cml_buf", corner, root),
              circuit(cell, netlists, sources),
              f".tran {MAX_STEP:.3g} {end:.6g} 0 {MAX_STEP:.3g}",
              ".control", "set num_threads=1", f"save all {' '.join(probes)}", "run",
