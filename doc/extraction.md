@@ -38,29 +38,31 @@ The raw netlist is not usable as written, and `pex.prepare` changes it as follow
   PMOS body that is not a port is tied to VDD, as `cml_tap` does in a row and as Magic's netlist
   does. Capacitors that end on one node after the ties are dropped.
 - Every MOS gets `pre_layout=0`. Without it the kit's models add their own estimate of the
-  wiring on top of the extracted capacitance. In a one-off run of a copy of `benches/buf.sp` at
-  tt on these netlists, leaving it out raised the buffer's delay from 31.0 ps to 38.8 ps.
+  wiring on top of the extracted capacitance. In a one-off run of the buffer's delay deck at tt
+  on these netlists at commit bb7655f (not kept), leaving it out raised the buffer's delay from
+  30.4 ps to 38.0 ps.
 - `$` is dropped from element names, so that ngspice can read a device's current by name.
 
 ## Benches
 
-`wucml/char/bench.py` writes the decks. The fixture is `cml_bias` fed with 50 uA from VDD, a
-`cml_buf` driver on every input fed by ideal sources with 20 ps ramps, and one `cml_buf` load.
-Bias, drivers and load are the klayout-pex netlists of the same run. The decks include the
-kit's model libraries themselves.
+`wucml/char/bench.py` writes the decks. The fixture is `cml_bias` fed with 50 uA from VDD, two
+`cml_buf` in series on every input fed by ideal sources with 20 ps ramps, and a `cml_buf` load
+that drives another `cml_buf`. The cell is thus driven and loaded as in a chain, as in the
+sign-off benches. Bias, drivers and loads are the klayout-pex netlists of the same run, and all
+share one `cml_bias`. The decks include the kit's model libraries themselves.
 
 | corner | VDD (V) | temperature (C) | MOS | res | cap |
 |---|---|---|---|---|---|
 | tt | 1.2 | 25 | mos_tt | res_typ | cap_typ |
 | ss | 1.08 | 125 | mos_ss | res_wcs | cap_wcs |
 
-The delay deck steps the inputs from the operating point through every input state, 0.5 ns per
-state. `cml_buf` runs A = 1, 0, 1. `cml_and2` runs AB = 10, 11, 01, 11, 10, 00, so B rises into
-A = 1 first, straight from the operating point. The node between the AND2's pairs floats while B
-is low and drifts for nanoseconds, and the lower arc is slowest from the settled state. In a
-one-off run of an earlier order of this deck on Magic's netlists at tt (not kept), the lower arc
-read 88.5 ps after B had been low for 0.5 ns and 91.9 ps after 4 ns, against 92.8 ps from the
-operating point in the order above.
+The delay deck steps the inputs from the operating point through every input state, 1 ns per state.
+`cml_buf` runs A = 1, 0, 1. `cml_and2` runs AB = 10, 11, 01, 11, 10, 00, so B rises into A = 1
+first, straight from the operating point. The node between the AND2's pairs floats while B is low
+and creeps for tens of ns, and the lower arc is slowest from the settled state. On Magic's netlists
+at tt, `benches/and2_hold_tt.sp` read this edge as 89.6 ps after B had been held low for 0.5 ns and
+93.3 ps after 4 ns, and sign-off's `and2` bench 94.4 ps from the operating point (`doc/headroom.md`,
+commit 7eaa705). Every other timed edge follows a state held for 1 ns.
 
 - Swing is |Y - Y_N| at the end of each state, and the table gives the least and greatest.
 - Tail current is the sum of the drain currents of the output loads (PMOS on VBP from VDD to Y
@@ -71,7 +73,7 @@ operating point in the order above.
 - The output time constant of every arc is the time from the output's zero crossing to half its
   final value, over ln 2.
 
-The toggle deck holds the input low and then high for 0.5 ns each, which gives the two settled
+The toggle deck holds the input low and then high for 1 ns each, which gives the two settled
 output levels, and then drives six periods of a square wave at frequency f with the other inputs
 high. The criterion is that the output's peak-to-peak swing over the last period reaches 80% of
 the difference of the settled levels. The search is a geometric bisection with 8 steps between 2
@@ -81,33 +83,57 @@ The table gives the highest frequency that passed. It is the square wave's frequ
 data rate is twice that. A run with an ngspice error, a failed measure or a missing or unreadable
 figure fails the call.
 
+We chose the 1 ns hold of both decks from one-off runs of the delay deck at commit bb7655f (not
+kept), with the hold set to 0.5, 1, 2 and 4 ns on the klayout-pex netlists and to 0.5, 1 and 2 ns on
+Magic's, at tt and ss. Each row gives the largest change of any delay and of any swing when the hold
+is doubled. The arc on which B rises does not move, since it starts from the operating point.
+
+| hold doubled (ns) | netlists | delay, tt (ps) | delay, ss (ps) | swing, tt (%) | swing, ss (%) |
+|---|---|---|---|---|---|
+| 0.5 to 1 | klayout-pex | 0.16 | 0.13 | 1.5 | 1.3 |
+| 1 to 2 | klayout-pex | 0.04 | 0.06 | 0.6 | 0.5 |
+| 2 to 4 | klayout-pex | 0.04 | 0.04 | 0.1 | 0.3 |
+| 0.5 to 1 | Magic | 0.23 | 0.17 | 1.8 | 1.6 |
+| 1 to 2 | Magic | 0.06 | 0.06 | 0.6 | 0.5 |
+
+The largest changes are all the AND2's. Its swing moved most in the state A = 0, B = 1 from 0.5 ns
+to 1 ns, and in the state A = 1, B = 1 beyond. The buffer's delays moved by 0.013 ps at most. The
+tail current moved by at most 0.5% from 0.5 ns to 1 ns and 0.1% from 1 ns to 2 ns. Doubling a 0.5 ns
+hold already moved no delay by 0.5 ps, but we took 1 ns, after which no delay moves by 0.1 ps, so
+that the swing read at the end of a state is also nearer its settled value. The toggle searches of
+the three pair levels on the klayout-pex netlists at tt and ss found the same frequencies with holds
+of 1 ns and 2 ns, and no run's ratio of swings moved by 0.003.
+
 ## Results
 
-`wucml char cml_buf --corners tt,ss` and `wucml char cml_and2 --corners tt,ss --jobs 3` at commit
-5595682, on the shapes b53b27c98603 (`cml_buf`), 6ca10a7c7fdd (`cml_and2`) and f30448127adf
-(`cml_bias`). The `cml_buf` rows are also what CI printed for that commit.
+`wucml char cml_buf --corners tt,ss --jobs 2` and `wucml char cml_and2 --corners tt,ss --jobs 2`
+at commit bb7655f, on the shapes b53b27c98603 (`cml_buf`), 6ca10a7c7fdd (`cml_and2`) and
+f30448127adf (`cml_bias`).
 
 | cell | corner | swing (V) | tail (uA) | upper delay (ps) | worst upper arc | upper toggle (GHz) | lower delay (ps) | worst lower arc | lower toggle (GHz) |
 |---|---|---|---|---|---|---|---|---|---|
-| `cml_buf` | tt | 0.307 | 208.8 | 31.0 | A fall | 4.13 | | | |
-| `cml_buf` | ss | 0.279 | 192.9-193.0 | 32.7 | A fall | 4.13 | | | |
-| `cml_and2` | tt | 0.301-0.334 | 208.1-214.0 | 36.3 | A rise, side B:1 | 3.75 | 88.1 | B rise, side A:1 | 3.26 |
-| `cml_and2` | ss | 0.267-0.323 | 192.6-199.7 | 38.6 | A rise, side B:1 | 3.75 | 96.5 | B rise, side A:1 | 3.02 |
+| `cml_buf` | tt | 0.307 | 208.8-208.9 | 30.4 | A rise | 3.40 | | | |
+| `cml_buf` | ss | 0.277 | 192.9 | 32.3 | A rise | 3.26 | | | |
+| `cml_and2` | tt | 0.304-0.331 | 208.9-213.6 | 36.1 | A rise, side B:1 | 3.15 | 89.5 | B rise, side A:1 | 2.92 |
+| `cml_and2` | ss | 0.265-0.320 | 193.1-199.2 | 39.0 | A rise, side B:1 | 3.02 | 98.9 | B rise, side A:1 | 2.68 |
 
-The buffer's two edges differ by less than 0.1 ps, so its worst edge is a tie. Its toggle rate
-lands in the same bisection step at both corners, because its output time constant is 51.7 ps at
-tt and 52.0 ps at ss (the swing and the tail fall together at ss).
+The buffer's two edges differ by less than 0.1 ps, so its worst edge is a tie. Its toggle rate is
+4% lower at ss than at tt, and its output time constant 6% longer (56.7 ps at tt, 59.9 ps at ss).
 
-`wucml char cml_buf --corners tt,ss` took 41 s of wall time under `taskset -c 0,1` with the
-default two jobs, on the shared 8-core machine with a load average near 5. The two extractions
-take about 15 s, and each corner's eight toggle runs about 20 s. `cml_and2` took 73 s with
-`--jobs 3`.
+Before commit bb7655f the decks drove each input through one `cml_buf`, left the load unloaded
+and held each state for 0.5 ns. At commit 5595682 they read 31.0 and 32.7 ps for the buffer and
+88.1 and 96.5 ps for the AND2's lower arc at tt and ss. The toggle rates were 12% to 27% higher
+than above, for instance 4.13 GHz for the buffer at tt.
+
+`wucml char cml_buf --corners tt,ss --jobs 2` took 42 s of wall time on the shared 8-core machine
+with a load average near 2. The two extractions took about 12 s, and each corner's eight toggle
+runs about 28 s, the two corners side by side. `cml_and2` took 104 s.
 
 ## klayout-pex against Magic
 
-`python -m wucml.char.compare --cells cml_buf,cml_and2,cml_bias --jobs 3`, after `signoff extract
-signoff/wucml.toml cml_bias cml_buf cml_and2`, at the same commit and shapes. Each net's figure is
-the sum of every capacitor on it, coupling and ground alike.
+`python -m wucml.char.compare --cells cml_buf,cml_and2,cml_bias --jobs 2`, after `signoff extract
+signoff/wucml.toml cml_bias cml_buf cml_and2`, at commit bb7655f on the same shapes. Each net's
+figure is the sum of every capacitor on it, coupling and ground alike.
 
 | cell | net | klayout-pex (fF) | Magic (fF) | ratio |
 |---|---|---|---|---|
@@ -133,46 +159,55 @@ The same command runs the delay deck above on each set of netlists, the fixture 
 
 | cell | arc, fall / rise (ps) | klayout-pex tt | klayout-pex ss | Magic tt | Magic ss |
 |---|---|---|---|---|---|
-| `cml_buf` | A | 31.0 / 31.0 | 32.7 / 32.6 | 32.3 / 32.2 | 34.1 / 34.1 |
-| `cml_and2` | A (upper) | 33.4 / 36.3 | 34.8 / 38.6 | 35.1 / 38.2 | 36.6 / 40.8 |
-| `cml_and2` | B (lower) | 65.6 / 88.1 | 69.5 / 96.5 | 69.2 / 92.8 | 73.5 / 101.7 |
+| `cml_buf` | A | 30.3 / 30.4 | 32.2 / 32.3 | 31.6 / 31.7 | 33.7 / 33.7 |
+| `cml_and2` | A (upper) | 32.9 / 36.1 | 34.5 / 39.0 | 34.7 / 38.3 | 36.5 / 41.3 |
+| `cml_and2` | B (lower) | 65.2 / 89.5 | 69.3 / 98.9 | 68.8 / 94.2 | 73.2 / 104.2 |
 
 klayout-pex finds 8% to 37% less capacitance on every main net, and the most on the outputs.
 In `cml_buf` Magic has more between Y and the node below the pair and between Y and VDD. We did
-not trace which of the two is nearer the silicon. The delays follow suit. The buffer is 1.2 to
-1.5 ps (4%) faster on klayout-pex at both corners, and the AND2's lower arc 4.7 to 5.2 ps (5%). Sign-off judges Magic's figures, and a cell that passes here with less than 5% to a limit
-may still fail there.
+not trace which of the two is nearer the silicon. The delays follow suit. The buffer is 1.3 to
+1.5 ps (4%) faster on klayout-pex at both corners, and the AND2's lower arc 3.6 to 5.3 ps (5%).
+Sign-off judges Magic's figures, and a cell that passes here with less than 5% to a limit may
+still fail there.
+
+On Magic's netlists our delay deck reads every AND2 arc within 0.3 ps of sign-off's `and2` bench
+(`doc/headroom.md`, commit 7eaa705), which times each edge on a chain of its own from the
+operating point of the state before it. The lower arc's rising edge is 94.2 ps here and 94.4 ps
+there at tt, and 104.2 ps and 104.3 ps at ss. The other six edges agree to 0.1 ps.
 
 ## Checks of the figures
 
 Sign-off does not simulate the toggle rate or the klayout-pex table again, so each is compared
 once with an independent figure by `tests/test_char_sim.py`, which the normal pytest run
-includes (18 s).
+includes (25 s). The figures below are from its runs at commit bb7655f.
 
 - Toggle rate against a hand estimate. A single pole of time constant tau whose input switches
   fully at each edge keeps tanh(1 / (4 f tau)) of its swing peak to peak, so the criterion is met
   up to f = 1 / (4 tau atanh 0.8) = 0.228 / tau. The test takes tau from the buffer's own edges
-  in the delay deck at tt on Magic's netlists (54.6 ps, so 4.17 GHz) and runs a 5-step search
-  between 2 and 16 GHz on the same netlists, which found 3.83 GHz. It requires the ratio within
+  in the delay deck at tt on Magic's netlists (59.6 ps, so 3.82 GHz) and runs a 5-step search
+  between 2 and 16 GHz on the same netlists, which found 3.15 GHz. It requires the ratio within
   0.8 to 1.2, which a factor of 2 or a half period taken for a period would break. The figure
-  sits below the estimate because the driver's output is itself slowed, so the buffer's input
-  does not switch fully at each edge. The table above agrees as well: 4.13 GHz against 4.39 GHz
-  from 51.9 ps at tt.
+  sits below the estimate because the two driving buffers are slowed as much as the one under
+  test, so its input does not switch fully at each edge. The ratio is 0.83, close to the lower
+  end, and the search's last bracket (3.15 to 3.36 GHz) puts it between 0.83 and 0.88. The table
+  above agrees as well, with 3.40 GHz against 4.01 GHz from 56.7 ps at tt.
 - Buffer delay against Magic's netlist. The test runs the delay deck at tt twice with the same
   Magic fixture, once with the buffer under test from klayout-pex and once from Magic. Each edge
-  is compared with the same edge, within 15%, and the swing and tail within 2%. It read 31.3 /
-  31.2 ps against 32.3 / 32.2 ps (fall / rise). A swapped edge would not show on the buffer,
+  is compared with the same edge, within 15%, and the swing and tail within 2%. It read 30.6 /
+  30.6 ps against 31.6 / 31.7 ps (fall / rise). A swapped edge would not show on the buffer,
   whose edges are equal, and the picker's own tests cover that.
 
 Magic's buffer delay through our deck also equals the `buf_delay` figures of `benches/buf.sp` in
-`doc/bias.md` (32.3 / 32.3 ps at tt, 34.1 / 34.2 ps at ss) to 0.1 ps, although those were
-measured at commit e915511.
+`doc/bias.md` (31.6 / 31.7 ps at tt, 33.6 / 33.7 ps at ss, commit 7eaa705) to 0.1 ps. That bench
+drives and loads the buffer as our decks do.
 
 ## Limits
 
-- The static levels are read 0.5 ns after each step, as sign-off's `and2` bench reads them. In
-  the one-off run above, the AND2's swing in the state A = 0, B = 1 still grew by 2% between
-  0.5 ns and 4 ns.
-- The toggle search drives through one `cml_buf`. A chain of cells would see a slower edge still.
+- The static levels are read 1 ns after each step, while sign-off's `and2` bench reads each
+  state at its operating point. In the runs of the hold above, the AND2's swing in the state
+  A = 1, B = 1 still grew by 0.6% at tt between 1 ns and 2 ns, and by 0.3% at ss between 2 ns
+  and 4 ns. On Magic's netlists at tt we read 0.304 V for it, where the `and2` bench reads 0.306 V.
+- The toggle rate is that of the cell inside a chain, whose input has come through two
+  `cml_buf`, and not of the cell fed by an ideal edge.
 - A netlist of klayout-pex in RC mode is not supported, because the benches compare with
   Magic's capacitance-only netlists. `pex.prepare` accepts resistors, but none were tried.
