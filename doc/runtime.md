@@ -4,6 +4,28 @@ CI must end within 60 minutes, also on a machine with 2 cores. We time each step
 (the command `.ci/run` calls) on a clean clone with an empty HOME, once on all 8 cores of the
 development machine and once under `taskset -c 0,1`. Each issue renews this table.
 
+## Commit abeebc5
+
+Both runs were made on 2026-12-20 from a clean clone of commit abeebc5 with a new empty HOME, one
+after the other, in the same way as at commit 66e83ad below. The benches now drive and load each
+cell as in a chain, the `and2` bench times six chains, and `wucml char` holds each state 1 ns.
+
+| step | 8 cores (s) | 2 cores (s) | target on 2 cores |
+|---|---|---|---|
+| `make setup`, two venvs | 80.5 | 71.6 | 4 min |
+| `make build`, seven cells | 3.2 | 2.7 | 1 min |
+| `make liberty`, extraction and Liberty pass at tt and ss | 68.5 | 217.4 | 15 min, with the spec benches |
+| `make demo`, `cml_demo1` tiled, routed and merged | 8.8 | 8.1 | 6 min |
+| `make pytest`, 778 tests | 71.9 | 60.6 | |
+| `make sticks`, stick-case report | 1.4 | 1.4 | |
+| `make char`, `wucml char cml_buf --corners tt,ss` | 38.0 | 30.9 | |
+| `signoff run`, whole | 64.4 | 177.2 | 25 min |
+| total | 336.7 | 569.9 | 55 min |
+
+The sign-off on 2 cores spent 155 s in spec and 159 s in arcs, side by side. The total on 2 cores
+is 9.5 minutes. The pytest, sticks and char steps run one process at a time and took no longer on
+2 cores, and the 8-core figures of those steps are within the spread we see between runs.
+
 ## Commit 66e83ad
 
 Both runs were made on 2026-12-20 from a clean clone of commit 66e83ad with an empty HOME, one
