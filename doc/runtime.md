@@ -23,8 +23,9 @@ cell as in a chain, the `and2` bench times six chains, and `wucml char` holds ea
 | total | 336.7 | 569.9 | 55 min |
 
 The sign-off on 2 cores spent 155 s in spec and 159 s in arcs, side by side. The total on 2 cores
-is 9.5 minutes. The pytest, sticks and char steps run one process at a time and took no longer on
-2 cores, and the 8-core figures of those steps are within the spread we see between runs.
+is 9.5 minutes. The pytest, sticks and char steps run one process at a time, so they gain nothing
+from more cores. Their 8-core times were the longer ones here, and pytest's own report ranged
+from 59 s to 74 s over the runs made for this table and for CI at this commit.
 
 ## Commit 66e83ad
 
