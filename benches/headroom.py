@@ -22,13 +22,34 @@ CORNERS = {
 
 # ROWS
 Row = namedtuple("Row", "drive parameters")
-CORE = {"upper_w": "8u", "upper_ng": 4, "lower_w": "8u", "lower_ng": 4, "bleed_w": 0}
-SHIFT200 = {"shift_tail_w": "16u", "shift_tail_ng": 8, "shift_w": "4u", "shift_ng": 2,
+CORE = {"upper_w": "8u", "upper_ng": 4, "lower_b_w": "8u", "lower_b_ng": 4,
+        "lower_bn_w": "8u", "lower_bn_ng": 4, "bleed_w": 0,
+        "wire_y": 0, "wire_yn": 0, "wire_p": 0, "wire_t": 0, "wire_bs": 0, "wire_bsn": 0}
+RPPD = {"load_w": "0.5u", "drop_w": "0.5u", "forward_c": 0}
+SHIFT200 = {**RPPD, "shift_tail_w": "16u", "shift_tail_ng": 8, "shift_w": "4u", "shift_ng": 2,
             "load_l": "3.4u", "drop_l": "0.5u"}
+SHIFT300 = {**RPPD, "shift_tail_w": "24u", "shift_tail_ng": 12, "shift_w": "4u", "shift_ng": 2,
+            "load_l": "2.7u", "drop_l": "0.5u"}
+# capacitor lines of the cell's signoff extract netlist at commit 19c212d, summed per net
+WIRED = {"wire_y": "5.9f", "wire_yn": "2.1f", "wire_p": "4.2f", "wire_t": "5.7f",
+         "wire_bs": "4.2f", "wire_bsn": "3.9f"}
+NARROW_BN = {"lower_bn_w": "4u", "lower_bn_ng": 2}
+# the same, for the 79-site cell drawn with shift500_bn4_u6
+WIRED_79 = {"wire_y": "4.52f", "wire_yn": "2.02f", "wire_p": "4.07f", "wire_t": "5.06f",
+            "wire_bs": "4.41f", "wire_bsn": "3.41f"}
+NARROW_UPPER = {"upper_w": "6u", "upper_ng": 3}
+SHIFT400 = {**RPPD, "shift_tail_w": "32u", "shift_tail_ng": 16, "shift_w": "6u", "shift_ng": 3,
+            "load_l": "1.8u", "drop_l": "0.5u", "drop_w": "3u"}
+SHIFT500 = {**RPPD, "shift_tail_w": "40u", "shift_tail_ng": 20, "shift_w": "6u", "shift_ng": 3,
+            "load_l": "1.4u", "drop_l": "0.5u", "drop_w": "3u"}
+# 1 um loads keep the rppd inside its current rating (1.2 mA per um of width) with 600 uA
+SHIFT600 = {**RPPD, "shift_tail_w": "48u", "shift_tail_ng": 24, "shift_w": "6u", "shift_ng": 3,
+            "load_w": "1u", "load_l": "2.5u", "drop_l": "0.5u", "drop_w": "6u"}
 
 ROWS = {
     "pin8": Row("drive_pin", CORE),
-    "pin24": Row("drive_pin", {**CORE, "lower_w": "24u", "lower_ng": 12}),
+    "pin24": Row("drive_pin", {**CORE, "lower_b_w": "24u", "lower_b_ng": 12,
+                                "lower_bn_w": "24u", "lower_bn_ng": 12}),
     "follower": Row("drive_follower", {**CORE, "follower_w": "4u", "follower_ng": 2,
                                        "sink_w": "4u", "sink_ng": 2}),
     "shift_pmos": Row("drive_shift_pmos", {**CORE, "shift_tail_w": "16u", "shift_tail_ng": 8,
@@ -36,17 +57,48 @@ ROWS = {
     # 19.42 um of rppd at 0.5 um reads 10.0 kohm at tt
     "rc_shift": Row("drive_resistive", {**CORE, "series_l": "19.42u", "forward_c": "250f",
                                         "sink_w": "0.8u", "sink_ng": 1}),
-    "shift100": Row("drive_shift", {**CORE, "shift_tail_w": "8u", "shift_tail_ng": 4,
+    "shift100": Row("drive_shift", {**CORE, **RPPD, "shift_tail_w": "8u", "shift_tail_ng": 4,
                                     "shift_w": "4u", "shift_ng": 2, "load_l": "7.2u",
                                     "drop_l": "1.0u"}),
     "shift200": Row("drive_shift", {**CORE, **SHIFT200}),
-    "shift300": Row("drive_shift", {**CORE, "shift_tail_w": "24u", "shift_tail_ng": 12,
-                                    "shift_w": "4u", "shift_ng": 2, "load_l": "2.7u",
-                                    "drop_l": "0.5u"}),
+    "shift300": Row("drive_shift", {**CORE, **SHIFT300}),
     "shift200_bleed": Row("drive_shift", {**CORE, **SHIFT200, "bleed_w": "2u"}),
     # the lower pair's gates as shift200 sets them, with no shift stage in the way
     "ideal": Row("drive_ideal", {**CORE, "ideal_shift": 0.1, "ideal_gain": 1.3}),
     "ideal_pin_swing": Row("drive_ideal", {**CORE, "ideal_shift": 0.1, "ideal_gain": 1.0}),
+    # SPEED LEVERS, WITH THE DRAWN CELL'S WIRING
+    "shift200_wired": Row("drive_shift", {**CORE, **SHIFT200, **WIRED}),
+    "ideal_wired": Row("drive_ideal", {**CORE, **WIRED, "ideal_shift": 0.1, "ideal_gain": 1.3}),
+    "ideal_bn4": Row("drive_ideal", {**CORE, **NARROW_BN, "ideal_shift": 0.1, "ideal_gain": 1.3}),
+    "ideal_bn4_wired": Row("drive_ideal", {**CORE, **NARROW_BN, **WIRED, "ideal_shift": 0.1,
+                                           "ideal_gain": 1.3}),
+    "shift200_bn4": Row("drive_shift", {**CORE, **SHIFT200, **NARROW_BN, **WIRED}),
+    "shift300_bn4": Row("drive_shift", {**CORE, **SHIFT300, **NARROW_BN, **WIRED}),
+    "shift300_bn4_ff100": Row("drive_shift", {**CORE, **SHIFT300, **NARROW_BN, **WIRED,
+                                              "forward_c": "100f"}),
+    "shift300_bn45_ff200": Row("drive_shift", {**CORE, **SHIFT300, **WIRED, "lower_bn_w": "4.5u",
+                                               "lower_bn_ng": 3, "forward_c": "200f"}),
+    # wider drops hold the lower gate's high level near shift200's as the current grows
+    "shift300_bn4_level": Row("drive_shift", {**CORE, **SHIFT300, **NARROW_BN, **WIRED,
+                                              "load_l": "2.2u", "drop_w": "1.5u"}),
+    "shift400_bn4": Row("drive_shift", {**CORE, **SHIFT400, **NARROW_BN, **WIRED}),
+    "shift400_bn4_u6": Row("drive_shift", {**CORE, **SHIFT400, **NARROW_BN, **NARROW_UPPER,
+                                           **WIRED}),
+    "shift500_bn4_u6": Row("drive_shift", {**CORE, **SHIFT500, **NARROW_BN, **NARROW_UPPER,
+                                           **WIRED}),
+    "shift500_drawn": Row("drive_shift", {**CORE, **SHIFT500, **NARROW_BN, **NARROW_UPPER,
+                                          **WIRED_79}),
+    "shift500_drawn_ff100": Row("drive_shift", {**CORE, **SHIFT500, **NARROW_BN, **NARROW_UPPER,
+                                                **WIRED_79, "forward_c": "100f"}),
+    "shift500_drawn_ff200": Row("drive_shift", {**CORE, **SHIFT500, **NARROW_BN, **NARROW_UPPER,
+                                                **WIRED_79, "forward_c": "200f"}),
+    "shift600_bn4": Row("drive_shift", {**CORE, **SHIFT600, **NARROW_BN, **WIRED}),
+    "shift600_bn4_u6": Row("drive_shift", {**CORE, **SHIFT600, **NARROW_BN, **NARROW_UPPER,
+                                           **WIRED}),
+    "shift600_bn4_u6_ff100": Row("drive_shift", {**CORE, **SHIFT600, **NARROW_BN, **NARROW_UPPER,
+                                                 **WIRED, "forward_c": "100f"}),
+    "shift600_bn4_u6_ff200": Row("drive_shift", {**CORE, **SHIFT600, **NARROW_BN, **NARROW_UPPER,
+                                                 **WIRED, "forward_c": "200f"}),
 }
 
 # FIGURES

@@ -55,5 +55,5 @@ def test_sticks_show_prints_both_pull_networks():
     text = result.stdout.split("Pull networks")[1]
     y = next(line for line in text.splitlines() if line.strip().startswith("Y:"))
     y_n = next(line for line in text.splitlines() if line.strip().startswith("Y_N:"))
-    assert y.count("A_N") == 4 and y.count("BS_N") == 4 and y.count(" BS ") == 4
-    assert y_n.count(" A ") == 4 and y_n.count(" BS ") == 4 and "A_N" not in y_n
+    assert y.count("A_N") == 3 and y.count("BS_N") == 2 and y.count(" BS ") == 4
+    assert y_n.count(" A ") == 3 and y_n.count(" BS ") == 4 and "A_N" not in y_n

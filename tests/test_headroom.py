@@ -4,6 +4,8 @@ from pathlib import Path
 
 import pytest
 
+from wucml.cells import and2
+
 SCRIPT = Path(__file__).resolve().parents[1] / "benches" / "headroom.py"
 SPEC = importlib.util.spec_from_file_location("headroom", SCRIPT)
 headroom = importlib.util.module_from_spec(SPEC)
@@ -11,7 +13,15 @@ SPEC.loader.exec_module(headroom)
 
 NEEDED = {"pin8", "pin24", "follower", "shift_pmos", "rc_shift",
           "shift100", "shift200", "shift300", "shift200_bleed", "ideal",
-          "ideal_pin_swing"}
+          "ideal_pin_swing", "shift200_wired", "ideal_wired", "ideal_bn4", "ideal_bn4_wired",
+          "shift200_bn4", "shift300_bn4", "shift300_bn4_ff100", "shift300_bn45_ff200",
+          "shift300_bn4_level", "shift400_bn4", "shift400_bn4_u6", "shift500_bn4_u6",
+          "shift500_drawn", "shift500_drawn_ff100", "shift500_drawn_ff200", "shift600_bn4", "shift600_bn4_u6", "shift600_bn4_u6_ff100",
+          "shift600_bn4_u6_ff200"}
+FEED_FORWARD = {"rc_shift", "shift300_bn4_ff100", "shift300_bn45_ff200", "shift500_drawn_ff100",
+                "shift500_drawn_ff200", "shift600_bn4_u6_ff100", "shift600_bn4_u6_ff200"}
+UNWIRED = {"pin8", "pin24", "follower", "shift_pmos", "rc_shift", "shift100", "shift200",
+           "shift300", "shift200_bleed", "ideal", "ideal_pin_swing", "ideal_bn4"}
 
 LOG = """\
 Circuit: headroom shift200 ss
@@ -156,6 +166,28 @@ def test_rows():
         assert row.drive in parameters, name
         assert set(row.parameters) == parameters["and2_core"] | parameters[row.drive], name
         assert (row.parameters["bleed_w"] != 0) == (name == "shift200_bleed"), name
+        assert (row.parameters.get("forward_c", 0) != 0) == (name in FEED_FORWARD), name
+        assert (row.parameters["wire_y"] != 0) == (name not in UNWIRED), name
+
+
+def micrometres(value):
+    assert value.endswith("u"), value
+    return float(value[:-1])
+
+
+# The drawn row is the cell: a change to either side shows here.
+def test_drawn_row_is_the_cell():
+    sizes, resistors = and2.SIZES, and2.RESISTORS
+    row = headroom.ROWS["shift500_drawn"].parameters
+    for prefix, size in (("upper", sizes["upper"]), ("lower_b", sizes["lower_b"]),
+                         ("lower_bn", sizes["lower_bn"]), ("shift", sizes["shift_pair"]),
+                         ("shift_tail", sizes["shift_tail"])):
+        assert micrometres(row[f"{prefix}_w"]) == size.width, prefix
+        assert row[f"{prefix}_ng"] == size.fingers, prefix
+    for kind in ("load", "drop"):
+        assert (micrometres(row[f"{kind}_w"]), micrometres(row[f"{kind}_l"])) == resistors[kind]
+    assert row["forward_c"] == 0
+    assert row["wire_y"] == headroom.WIRED_79["wire_y"]
 
 
 def test_deck():

@@ -9,25 +9,27 @@ from .spec import SUPPLY_PORTS, CellSpec, nmos, pmos
 
 STICKS = """
 cell cml_and2
-sites 50
-strip tails nmos band=tail x=0.50
+sites 79
+strip shift_bn nmos band=tail x=0.50
+  S B_N BS B_N S B_N BS
+strip shift_b nmos band=tail x=10.15
+  BS_N B S B BS_N B S
+strip tails nmos band=tail x=12.48
   VSS VBN T VBN VSS VBN T VBN VSS VBN T VBN VSS VBN T VBN VSS
   VBN S VBN VSS VBN S VBN VSS VBN S VBN VSS VBN S VBN VSS
-strip shift_bn nmos band=tail x=15.38
-  S B_N BS B_N S
-strip shift_b nmos band=tail x=22.02
-  S B BS_N B S
-strip upper nmos band=pair x=0.50
-  P A Y_N A P A Y_N A P A_N Y A_N P A_N Y A_N P
-strip lower_b nmos band=pair x=5.40
+  VBN S VBN VSS VBN S VBN VSS VBN S VBN VSS VBN S VBN VSS
+  VBN S VBN VSS VBN S VBN VSS
+strip lower_bn nmos band=pair x=12.50
+  Y BS_N T BS_N Y
+strip lower_b nmos band=pair x=14.34
   T BS P BS T BS P BS T
-strip lower_bn nmos band=pair x=9.16
-  Y BS_N T BS_N Y BS_N T BS_N Y
-strip load pmos band=load x=1.01
+strip upper nmos band=pair x=17.20
+  Y_N A P A Y_N A P A_N Y A_N P A_N Y
+strip load pmos band=load x=17.70
   VDD VBP Y_N VBP VDD VBP Y VBP VDD
-resistor load_bs x=17.60 bottom=C top=BS
-resistor drop x=19.04 bottom=C top=VDD
-resistor load_bsn x=20.48 bottom=C top=BS_N
+resistor load_bs x=3.23 bottom=C top=BS
+resistor drop x=4.67 bottom=C top=VDD
+resistor load_bsn x=8.61 bottom=C top=BS_N
 bus VBN vbn
 bus B vbn
 bus B_N vbn
@@ -41,41 +43,44 @@ bus BS gate
 bus Y c2a
 bus Y_N c2b
 bus BS_N c2b
-pin A 4
-pin A_N 5
-pin B_N 39
-pin B 40
-pin Y 3
-pin Y_N 4
+pin A 38
+pin A_N 39
+pin B_N 12
+pin B 13
+pin Y 36
+pin Y_N 37
 """
 
 PORTS = [("A", "input"), ("A_N", "input"), ("B", "input"), ("B_N", "input"),
          ("Y", "output"), ("Y_N", "output"), *SUPPLY_PORTS]
 
-# B reaches the lower pair through a shift stage inside the cell: a pair on its own unit tail with
-# rppd loads whose common node C sits one drop below VDD, so the lower pair's gates (BS, BS_N)
-# sit 0.11 V below the pins with a 0.35 V swing at ss. The choice and the drives it beat are in
-# doc/headroom.md, from benches/headroom.py.
+# B reaches the lower pair through a shift stage inside the cell: a pair on a tail of 2.5 units
+# with rppd loads whose common node C sits one drop below VDD, so that the shift and the swing of
+# the lower pair's gates (BS, BS_N) are ratios of like resistors times the mirrored current. The
+# B_N device is half the B device, so it lets go of Y early when B rises. The choice is in
+# doc/speed.md, from benches/headroom.py.
 SIZES = {
     "load": UNIT["load"],
-    "upper": sizing.Transistor(8.0, 0.13, 4),
-    "lower": sizing.Transistor(8.0, 0.13, 4),
+    "upper": sizing.Transistor(6.0, 0.13, 3),
+    "lower_b": sizing.Transistor(8.0, 0.13, 4),
+    "lower_bn": sizing.Transistor(4.0, 0.13, 2),
     "tail": UNIT["tail"],
-    "shift_pair": sizing.Transistor(4.0, 0.13, 2),
-    "shift_tail": UNIT["tail"],
+    "shift_pair": sizing.Transistor(6.0, 0.13, 3),
+    "shift_tail": sizing.Transistor(40.0, 0.5, 20),
 }
-RESISTOR_WIDTH = 0.5
-RESISTOR_LENGTHS = {"load": 3.4, "drop": 0.5}
+# 500 uA through a 0.5 um load stays inside the rppd rating of 1.2 mA per um of width
+RESISTORS = {"load": (0.5, 1.4), "drop": (3.0, 0.5)}
 
 
 def cml_and2(tail=bias.nominal):
     if tail != bias.nominal:
         raise ValueError(f"cml_and2 is drawn for bias.nominal only, not {tail}")
-    load, upper, lower, unit = SIZES["load"], SIZES["upper"], SIZES["lower"], SIZES["tail"]
+    load, upper, unit = SIZES["load"], SIZES["upper"], SIZES["tail"]
+    through_b, through_bn = SIZES["lower_b"], SIZES["lower_bn"]
     pair, current = SIZES["shift_pair"], SIZES["shift_tail"]
 
     def resistor(kind):
-        return rppd(RESISTOR_WIDTH, RESISTOR_LENGTHS[kind])
+        return rppd(*RESISTORS[kind])
 
     @h.module
     class cml_and2:
@@ -89,8 +94,8 @@ def cml_and2(tail=bias.nominal):
         load_yn = pmos(load)(d=Y_N, g=VBP, s=VDD, b=VDD)
         upper_a = nmos(upper)(d=Y_N, g=A, s=P, b=VSS)
         upper_an = nmos(upper)(d=Y, g=A_N, s=P, b=VSS)
-        lower_b = nmos(lower)(d=P, g=BS, s=T, b=VSS)
-        lower_bn = nmos(lower)(d=Y, g=BS_N, s=T, b=VSS)
+        lower_b = nmos(through_b)(d=P, g=BS, s=T, b=VSS)
+        lower_bn = nmos(through_bn)(d=Y, g=BS_N, s=T, b=VSS)
         tail = nmos(unit)(d=T, g=VBN, s=VSS, b=VSS)
 
         # SHIFT STAGE
@@ -115,7 +120,7 @@ SPEC = CellSpec(
     ports=PORTS,
     module=cml_and2,
     draw=_draw,
-    sites=50,
+    sites=79,
     function={"Y": "A & B", "Y_N": "~(A & B)"},
     sticks=parse(STICKS, "cml_and2 sticks"),
 )

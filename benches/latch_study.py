@@ -1,0 +1,435 @@
+import argparse
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+from collections import namedtuple
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+BENCH = ROOT / "benches" / "latch_study.inc"
+SOURCES = (ROOT / "cdl" / "cml_bias.cdl", ROOT / "cdl" / "cml_buf.cdl")
+RUNS = ROOT / "build" / "latch_study"
+CELLS = RUNS / "cells"
+TIMEOUT_S = 900             # hang guard, a run this long fails
+JOBS_MOST = 4
+
+CORNERS = {
+    "tt": [".param vdd=1.2", ".temp 25", ".lib cornerMOSlv.lib mos_tt", ".lib cornerRES.lib res_typ"],
+    "ss": [".param vdd=1.08", ".temp 125", ".lib cornerMOSlv.lib mos_ss", ".lib cornerRES.lib res_wcs"],
+}
+
+
+# ROWS
+Row = namedtuple("Row", "clock parameters")
+FINGER_UM = 2
+WIRE = "5f"                 # every signal net of the latch
+# high VDD - 0.1 V and low VDD - 0.45 V from a pin pair of 0.3 V
+IDEAL = {"ideal_gain": 0.35 / 0.3, "ideal_shift": 0.1}
+
+
+def widths(hold, track, clock):
+    parameters = {"wire": WIRE}
+    for name, width in (("hold", hold), ("track", track), ("clock", clock)):
+        parameters[f"{name}_w"] = f"{width}u"
+        parameters[f"{name}_ng"] = math.ceil(width / FINGER_UM)
+    return parameters
+
+
+ROWS = {
+    "h8_t8_c8": Row("clock_pin", widths(8, 8, 8)),
+    "h12_t8_c8": Row("clock_pin", widths(12, 8, 8)),
+    "h6_t6_c12": Row("clock_ideal", {**widths(6, 6, 12), **IDEAL}),
+    "h8_t6_c6": Row("clock_ideal", {**widths(8, 6, 6), **IDEAL}),
+}
+
+
+# FIGURES
+FIGURES = ["track low_v", "track high_v", "held swing_v", "start cr_v", "start cf_v", "tail track_ua", "tail held_ua",
+           "gate high_v", "gate low_v",
+           "delay d_rise", "delay d_fall", "delay ck_rise", "delay ck_fall"]
+HEADS = ("track", "held", "start", "tail", "gate", "delay")
+PAIR = re.compile(r"(\w+) = (\S*)")
+FAILURE = re.compile(r"^\s*Error\b|failed!|is not available|no such vector", re.IGNORECASE)
+
+
+class FigureError(ValueError):
+    pass
+
+
+def figures(log):
+    printed = {}
+    for line in log.splitlines():
+        words = line.split()
+        first = PAIR.search(line)
+        if not words or words[0] not in HEADS or first is None:
+            continue
+        head = line[:first.start()].split()
+        for key, value in PAIR.findall(line):
+            name = " ".join(head + [key])
+            if name in printed:
+                raise FigureError(f"figure '{name}' is printed twice")
+            printed[name] = value
+
+    values = {}
+    for name in FIGURES:
+        if name not in printed:
+            raise FigureError(f"figure '{name}' is missing")
+        try:
+            value = float(printed[name])
+        except ValueError:
+            value = math.nan
+        if not math.isfinite(value):
+            raise FigureError(f"figure '{name}' reads '{printed[name]}'")
+        values[name] = value
+    return values
+
+
+# LATCH DECK
+# Chains, each from its own DC operating point:
+#   chain  D source          CK source  edge at the latch
+#   dr     rises at hold     high       D to Q, Q rises
+#   df     falls at hold     high       D to Q, Q falls
+#   cr     high              rises      CK to Q, Q held low until then
+#   cf     low               rises      CK to Q, Q held high until then
+#   held   falls at flip     falls      none, Q must hold high against D low
+# The cr and cf chains start with Q forced by .ic against D, then hold it for 1 ns before the
+# edge. A .nodeset there was not kept, and the DC solution came out with Q = D.
+CHAINS = {"dr": ("rise fall", "high low"), "df": ("fall rise", "high low"),
+          "cr": ("high low", "rise fall"), "cf": ("low high", "rise fall"),
+          "held": ("late_fall late_rise", "fall rise")}
+
+SOURCES_DECK = """\
+.param hold=1n edge=20p flip=0.1n settle=1n
+.param low={vdd - 0.3}
+.csparam hold={hold}
+.csparam judge={hold + flip + settle}
+vdd vdd 0 {vdd}
+vhigh high 0 {vdd}
+vlow low 0 {low}
+vrise rise 0 pwl(0 {low} {hold} {low} {hold + edge} {vdd})
+vfall fall 0 pwl(0 {vdd} {hold} {vdd} {hold + edge} {low})
+vlate_rise late_rise 0 pwl(0 {low} {hold + flip} {low} {hold + flip + edge} {vdd})
+vlate_fall late_fall 0 pwl(0 {vdd} {hold + flip} {vdd} {hold + flip + edge} {low})
+.ic v(xchain_cr.q)={low} v(xchain_cr.q_n)={vdd} v(xchain_cf.q)={vdd} v(xchain_cf.q_n)={low}
+.tran 2p {hold + flip + settle + 20p}
+"""
+
+CONTROL_LATCH = """\
+.control
+set num_threads=1
+run
+let before = hold - 20p
+let out_dr = v(xchain_dr.q) - v(xchain_dr.q_n)
+let out_df = v(xchain_df.q) - v(xchain_df.q_n)
+let out_cr = v(xchain_cr.q) - v(xchain_cr.q_n)
+let out_cf = v(xchain_cf.q) - v(xchain_cf.q_n)
+let out_held = v(xchain_held.q) - v(xchain_held.q_n)
+let in_dr = v(xchain_dr.d) - v(xchain_dr.d_n)
+let in_df = v(xchain_df.d) - v(xchain_df.d_n)
+let ck_cr = v(cks_cr) - v(cks_n_cr)
+let ck_cf = v(cks_cf) - v(cks_n_cf)
+
+* SWINGS AND TAIL
+meas tran track_low find out_dr at=$&before
+meas tran track_high find out_df at=$&before
+meas tran held_at find out_held at=$&judge
+meas tran start_cr find out_cr at=$&before
+meas tran start_cf find out_cf at=$&before
+meas tran tail_track find i(v.xchain_dr.xlatch.vtail) at=$&before
+meas tran tail_held find i(v.xchain_held.xlatch.vtail) at=$&judge
+let low_v = -track_low
+let cr_v = -start_cr
+let track_ua = 1e6 * tail_track
+let held_ua = 1e6 * tail_held
+echo "track low_v = $&low_v high_v = $&track_high"
+echo "held swing_v = $&held_at"
+echo "start cr_v = $&cr_v cf_v = $&start_cf"
+echo "tail track_ua = $&track_ua held_ua = $&held_ua"
+
+* CLOCK GATES, CK HIGH
+meas tran gate_high find v(cks_dr) at=$&before
+meas tran gate_low find v(cks_n_dr) at=$&before
+echo "gate high_v = $&gate_high low_v = $&gate_low"
+
+* ARCS
+meas tran d_rise trig in_dr val=0 rise=1 targ out_dr val=0 rise=1
+meas tran d_fall trig in_df val=0 fall=1 targ out_df val=0 fall=1
+meas tran ck_rise trig ck_cr val=0 rise=1 targ out_cr val=0 rise=1
+meas tran ck_fall trig ck_cf val=0 rise=1 targ out_cf val=0 fall=1
+let d_rise_ps = 1e12 * d_rise
+let d_fall_ps = 1e12 * d_fall
+let ck_rise_ps = 1e12 * ck_rise
+let ck_fall_ps = 1e12 * ck_fall
+echo "delay d_rise = $&d_rise_ps ps"
+echo "delay d_fall = $&d_fall_ps ps"
+echo "delay ck_rise = $&ck_rise_ps ps"
+echo "delay ck_fall = $&ck_fall_ps ps"
+.endc
+"""
+
+
+def head_lines(title, row, corner, folder):
+    clock, parameters = ROWS[row]
+    includes = [os.path.relpath(path, folder) for path in
+                (CELLS / "cml_bias.cdl", CELLS / "cml_buf.cdl", BENCH)]
+    return [title, *CORNERS[corner],
+            ".param " + " ".join(f"{name}={value}" for name, value in parameters.items()),
+            *(f".include {include}" for include in includes)]
+
+
+def latch_deck(row, corner, folder):
+    clock = ROWS[row].clock
+    lines = head_lines(f"latch_study {row} {corner}", row, corner, folder)
+    lines.append(SOURCES_DECK.rstrip())
+    for chain, (d_sources, ck_sources) in CHAINS.items():
+        nets = f"ck_{chain} ck_n_{chain} cks_{chain} cks_n_{chain}"
+        lines.append(f"xchain_{chain} {d_sources} {ck_sources} {nets} vdd latch_chain")
+        lines.append(f"xclock_{chain} {nets} vdd {clock}")
+    lines += [CONTROL_LATCH.rstrip(), ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# DIVIDER DECK
+CYCLES = 16                 # clock periods in a run
+JUDGED = 8                  # last clock periods judged
+SWING_LEAST_V = 0.1
+PERIOD_TOLERANCE = 0.1
+WAVE = "divider.txt"
+
+
+def divider_deck(row, corner, frequency_ghz, folder):
+    clock = ROWS[row].clock
+    period = 1e-9 / frequency_ghz
+    lines = head_lines(f"latch_study divider {row} {corner} {frequency_ghz} GHz", row, corner,
+                       folder)
+    lines += [f".param period={period:.6e} edge=20p",
+              ".param low={vdd - 0.3}",
+              "vdd vdd 0 {vdd}",
+              "vclock clock 0 pulse({low} {vdd} 0 {edge} {edge} {period/2 - edge} {period})",
+              "vclock_n clock_n 0 pulse({vdd} {low} 0 {edge} {edge} {period/2 - edge} {period})",
+              "xdivider clock clock_n ck ck_n cks cks_n vdd divider",
+              f"xclock ck ck_n cks cks_n vdd {clock}",
+              # set state, consistent with CK low: master transparent, slave holding
+              ".ic v(xdivider.sq)={vdd} v(xdivider.sq_n)={low} "
+              "v(xdivider.mq)={low} v(xdivider.mq_n)={vdd}",
+              f".tran 2p {CYCLES * period:.6e}",
+              ".control", "set num_threads=1", "run",
+              "let out = v(xdivider.sq) - v(xdivider.sq_n)",
+              f"wrdata {WAVE} out", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def wave(text):
+    times, values = [], []
+    for line in text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        try:
+            time, value = (float(word) for word in words)
+        except ValueError:
+            raise FigureError(f"wave line '{line.strip()}' is not TIME VALUE") from None
+        if not (math.isfinite(time) and math.isfinite(value)):
+            raise FigureError(f"wave line '{line.strip()}' is not finite")
+        if times and time < times[-1]:
+            raise FigureError(f"wave goes back in time at {time:.4e}")
+        times.append(time)
+        values.append(value)
+    if len(times) < 2:
+        raise FigureError("wave is empty")
+    return times, values
+
+
+def crossings(times, values, direction):
+    found = []
+    for index in range(1, len(times)):
+        before, after = values[index - 1], values[index]
+        if (before < 0 <= after) if direction > 0 else (before > 0 >= after):
+            fraction = before / (before - after)
+            found.append(times[index - 1] + fraction * (times[index] - times[index - 1]))
+    return found
+
+
+Division = namedtuple("Division", "divides swing_v period_ps")
+
+
+def judge(times, values, period):
+    start = times[-1] - JUDGED * period
+    if times[0] > start:
+        raise FigureError(f"wave starts at {times[0]:.4e}, after the judged window")
+    window = [(time, value) for time, value in zip(times, values) if time >= start]
+    judged_times = [time for time, _ in window]
+    judged_values = [value for _, value in window]
+    swing = min(max(judged_values), -min(judged_values))
+
+    rises = crossings(judged_times, judged_values, 1)
+    falls = crossings(judged_times, judged_values, -1)
+    # JUDGED clock periods hold JUDGED / 2 output periods
+    periods = [later - earlier for earlier, later in zip(rises, rises[1:])]
+    expected = 2 * period
+    right = (len(periods) >= JUDGED // 2 - 1 and abs(len(rises) - len(falls)) <= 1
+             and all(abs(measured / expected - 1) <= PERIOD_TOLERANCE for measured in periods))
+    mean_ps = 1e12 * sum(periods) / len(periods) if periods else math.nan
+    return Division(right and swing >= SWING_LEAST_V, swing, mean_ps)
+
+
+def highest(divisions):
+    dividing = [frequency for frequency, division in divisions.items() if division.divides]
+    return max(dividing) if dividing else None
+
+
+# RUNS
+def ngspice_run(folder, deck, ngspice, spiceinit):
+    shutil.rmtree(folder, ignore_errors=True)
+    folder.mkdir(parents=True)
+    shutil.copy(spiceinit, folder / ".spiceinit")
+    (folder / "study.sp").write_text(deck)
+    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    try:
+        result = subprocess.run([ngspice, "-b", "study.sp"], cwd=folder, env=environment,
+                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
+                                timeout=TIMEOUT_S)
+    except subprocess.TimeoutExpired:
+        raise FigureError(f"ngspice ran past {TIMEOUT_S} s") from None
+    (folder / "study.log").write_text(result.stdout)
+
+    if result.returncode != 0:
+        raise FigureError(f"ngspice exited with {result.returncode}")
+    failures = [line.strip() for line in result.stdout.splitlines() if FAILURE.search(line)]
+    if failures:
+        raise FigureError(f"ngspice reports '{failures[0]}'")
+    return result.stdout
+
+
+def run_latch(row, corner, ngspice, spiceinit):
+    folder = RUNS / f"latch_{row}_{corner}"
+    return figures(ngspice_run(folder, latch_deck(row, corner, folder), ngspice, spiceinit))
+
+
+def run_divider(row, corner, frequency_ghz, ngspice, spiceinit):
+    folder = RUNS / f"divider_{row}_{corner}_{frequency_ghz:g}"
+    ngspice_run(folder, divider_deck(row, corner, frequency_ghz, folder), ngspice, spiceinit)
+    path = folder / WAVE
+    if not path.is_file():
+        raise FigureError(f"{WAVE} is missing")
+    return judge(*wave(path.read_text()), 1e-9 / frequency_ghz)
+
+
+def attempt(job):
+    function, *arguments = job
+    try:
+        return job, function(*arguments), None
+    except FigureError as error:
+        return job, None, str(error)
+
+
+# TABLES
+LATCH_HEADER = ["row", "corner", "clock gate high/low (V)", "track swing (V)", "held swing (V)",
+                "held at CK edge (V)",
+                "tail (uA)", "D to Q rise/fall (ps)", "D to Q worst (ps)",
+                "CK to Q rise/fall (ps)", "CK to Q worst (ps)"]
+
+
+def latch_line(row, corner, values):
+    tails = (values["tail track_ua"], values["tail held_ua"])
+    d_arcs = (values["delay d_rise"], values["delay d_fall"])
+    ck_arcs = (values["delay ck_rise"], values["delay ck_fall"])
+    cells = [row, corner,
+             f"{values['gate high_v']:.3f}/{values['gate low_v']:.3f}",
+             f"{min(values['track low_v'], values['track high_v']):.3f}",
+             f"{values['held swing_v']:.3f}",
+             f"{min(values['start cr_v'], values['start cf_v']):.3f}",
+             f"{min(tails):.0f}-{max(tails):.0f}",
+             f"{d_arcs[0]:.1f}/{d_arcs[1]:.1f}", f"{max(d_arcs):.1f}",
+             f"{ck_arcs[0]:.1f}/{ck_arcs[1]:.1f}", f"{max(ck_arcs):.1f}"]
+    return "| " + " | ".join(cells) + " |"
+
+
+DIVIDER_HEADER = ["row", "corner", "highest dividing clock (GHz)", "swing there (V)",
+                  "failing clocks (GHz)"]
+
+
+def divider_line(row, corner, divisions):
+    top = highest(divisions)
+    failing = sorted(frequency for frequency, division in divisions.items()
+                     if not division.divides)
+    cells = [row, corner, "none" if top is None else f"{top:g}",
+             "-" if top is None else f"{divisions[top].swing_v:.3f}",
+             " ".join(f"{frequency:g}" for frequency in failing) or "none"]
+    return "| " + " | ".join(cells) + " |"
+
+
+def table(header, lines):
+    return "\n".join(["| " + " | ".join(header) + " |", "|" + "---|" * len(header), *lines])
+
+
+def choose(text, known, what):
+    chosen = text.split(",")
+    unknown = [name for name in chosen if name not in known]
+    if unknown:
+        sys.exit(f"unknown {what}: {', '.join(unknown)} (known: {', '.join(known)})")
+    return chosen
+
+
+def sweep(text):
+    first, last, step = (float(part) for part in text.split(":"))
+    count = round((last - first) / step)
+    return [round(first + index * step, 6) for index in range(count + 1)]
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description="Latch and divider study on the schematic")
+    parser.add_argument("--jobs", type=int, default=JOBS_MOST)
+    parser.add_argument("--rows", default=",".join(ROWS))
+    parser.add_argument("--corners", default=",".join(CORNERS))
+    parser.add_argument("--dividers", default="", help="rows to divide with, none by default")
+    parser.add_argument("--sweep", default="2:8:0.5", help="first:last:step in GHz")
+    options = parser.parse_args(arguments)
+    rows = choose(options.rows, ROWS, "row") if options.rows else []
+    dividers = choose(options.dividers, ROWS, "row") if options.dividers else []
+    corners = choose(options.corners, CORNERS, "corner")
+    frequencies = sweep(options.sweep)
+
+    ngspice = shutil.which("ngspice")
+    if ngspice is None:
+        sys.exit("ngspice is not on PATH")
+    if "PDK_ROOT" not in os.environ:
+        sys.exit("PDK_ROOT is not set")
+    spiceinit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
+    for needed in (spiceinit, *SOURCES):
+        if not needed.is_file():
+            sys.exit(f"{needed} is missing")
+    # Runs read their own copy of the cells, so that a rebuild does not change them midway.
+    CELLS.mkdir(parents=True, exist_ok=True)
+    for source in SOURCES:
+        shutil.copy(source, CELLS / source.name)
+
+    jobs = [(run_latch, row, corner, ngspice, spiceinit) for row in rows for corner in corners]
+    jobs += [(run_divider, row, corner, frequency, ngspice, spiceinit)
+             for row in dividers for corner in corners for frequency in frequencies]
+    with ThreadPoolExecutor(min(max(1, options.jobs), JOBS_MOST)) as pool:
+        results = list(pool.map(attempt, jobs))
+
+    errors = [" ".join(str(part) for part in job[1:-2]) + f": {error}"
+              for job, _, error in results if error]
+    latch_lines = [latch_line(job[1], job[2], values)
+                   for job, values, _ in results if values and job[0] is run_latch]
+    if latch_lines:
+        print(table(LATCH_HEADER, latch_lines))
+    divisions = {}
+    for job, division, _ in results:
+        if division and job[0] is run_divider:
+            divisions.setdefault((job[1], job[2]), {})[job[3]] = division
+    if divisions:
+        print(table(DIVIDER_HEADER, [divider_line(row, corner, found)
+                                     for (row, corner), found in divisions.items()]))
+    if errors:
+        sys.exit("latch study failed\n" + "\n".join(errors))
+
+
+if __name__ == "__main__":
+    main()
