@@ -220,10 +220,11 @@ plan was changed for every row, and no requirement or limit was eased.
      - high
      - The headroom study must meet swing, tail and the lower arc, shift included, together at
        ss, paying in current where it must, before the AND2 is drawn.
-     - ``benches/headroom.py`` at commit d3b8031 and ``and2_delay_lower`` in the sign-off run of
-       commit 19c212d. Not met: no drive meets 60 ps with the swing in bounds. The drawn cell takes
-       104.3 ps at ss extracted from the settled state (sign-off run of commit 7eaa705, row U11),
-       and the row stays pending with its figures (``doc/headroom.md``).
+     - ``benches/headroom.py`` and ``and2_delay_lower`` in the sign-off run of each commit that
+       redraws the AND2. Not met: the cell redrawn for speed takes 64.8 ps at ss and 59.4 ps at
+       tt extracted in the sign-off run at commit 35c9a65 (104.3 ps at ss at commit 7eaa705), and
+       no drive we could draw meets 60 ps at ss with the swing in bounds. The row stays pending
+       with its figures and bound (``doc/speed.md``).
    * - R2
      - 4:1 mirror tails at ss give 147 to 165 uA at 0.15 V and 178 to 192 uA at 0.25 V. The
        AND2's tail node sits near 0.23 to 0.27 V and the buffer's at 0.37 V, so the AND2's tail
@@ -374,3 +375,72 @@ README, and the AND2's bench was read against a chain that holds B low for long.
        printed.
      - Sign-off run of commit 7eaa705, ``benches/and2_hold_tt.sp`` and ``benches/and2_hold_ss.sp``
        (``doc/headroom.md``), and ``tests/test_glitch.py``.
+
+Round 3 of the plan's review
+----------------------------
+
+One reviewer read the requirements, the revised plan and the specification, and worked cases at
+ss on the schematic, with the built ``cml_bias`` and 5 fF on every output net. The rows are about
+speed at the slow corner, the latch's clock drive and the divider. The plan was changed for every
+row, and no requirement or limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - S1
+     - A latch sized for a shifted clock (6 um hold pair) gets a pin-level clock in the block.
+       Held against an opposite D it flips 647 ps after D moves, an 8 um hold pair holds 0.138 V,
+       and a divider built from it gives at most 0.45 mV of output at 0.5 to 2 GHz.
+     - high
+     - Every clock input stays at the pin level. Any shift sits inside the latch, as a stage of
+       200 to 400 uA with the AND2's levers.
+     - The issue that draws ``cml_latch`` (held swing against an opposite D at ss in the latch
+       bench) and the issue that builds the divider in ``cml_demo1``. Until then,
+       ``benches/latch_study.py`` at commit 35c9a65 shows the effect on the schematic: with the
+       clock at the pin level an 8 um hold pair holds 0.172 V and its divider loses the state at
+       ss (``doc/speed.md``).
+   * - S2
+     - With a 300 uA clock buffer the shifted clock's top is 0.905 V and latch Q's bottom 0.82 V at
+       ss, so no library threshold lies within 35% of the swing of both crossings, an error of
+       about 20 ps whose sign changes with the edge.
+     - high
+     - One pin level for every cell. A second level is dropped for the first release.
+     - Sign-off's liberty and arcs checks on ``cml_latch`` when it is drawn. The cells drawn so
+       far keep the one level: ``cml_and2`` shifts B inside the cell, and liberty and arcs pass on
+       it in the sign-off run at commit 35c9a65.
+   * - S3
+     - A wider clock driver and a clock buffer cell in ``cml_demo1`` would be drawn before the four
+       first-release cells pass.
+     - medium
+     - The clock driver is built from first-release cells (two ``cml_buf`` with their outputs
+       joined). Wider drives come before ``cml_div24``.
+     - The issue that builds the divider in ``cml_demo1``, whose table may name only
+       first-release cells. Not built yet (``brief:demo:first``).
+   * - S4
+     - 200 fF of cmim a side is about 121 um2 and needs Via3 to TopMetal1 in a 282 um2 cell whose
+       Metal4 is routing and strap space. A strap group lies over a 24 um cell at every placement,
+       and the lever reached 59.9 ps with ideal capacitors, with no margin.
+     - medium
+     - The capacitor lever only with a template exception stated first (a Metal4 keep-out in the
+       LEF, strap positions kept off it by the tiler, the routed check). Otherwise it is listed as
+       rejected with its numbers.
+     - ``doc/speed.md`` (Levers rejected) from ``benches/headroom.py`` at commit 35c9a65. Ideal
+       200 fF capacitors take the redrawn cell to 59/56 ps at ss on the schematic, and a drawn
+       cell reads up to 2.1 ps slower extracted, so no capacitor was drawn and the template has no
+       exception.
+   * - S5
+     - With no initial condition a divider stays balanced, and its 0.24 uV of noise crosses zero
+       every 2 ns at a 1 GHz clock, so a check of the period alone passes.
+     - medium
+     - Every divider bench starts from a set state (``.ic`` or ``start``) and judges the swing as
+       well as the period. ``cml_latch`` and ``cml_dff`` declare ``start``.
+     - The divider runs of ``benches/latch_study.py`` start from ``.ic`` and need 0.1 V of
+       swing each way, and ``tests/test_latch_study.py`` holds a case with the right period and
+       too little swing. The demo1 divider bench and the DFF's toggle bench come with their
+       issues.

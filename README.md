@@ -57,20 +57,20 @@ print(m.name, layout.cell(m.name).dbbox())
 |---|---|---|---|
 | `cml_bias` | IREF (50 uA) in, VBN and VBP out | 70 | 395.14 |
 | `cml_buf` | Y = A | 18 | 101.61 |
-| `cml_and2` | Y = A & B, B through a shift stage inside the cell | 50 | 282.24 |
+| `cml_and2` | Y = A & B, B through a shift stage inside the cell | 79 | 445.94 |
 | `cml_tap` | substrate and NWell ties | 3 | 16.93 |
 | `cml_fill_1`, `cml_fill_4`, `cml_fill_8` | fill, with density dummies in the wider two | 1, 4, 8 | 5.64, 22.58, 45.16 |
 
-The block `cml_demo1` (102.72 um x 26.04 um, two rows) holds `cml_bias` and a chain of twelve
-`cml_buf` with a `cml_and2` gate in it, placed and routed by OpenROAD. Its pins are in
+The block `cml_demo1` (116.64 um x 26.04 um, 3037.31 um2, two rows) holds `cml_bias` and a chain
+of twelve `cml_buf` with a `cml_and2` gate in it, placed and routed by OpenROAD. Its pins are in
 `demo/cml_demo1.pins.md`.
 
-Areas are the `area_um2` figures of `signoff run signoff/wucml.toml` at commit e915511, and at
-commit 19c212d for `cml_and2`. One `cml_bias` feeds at most 64 unit cells (`doc/bias.md`).
-Sign-off runs `benches/bias.sp`, `benches/buf.sp`, `benches/and2.sp` and `benches/demo1.sp` on
-the extracted cells at tt and ss. The AND2's lower-pair drive was chosen by the study
-`benches/headroom.py` (`doc/headroom.md`). The other decks in `benches/` are design studies, each
-naming how it is run.
+Areas are the `area_um2` figures of `signoff run signoff/wucml.toml` at commit 35c9a65. One
+`cml_bias` feeds at most 64 unit cells (`doc/bias.md`). Sign-off runs `benches/bias.sp`,
+`benches/buf.sp`, `benches/and2.sp` and `benches/demo1.sp` on the extracted cells at tt and ss.
+The AND2's first lower-pair drive came from the study `benches/headroom.py` (`doc/headroom.md`).
+`doc/speed.md` holds its redraw for speed at commit 35c9a65 and where every timing row stands
+against its limit. The other decks in `benches/` are design studies, each naming how it is run.
 
 ## What the project needs
 

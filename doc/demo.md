@@ -41,20 +41,22 @@ netlist that `signoff extract` writes for it.
 
 | figure | value |
 |---|---|
-| die | 102.72 um x 26.04 um (2674.8 um2) |
-| rows | 2, of 204 sites each |
-| instances | 32: 12 `cml_buf`, 1 `cml_and2`, 1 `cml_bias`, 8 `cml_tap`, 4 `cml_fill_1`, 1 `cml_fill_4`, 5 `cml_fill_8` |
+| die | 116.64 um x 26.04 um (3037.3 um2) |
+| rows | 2, of 233 sites each |
+| instances | 36: 12 `cml_buf`, 1 `cml_and2`, 1 `cml_bias`, 8 `cml_tap`, 5 `cml_fill_1`, 9 `cml_fill_8` |
 | nets in the DEF | 31 |
-| signal wire | 578 um (Metal2 61 um, Metal3 503 um, Metal4 13 um), 61 vias |
-| detailed routing violations | 21 after the first iteration, none at the end |
-| `wucml demo`, whole | 3.3 s |
+| signal wire | 602 um (Metal2 58 um, Metal3 529 um, Metal4 14 um), 65 vias |
+| detailed routing violations | 19 after the first iteration, none at the end |
 
-The figures are from `wucml demo` at commit 19c212d (`build/demo/route.log`). Two runs at that
-commit, with one and with two threads, wrote the same DEF. The AND2 widened row 0 from 153 to
-204 sites.
+The figures are from `wucml demo` at commit 35c9a65 (`build/demo/route.log` and the routed DEF).
+Its ODB, GDS and LEF are the ones that the sign-off run at that commit read. Row 0 sets the width.
+It held 153 sites before the AND2 joined and 204 sites with the first AND2 of 50 sites, and the
+redrawn AND2 of 79 sites takes it to 233. At commit 19c212d the die was 102.72 um wide and
+`wucml demo` took 3.3 s in all, and two runs at that commit, with one and with two threads, wrote
+the same DEF. We did not time the flow or repeat the thread check at commit 35c9a65.
 
-In the `signoff run` at commit 19c212d, routed passed: each cell in the block equals its
-current drawing, the kit's DRC found no violation, and LVS matched the block.
+In the `signoff run` at commit 35c9a65, routed passed. Each cell in the block equals its current
+drawing, the kit's DRC found no violation, and LVS matched the block's 110 devices.
 
 ## Bench
 
@@ -65,29 +67,41 @@ point with IN low, IN rises at 2 ns and falls 2 ns later. The rising edge theref
 settled state. Holding IN high for 4 ns instead moved the falling chain delay by 0.46 ps at ss
 (`signoff sim signoff/wucml.toml demo1 --corner ss --at hold=4n` at commit 7eaa705), and the
 rising one not at all. Sign-off runs the bench on the extracted block at tt and ss. Figures are
-from the `signoff run` at commit 7eaa705, except the first two rows of the second table, which
-are from the run at commit 5c02702, before the AND2 joined and before the bench drove and loaded
-the block as a chain does.
+from the `signoff run` at commit 35c9a65 (`demo1`, `buf` and `and2` bench logs), except the first
+two rows of the second table, which are from the run at commit 5c02702, before the AND2 joined and
+before the bench drove and loaded the block as a chain does. The hold check above was not
+repeated with the redrawn AND2.
 
 | figure | tt | ss | spec row |
 |---|---|---|---|
-| output swing (V) | 0.307, 0.306 | 0.275, 0.275 | `demo1_swing`, 0.25 to 0.35 |
-| chain delay, fall and rise (ps) | 478.9, 482.2 | 510.4, 516.3 | |
-| per stage, 13 stages (ps) | 36.8, 37.1 | 39.3, 39.7 | `demo1_stage_delay`, at most 40 |
+| output swing (V) | 0.307, 0.307 | 0.276, 0.275 | `demo1_swing`, 0.25 to 0.35 |
+| chain delay, fall and rise (ps) | 474.8, 477.8 | 505.9, 511.9 | |
+| per stage, 13 stages (ps) | 36.5, 36.8 | 38.9, 39.4 | `demo1_stage_delay`, at most 40 |
 
 | chain | tt (ps) | ss (ps) |
 |---|---|---|
 | twelve buffers, 5c02702, fall and rise | 423.5, 424.7 | 452.3, 453.5 |
 | 12 x `buf` bench delay, 5c02702, fall and rise | 387.9, 387.7 | 409.8, 409.6 |
-| with the AND2, 7eaa705, fall and rise | 478.9, 482.2 | 510.4, 516.3 |
-| 12 x `buf` bench plus the AND2's upper arc, 7eaa705, fall and rise | 414.0, 419.0 | 440.2, 446.2 |
+| with the AND2, 35c9a65, fall and rise | 474.8, 477.8 | 505.9, 511.9 |
+| 12 x `buf` bench plus the AND2's upper arc, 35c9a65, fall and rise | 411.5, 415.2 | 437.2, 442.2 |
+
+The last row is twelve times the `buf` bench's delay plus the AND2's upper arc, each taken from the
+same run and paired edge for edge, since the buffers do not invert:
+
+| part, 35c9a65 | tt, fall and rise (ps) | ss, fall and rise (ps) |
+|---|---|---|
+| `buf` bench delay | 31.61, 31.73 | 33.65, 33.75 |
+| AND2 upper arc, A to Y with B high | 32.21, 34.42 | 33.50, 37.23 |
 
 Before the AND2 joined, the routing added about 3 ps a stage (9% at tt, 10% at ss). With it the
-chain is 63 to 70 ps slower than twelve `buf` delays and one AND2 upper arc, so the wider block
-costs about 5 ps a stage in wiring. The AND2's delay on the chain is its upper arc, because EN
-holds B high. At the earlier commit the 40 um pair n4/n4_N from the end of row 0 up to the start
-of row 1 had the most capacitance (12.5 fF a wire, against 3 to 5 fF elsewhere). That pair now
-runs from the AND2's output, `gated`, and its wires were not summed again.
+chain is 62.6 to 69.7 ps slower than twelve `buf` delays and one AND2 upper arc (15% at tt, 16% at
+ss), so the wider block costs about 5 ps a stage in wiring. The AND2's delay on the chain is its
+upper arc, because EN holds B high. Against the run at commit 7eaa705 (478.9 and 482.2 ps at tt,
+510.4 and 516.3 ps at ss) the chain is 4.1 to 4.5 ps faster, close to what the redraw took off the
+AND2's upper arc (2.5 to 4.1 ps). Without the AND2, the 40 um pair n4/n4_N from the end of
+row 0 up to the start of row 1 had the most capacitance (12.5 fF a wire, against 3 to 5 fF
+elsewhere). That pair now runs from the AND2's output, `gated`, and its wires were not summed
+again.
 
 ### Skew of the routed pairs
 
@@ -115,15 +129,22 @@ half the difference is the cell's.
 A negative value means that the true wire is early. No pair is more than 0.9 ps apart, against
 35 ps a stage. These figures are from the run at commit 5c02702, with the twelve buffers only.
 
-In the run at commit 7eaa705 every buffer's pair stays within 1.9 ps, but the AND2's output pair
-`gated` is skewed by 6.5 ps at tt and 8.3 ps at ss, its true wire late. Inside the cell, Y carries
-the lower pair's B_N drains, which Y_N lacks, and 5.9 fF of wiring against 2.1 fF on Y_N
-(`doc/headroom.md`). The wiring alone gives 0.69 x 1.5 kohm x 3.8 fF = 3.9 ps, or 5.4 ps with
-the 1.37 factor that `benches/skew_check.sp` showed below. We did not measure how the rest
-divides between the drains and the block's wires. The first drawing of the cell (commit 093c78f),
-with 8.2 fF on Y, gave 8.6 and 10.2 ps. The cell's part is much larger: the rising wire crosses its mid level 21 to 44 ps
-before the falling one does. That part is the same for every pair of a chain and does not move
-the differential crossing at which delay is measured.
+In the run at commit 35c9a65 the AND2's output pair `gated` is skewed by 5.9 ps at tt and 7.3 ps
+at ss, its true wire late. Inside the cell, Y carries the B_N device's drains, which Y_N lacks, and
+4.52 fF of wiring against 2.02 fF on Y_N (`signoff extract` at commit 35c9a65). The wiring alone
+gives 0.69 x 1.5 kohm x 2.5 fF = 2.6 ps, or 3.5 ps with the 1.37 factor that
+`benches/skew_check.sp` showed below. We did not measure how the rest divides between the drains
+and the block's wires. The earlier drawings gave more. At commit 7eaa705, with 5.9 fF on Y and 2.1 fF on Y_N (as
+extracted at commit 19c212d), the pair read 6.5 ps at tt and 8.3 ps at ss, and the first drawing
+(commit 093c78f), with 8.2 fF on Y, gave 8.6 and 10.2 ps.
+
+The buffers' pairs n4 to n11 and OUT stay within 1.1 ps at both corners. The first three pairs of
+row 0 (n1 to n3) read more than before, with the true wire early by 3.7, 2.6 and 2.9 ps at tt and
+3.7, 2.4 and 2.7 ps at ss, where every buffer's pair stayed within 1.9 ps at commit 7eaa705. We
+have not looked for the cause. In every pair the cell's part is much larger. The rising wire
+crosses its mid level 25 to 50 ps before the falling one does, at both corners. That part is the
+same for every pair of a chain and does not move the differential crossing at which delay is
+measured.
 
 ### Checks of the skew figures
 
@@ -154,7 +175,7 @@ decides row 1.
 - Density fill, a sealring and the kit's antenna check on the block are not run
   (`brief:shuttle:deck`, `brief:shuttle:antenna`).
 - `cml_latch` joins the table when it is drawn (`brief:demo:first`).
-- The AND2's output pair is skewed by 8.3 ps at ss. Part of it is the cell's unequal wiring and
-  drains.
+- The AND2's output pair is skewed by 7.3 ps at ss (commit 35c9a65). Part of it is the cell's
+  unequal wiring and drains.
 - Mismatch between the two wires of a pair is estimated from extracted capacitance only. Wire
   resistance is not extracted (`parasitics = "c"`).

@@ -2,38 +2,57 @@
 
 `cml_and2` is a series-gated AND2 (Y = A & B). A drives the upper pair at the pin level. B drives
 the lower pair through a shift stage inside the cell, so every pin keeps the one CML level (high
-at VDD, low one swing below). The cell is a row cell of 50 sites (24.00 um by 11.76 um,
-282.2 um2) on `wucml_site`.
+at VDD, low one swing below). The cell is a row cell of 79 sites (37.92 um by 11.76 um,
+445.9 um2) on `wucml_site`.
 
-| port | direction | use |
-|---|---|---|
-| A, A_N | input | upper pair, CML level |
-| B, B_N | input | shift stage, then the lower pair, CML level |
-| Y, Y_N | output | Y = A & B |
-| VBN, VBP | input | tail and load bias from `cml_bias`, on the template's Metal3 tracks |
-| VDD, VSS | inout | rails |
+This note holds the study that chose the first drive of the lower pair, shift200, at commit
+7eaa705. `doc/speed.md` superseded that choice at commit 35c9a65, when the cell was redrawn for the
+lower arc at ss, and it holds the cell's figures now. The Circuit section and the port table
+describe the cell as drawn at commit 35c9a65.
+
+| port | direction | use | pin (`lef/cml_and2.lef`) |
+|---|---|---|---|
+| A, A_N | input | upper pair, CML level | Metal2 on the pair band's gate track, x = 17.5 to 20.3 um |
+| B, B_N | input | shift stage, then the lower pair, CML level | Metal2 on the VBN track, x = 0.8 to 11.2 um |
+| Y, Y_N | output | Y = A & B | Metal2, Y on c2a (x = 12.5 to 20.6 um), Y_N on c2b (x = 17.2 to 18.5 um) |
+| VBN, VBP | input | tail and load bias from `cml_bias` | the template's Metal3 tracks, full width |
+| VDD, VSS | inout | rails | the template's Metal1 rails, full width |
 
 ## Circuit
 
-- Output stage: the loads, upper pair and tail of `cml_buf` (4 um / 0.13 um PMOS loads on VBP,
-  8 um / 0.13 um upper pair, 16 um / 0.5 um unit tail on VBN), with an 8 um / 0.13 um lower pair
-  between the upper pair's common node P and the tail node T. The lower pair's B_N device goes
+- Output stage: the loads and unit tail of `cml_buf` (4 um / 0.13 um PMOS loads on VBP,
+  16 um / 0.5 um tail on VBN), a 6 um / 0.13 um upper pair of 3 fingers a side, and a lower pair
+  between the upper pair's common node P and the tail node T. The lower pair's B device is
+  8 um / 0.13 um (4 fingers) and its B_N device 4 um / 0.13 um (2 fingers). The B_N device goes
   straight to Y. The AND2 needs no series device, because it has three devices in its stack.
-- Shift stage: a 4 um / 0.13 um pair on its own unit tail (16 um / 0.5 um on VBN), with rppd
-  loads (0.5 um by 3.4 um) under a common rppd drop (0.5 um by 0.5 um) from VDD to the node C.
-  Its outputs BS and BS_N drive the lower pair. The drop carries the whole 200 uA, so the shift
-  and the swing are both ratios of like resistors times the mirrored current.
-- At ss on the schematic the lower pair's gate sits 0.114 V below VDD when high, and the shift
-  stage swings it by 0.35 V. The swing is wider than the pins' because at 0.3 V the lower pair's
-  off device leaks enough to leave 0.242 V of output swing in the state A = B = 1 at ss (row
-  ideal_pin_swing below).
+- The B_N device is half the B device so that it lets go of Y early when B rises, while the wide
+  B device keeps P low and the swing up (`doc/speed.md`).
+- Shift stage: a 6 um / 0.13 um pair (3 fingers a side) on a tail of 40 um / 0.5 um (20 fingers,
+  2.5 unit tails, 500 uA) on VBN, with rppd loads (0.5 um by 1.4 um) under a common rppd drop
+  (3 um by 0.5 um) from VDD to the node C. Its outputs BS and BS_N drive the lower pair. The drop
+  carries the whole stage current, so the shift and the swing are both ratios of like resistors
+  times the mirrored current. Each load carries up to 500 uA, 1.0 mA per um of width against the
+  kit's rppd rating of 1.2 mA per um.
+- The shift stage swings the lower gate wider than the pins' 0.3 V, because at the pins' swing
+  the lower pair's off device leaks enough to leave 0.238 V of output swing in the state A = B = 1
+  at ss (row ideal_pin_swing below, from the study at commit 7eaa705). In the row shift500_drawn
+  of `benches/headroom.py` at commit 35c9a65, which is this cell on the schematic with its wiring
+  lumped, the lower gate sits 0.088 V below VDD when high at ss and swings 0.335 V.
+- In the `signoff run` at commit 35c9a65 the extracted cell's tail node sits at 0.245 and 0.246 V
+  at ss in the two states with B low, where the narrow B_N device carries the tail, and at 0.260
+  and 0.261 V with B high. The first two are under the 0.25 V knee that the Choice below used,
+  although the swing and the tail stay inside their bounds.
 
-`wucml sticks cml_and2 --show` prints the strips and both pull networks. The tail band holds both
-unit tails in one strip and the two halves of the shift pair. The pair band holds the upper pair
-and the two halves of the lower pair, the B_N half over the shift tail with its T diffusions
-between the shift tail's S straps. The three rppd stand between the shift pair's halves, and C
-joins their lower heads on Metal1. BS reaches the lower pair on the gate track and BS_N on the
-second Metal2 track above the pair band. B and B_N are Metal2 pins on the VBN track, because the
+`wucml sticks cml_and2 --show` prints the strips and both pull networks. The tail band holds, from
+the left, the B_N half of the shift pair (x = 0.5 um), the three rppd, the B half (x = 10.2 um) and
+one strip of 28 fingers on VBN. That strip holds the core's unit tail (8 fingers, from x = 12.5 um)
+and then the shift tail (20 fingers, to x = 37.4 um), so the shift pair sits at the left of the
+cell and its tail at the right, joined by S on a Metal2 channel track. The pair band holds the B_N
+half of the lower pair, its B half and the upper pair, from x = 12.5 um to 20.6 um over the core's
+tail, and the loads stand above the upper pair. The three rppd stand between the shift pair's
+halves, C joins their lower heads on Metal1, and the drop's upper head meets VDD. BS reaches the
+lower pair on the gate track and BS_N on the second Metal2 track above the pair band, which it
+shares with Y_N. Both run about 10 um. B and B_N are Metal2 pins on the VBN track, because the
 shift pair's gates lie in the tail band.
 
 ## Study
@@ -102,6 +121,10 @@ The rows are these drives:
 
 ## Choice
 
+This was the choice at commit 7eaa705, and the figures below are the cell of that time.
+`doc/speed.md` replaced it at commit 35c9a65 with a 500 uA shift stage and a B_N device half the B
+device.
+
 We chose shift200. It is the only row that keeps every state's swing inside 0.25 to 0.35 V and
 the tail inside 180 to 220 uA at both corners on the schematic while drawing one unit tail of
 extra current. The tail node stays at or above 0.254 V at ss, above the 0.25 V knee of the stack
@@ -121,7 +144,11 @@ The cost against a cell whose lower pair runs at the pin level is:
 - Delay: on the rising lower arc at ss, shift200 takes 86 ps against 54 ps for the ideal shift,
   so the shift stage costs 32 ps.
 
-## Extracted
+## Extracted at commit 7eaa705
+
+This section and the two below it record the cell as drawn at commit 7eaa705, with the shift200
+drive and 50 sites. The cell as now drawn, with its extracted figures at commit 35c9a65, is in
+`doc/speed.md`.
 
 The sign-off run at commit 7eaa705 simulated `benches/and2.sp` on the netlist of `signoff
 extract` at tt and ss. The bench is the study's, with the drawn cell in place of the core, and
@@ -192,21 +219,14 @@ simulated what it does to a latch that samples Y.
 
 ## What is not met
 
-No drive in the table meets the lower arc's 60 ps at ss with the swing in bounds, and
-`and2_delay_lower` stays pending. The rising edge sets it. When B rises, the tail current moves
-from the lower pair's B_N device, which feeds Y directly, to the B device, which must first pull
-the node P down from where it floated while B was low, about a threshold below the high gate of the
-upper pair, before the upper pair can take the current. Even with an ideal shift the core takes 54
-ps at ss on the schematic. The closest rows were pin8 (65 ps, with 0.214 V of swing) and rc_shift
-(62 ps, with an ideal 250 fF capacitor a side and 0.245 V of swing). The drawn cell takes 104.3 ps
-extracted, 17.7 ps above its schematic (86.6 ps in the schematic run above). We did not split that
-difference by net. The capacitor lines of the cell's `signoff extract` netlist at commit 19c212d
-add up to 5.7 fF on T, 5.9 fF on Y, 4.2 fF on BS, 4.2 fF on P, 3.9 fF on BS_N and 2.1 fF on Y_N. An
-earlier drawing at commit 093c78f, with the B_N half of the lower pair at the far right of the
-cell, had 8.2 fF on Y and 9.3 fF on T and took 99.4 ps in the bench of that time.
+`and2_delay_lower` stays pending. In the `signoff run` at commit 35c9a65 the redrawn cell reads
+64.8 ps at ss and 59.4 ps at tt against the limit of 60 ps (`doc/speed.md`), so the row is met at
+tt and not at ss. At ss the falling edge sets it, and the rising edge takes 62.4 ps. No drive in
+the table above meets 60 ps at ss with the swing in bounds, and `doc/speed.md` gives the levers
+tried since and the bound that the unit operating point sets.
 
 `cml_demo1` passes its chain through the AND2, enabled by the pins EN and EN_N. Its 13 stages
-average 39.7 ps at ss in the sign-off run at commit 7eaa705, against the `demo1_stage_delay` bound
-of 40 ps. Y is the slower wire of the AND2's output pair. It carries the lower pair's B_N drains
-besides 3.8 fF more wiring than Y_N, and in `cml_demo1` the pair's true wire lags by 8.3 ps at ss
-(`doc/demo.md`).
+average 39.4 ps at ss in the sign-off run at commit 35c9a65, against the `demo1_stage_delay` bound
+of 40 ps. Y is the slower wire of the AND2's output pair. It carries the B_N device's drains
+besides 2.5 fF more wiring than Y_N (4.52 against 2.02 fF, `signoff extract` at commit 35c9a65),
+and in `cml_demo1` the pair's true wire lags by 5.9 ps at tt and 7.3 ps at ss (`doc/demo.md`).
