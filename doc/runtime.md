@@ -4,6 +4,34 @@ CI must end within 60 minutes, also on a machine with 2 cores. We time each step
 (the command `.ci/run` calls) on a clean clone with an empty HOME, once on all 8 cores of the
 development machine and once under `taskset -c 0,1`. Each issue renews this table.
 
+## Commit 35c9a65
+
+Both runs were made on 2026-12-20 from a clean clone of commit 35c9a65 with a new empty HOME, one
+after the other, with `make STEP` for each step and `signoff run signoff/wucml.toml` alone, timed
+by the shell clock in a short loop that was not committed. The clones had a copy of the shared
+folder beside them, so the lock check ran. The AND2 is now the 79-site cell of `doc/speed.md`, and
+its larger netlist lengthens the Liberty pass and the benches.
+
+| step | 8 cores (s) | 2 cores (s) | target on 2 cores |
+|---|---|---|---|
+| `make setup`, two venvs | 91.5 | 120.2 | 4 min |
+| `make build`, seven cells | 5.8 | 4.9 | 1 min |
+| `make liberty`, extraction and Liberty pass at tt and ss | 102.2 | 332.2 | 15 min, with the spec benches |
+| `make demo`, `cml_demo1` tiled, routed and merged | 14.0 | 13.1 | 6 min |
+| `make pytest`, 875 tests | 101.7 | 105.5 | |
+| `make sticks`, stick-case report | 2.0 | 2.0 | |
+| `make char`, `wucml char cml_buf --corners tt,ss` | 77.1 | 54.5 | |
+| `signoff run`, whole | 109.0 | 284.7 | 25 min |
+| total | 503.3 | 917.1 | 55 min |
+
+The total on 2 cores is 15.3 minutes. The 8-core run was started from a shell in the background,
+where SIGINT is ignored, and one test that relies on SIGINT failed
+(`test_stop_during_the_restore_waits_until_it_ends`). The 2-core run was started in the
+foreground, and every test passed. The single-process steps (pytest, char) took longer on 8 cores
+than on 2 in these runs, and we did not find why. On 2 cores the Liberty pass rose from 217 s to
+332 s against commit abeebc5 and the sign-off from 177 s to 285 s. We put this down to the AND2's
+larger netlist, which every AND2 deck simulates, but did not profile the runs.
+
 ## Commit abeebc5
 
 Both runs were made on 2026-12-20 from a clean clone of commit abeebc5 with a new empty HOME, one
