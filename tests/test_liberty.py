@@ -465,6 +465,74 @@ def test_leakage_deck_sums_every_source_at_its_level():
     assert "let power0 = - 1.2 * i(v.x0.vvdd) - 0.9 * i(v.x0.va) - 1.2 * i(v.x0.va_n)" in deck
 
 
+def test_bias_leakage_deck_feeds_iref_from_a_supply_of_its_own():
+    deck, states = liberty.leakage_deck(bias_cell(), TT, "/pdk", "build")
+    lines = deck.splitlines()
+    assert states == [{}]
+    assert "xdut iref vbn vbp vdd vss cml_bias" in lines
+    assert "vref vref 0 1.2" in lines and "iiref vref iref 50u" in lines
+    assert "let power0 = - 1.2 * i(v.x0.vvdd)" in lines
+
+
+def test_logic_leakage_deck_has_no_reference():
+    deck, _ = liberty.leakage_deck(fake_cell(), TT, "/pdk", "build")
+    assert "iiref" not in deck and "vref" not in deck
+
+
+@pytest.mark.parametrize("power, good", [(4.55e-4, True), (1e-12, True), (0.0, False), (-4.55e-4, False)])
+def test_bias_leakage_must_be_drawn(monkeypatch, tmp_path, power, good):
+    canned(monkeypatch, f"power0 = {power:e}\n")
+    if good:
+        assert liberty.run_leakage(bias_cell(), TT, "/pdk", tmp_path, tmp_path) == [({}, power)]
+    else:
+        with pytest.raises(liberty.LibertyError, match="draws"):
+            liberty.run_leakage(bias_cell(), TT, "/pdk", tmp_path, tmp_path)
+
+
+def test_bias_leakage_of_a_garbled_run_fails(monkeypatch, tmp_path):
+    canned(monkeypatch, "power0 = nan\n")
+    with pytest.raises(liberty.LibertyError):
+        liberty.run_leakage(bias_cell(), TT, "/pdk", tmp_path, tmp_path)
+    canned(monkeypatch, "Circuit: cml_bias\n")
+    with pytest.raises(liberty.LibertyError, match="power0 0 times"):
+        liberty.run_leakage(bias_cell(), TT, "/pdk", tmp_path, tmp_path)
+
+
+def test_bias_leakage_is_written_without_when():
+    cell = bias_cell()
+    leakage = {("cml_bias", "tt"): [({}, 4.55e-4)]}
+    capacitance = {("cml_bias", "tt"): {"IREF": 1.03e-13}}
+    group = parse_liberty(str(liberty.library(TT, [cell], [], leakage, capacitance))).get_group("cell", "cml_bias")
+    assert group["cell_leakage_power"] == pytest.approx(455000)
+    items = group.get_groups("leakage_power")
+    assert len(items) == 1 and items[0]["value"] == pytest.approx(455000)
+    assert "when" not in [str(attribute.name) for attribute in items[0].attributes]
+
+
+def test_cell_without_leakage_fails():
+    with pytest.raises(liberty.LibertyError, match="no leakage"):
+        liberty.library(TT, [bias_cell()], [], {}, {("cml_bias", "tt"): {"IREF": 1.03e-13}})
+
+
+# BIAS LEAKAGE AGAINST A SECOND OPERATING POINT
+def test_bias_leakage_against_the_loop_study_supply(tmp_path):
+    """The tt library's cml_bias leakage against the supply current of the loop study's own
+    operating point, which feeds IREF from VDD, on the netlist the Liberty pass simulated."""
+    from wucml.bias import nominal
+    from wucml.char import loop
+    netlist = ROOT / "build/extracted/cml_bias.spice"
+    if not netlist.is_file():
+        pytest.fail(f"{netlist} is missing; run make liberty")
+    lib = parse_liberty((ROOT / "lib/wucml_tt.lib").read_text())
+    written = lib.get_group("cell", "cml_bias")["cell_leakage_power"]
+    assert written is not None, "lib/wucml_tt.lib gives cml_bias no leakage; run make views"
+    written *= 1e-9
+    _, supply_ua = loop.gm_input(netlist.read_text(), "tt", tmp_path)
+    second = (supply_ua - nominal.iref_ua) * 1e-6 * loop.CORNERS["tt"]["vdd"]
+    # 455 uW was measured by both (379 uA); the 1% that sign-off's rebuilt check allows fits
+    assert abs(written / second - 1) < 0.02, f"library {written * 1e6:.1f} uW, op {second * 1e6:.1f} uW"
+
+
 def and2_cell():
     ports = ["A", "A_N", "B", "B_N", "Y", "Y_N", "VBN", "VBP", "VDD", "VSS"]
     directions = {port: "input" for port in ports}

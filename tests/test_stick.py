@@ -684,6 +684,128 @@ def test_missing_netlist(sticks):
         match_netlist(sticks, None)
 
 
+
+# METAL1 STRAPS
+
+# M (tail band) runs up to c1b from x = 1.16 um, N (pair band) runs down to c1a, so their straps
+# share the channel from 3.64 to 4.35 um; a via pad and a strap touch at 0.185 um between centres
+STRAPS = """
+cell straps
+sites 12
+strip low nmos band=tail x=0.50
+  VSS G M
+strip high nmos band=pair x={x}
+  N H VSS
+bus G vbn
+bus H gate
+bus M c1b
+bus N c1a
+"""
+
+STRAPS_NETLIST = [
+    ("low", "nmos", "M", "G", "VSS", "VSS", 2.0, 0.13, 1),
+    ("high", "nmos", "N", "H", "VSS", "VSS", 2.0, 0.13, 1),
+]
+
+
+def straps(x, netlist=STRAPS_NETLIST, high_first=False):
+    text = STRAPS.format(x=x)
+    if high_first:
+        low = "strip low nmos band=tail x=0.50\n  VSS G M\n"
+        text = text.replace(low, "").replace("bus G vbn", low + "bus G vbn")
+    return match_netlist(parse(text), netlist)
+
+
+@pytest.mark.parametrize("x, touching", [(1.195, True), (1.2, False), (0.825, True), (0.82, False)])
+@pytest.mark.parametrize("high_first", [False, True])
+def test_straps_of_two_nets_touching(x, touching, high_first):
+    problems = straps(x, high_first=high_first)
+    if touching:
+        left, right = sorted([("M", "low", 1.16, "bus M on c1b"), ("N", "high", round(x + 0.15, 3), "bus N on c1a")],
+                             key=lambda strap: strap[2])
+        assert problems == [f"strip {left[1]}: {left[0]} at x = {left[2]} um, running to {left[3]}, meets "
+                            f"{right[0]} of strip {right[1]} at x = {right[2]} um, running to {right[3]}, on Metal1"]
+    else:
+        assert problems == []
+
+
+def test_strap_length_comes_from_the_netlist():
+    # with a 0.5 um gate M moves to x = 1.53 um, onto the strap of N at 1.545 um
+    longer = [device[:7] + (0.5, 1) if device[0] == "low" else device for device in STRAPS_NETLIST]
+    assert straps(1.395) == []
+    assert straps(1.395, longer)[0].startswith("strip low: M at x = 1.53 um")
+
+
+# N's two diffusions each land on a tail strap; the one with the deeper overlap is reported
+WORST_STRIPS = [
+    "strip low nmos band=tail x=0.50\n  VSS G M\n",
+    "strip far nmos band=tail x={far}\n  VSS G K\n",
+    "strip high nmos band=pair x=1.05\n  N H VSS H N\n",
+]
+
+WORST_BUSES = "bus G vbn\nbus H gate\nbus M c1b\nbus K c1b\nbus N c1a\n"
+
+WORST_NETLIST = [
+    ("low", "nmos", "M", "G", "VSS", "VSS", 2.0, 0.13, 1),
+    ("far", "nmos", "K", "G", "VSS", "VSS", 2.0, 0.13, 1),
+    ("high", "nmos", "N", "H", "VSS", "VSS", 4.0, 0.13, 2),
+]
+
+
+@pytest.mark.parametrize("far, worst", [
+    (1.66, "strip low: M at x = 1.16 um, running to bus M on c1b, meets N of strip high at x = 1.2 um"),
+    (1.58, "strip high: N at x = 2.22 um, running to bus N on c1a, meets K of strip far at x = 2.24 um"),
+])
+@pytest.mark.parametrize("reverse", [False, True])
+def test_straps_report_the_deepest_overlap(far, worst, reverse):
+    strips = WORST_STRIPS[::-1] if reverse else WORST_STRIPS
+    text = "cell straps\nsites 12\n" + "".join(strips).format(far=far) + WORST_BUSES
+    netlist = WORST_NETLIST[::-1] if reverse else WORST_NETLIST
+    problems = match_netlist(parse(text), netlist)
+    assert len(problems) == 1
+    assert problems[0].startswith(worst + ", running to ")
+
+
+def test_straps_skipped_while_fingers_differ():
+    assert straps(1.195, STRAPS_NETLIST[:1]) == [
+        "nmos gate H between N/VSS: 1 finger(s) in the sticks, 0 in the netlist",
+    ]
+
+
+@pytest.mark.parametrize("length", ["0.13u", math.nan, math.inf, 0.0, -0.13, None, True])
+def test_garbled_gate_length(length):
+    netlist = [device[:7] + (length, 1) if device[0] == "high" else device for device in STRAPS_NETLIST]
+    with pytest.raises(StickError, match=r"device high has gate length"):
+        straps(2.0, netlist)
+
+
+def test_garbled_width():
+    netlist = [device[:6] + ("2u", 0.13, 1) if device[0] == "high" else device for device in STRAPS_NETLIST]
+    with pytest.raises(StickError, match=r"device high has width '2u'"):
+        straps(2.0, netlist)
+
+
+def test_one_finger_kind_in_two_lengths():
+    netlist = STRAPS_NETLIST + [("high2", "nmos", "VSS", "H", "N", "VSS", 2.0, 0.5, 1)]
+    netlist = [device[:6] + (2.0, 0.13, 1) if device[0] == "high" else device for device in netlist]
+    text = STRAPS.format(x=2.0).replace("  N H VSS", "  N H VSS H N")
+    with pytest.raises(StickError, match="devices with gate H between VSS/N differ in size"):
+        match_netlist(parse(text), netlist)
+
+
+def test_finger_too_wide_for_its_band():
+    netlist = [device[:6] + (2.5, 0.13, 1) if device[0] == "high" else device for device in STRAPS_NETLIST]
+    with pytest.raises(StickError, match=r"strip high: finger width 2.5 um outside \(0, 2.0\]"):
+        straps(2.0, netlist)
+
+
+def test_cells_have_no_touching_straps():
+    from wucml.cells import and2
+    for spec in (buf.SPEC, bias.SPEC, and2.SPEC):
+        module = spec.module()
+        assert match_netlist(spec.sticks, devices(module)) == []
+
+
 # SHOW
 
 def test_show_buffer(sticks):

@@ -8,7 +8,8 @@ from wucml.cells import bias, buf
 from wucml.netlist import devices, resistors
 
 # Each needs drawn positions that the sticks do not hold. draw.py refuses the first two; the rest
-# reach a layout that signoff's drc fails on Metal1 spacing.
+# reach a layout that signoff's drc fails on Metal1 spacing, or on Activ spacing for the three near
+# cases of the 90b7c42 cells (their strips end apart only with the shortest gates).
 KNOWN_MISSES = [
     "bad_pair_strip_near_series",
     "bad_two_nets_one_track",
@@ -17,6 +18,21 @@ KNOWN_MISSES = [
     "bad_pair_strip_near_side",
     "bad_pair_strip_shifted_a_finger_left",
     "bad_pair_strip_shifted_left",
+    "bad_and2_shift_bn_near_tails",
+    "bad_bias_replica_near_input",
+    "bad_bias_source_near_rload",
+    "bad_and2_load_moved_24",
+    "bad_and2_tails_t_and_s_swapped",
+    "bad_bias_decap_moved_26",
+    "bad_bias_mirror_moved_26",
+    "bad_bias_rload_moved_29",
+    "bad_bias_sink_moved_30",
+    "bad_bias_sink_moved_44",
+    "bad_buf_pair_moved_22",
+    "bad_buf_pair_moved_30",
+    "bad_buf_pair_moved_38",
+    "bad_buf_pair_moved_46",
+    "bad_buf_y_bus_on_c1b",
 ]
 
 

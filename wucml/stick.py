@@ -447,6 +447,10 @@ def match_netlist(sticks, devices):
     for name, kind, drain, gate, source, bulk, width, length, count in devices:
         if not isinstance(count, int) or count < 1:
             raise StickError(f"{sticks.cell}: device {name} has {count!r} fingers")
+        for label, value in (("width", width), ("gate length", length)):
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or \
+                    not math.isfinite(value) or value <= 0:
+                raise StickError(f"{sticks.cell}: device {name} has {label} {value!r}")
         if bulk != BULK.get(kind):
             problems.append(f"{kind} {name} has its body on {bulk}, not {BULK.get(kind)}")
         key = (kind, gate, frozenset((drain, source)))
@@ -463,7 +467,89 @@ def match_netlist(sticks, devices):
             kind, gate, nets = key
             problems.append(f"{kind} gate {gate} between {'/'.join(sorted(nets))}: "
                             f"{drawn} finger(s) in the sticks, {netlisted} in the netlist")
+    if not problems:
+        problems = _check_straps(sticks, devices, tpl)
     return problems
+
+
+# METAL1 STRAPS
+
+@dataclass
+class Strap:
+    strip: str
+    net: str
+    x: float
+    target: str                     # the bus or rail the strap runs to
+    boxes: list                     # Metal1 as (left, bottom, right, top), um
+
+
+def straps_of(sticks, devices, tpl):
+    """Metal1 of every diffusion as draw.py lays it: the contact column, its strap and its via pad.
+
+    Needs the netlist's gate lengths to place the columns, so it runs once the fingers match.
+    """
+    sizes = {}
+    for name, kind, drain, gate, source, bulk, width, length, count in devices:
+        key = (kind, gate, frozenset((drain, source)))
+        size = (round(width / count, 3), length)
+        if sizes.setdefault(key, size) != size:
+            raise StickError(f"{sticks.cell}: devices with gate {gate} between {drain}/{source} differ in size")
+    straps = []
+    for strip in sticks.strips:
+        finger, _ = sizes[(strip.kind, strip.columns[0][1], frozenset(strip.columns[0][::2]))]
+        try:
+            bottom, top, _ = tpl.band(strip.band, finger)
+        except ValueError as error:
+            raise StickError(f"{sticks.cell}: strip {strip.name}: {error}") from None
+        x = round(strip.x + tpl.contact_column, 3)
+        for index, net in enumerate(strip.diffusions):
+            if index:
+                left, gate, right = strip.columns[index - 1]
+                x = round(x + sizes[(strip.kind, gate, frozenset((left, right)))][1] + tpl.diffusion_extra, 3)
+            if net in SUPPLIES:
+                y, target, pad = tpl.rail_y[net], f"the {net} rail", []
+            else:
+                y, target = tpl.track_y(sticks.buses[net]), f"bus {net} on {sticks.buses[net]}"
+                pad = [(x - tpl.pad[0] / 2, y - tpl.pad[1] / 2, x + tpl.pad[0] / 2, y + tpl.pad[1] / 2)]
+            column = (x - tpl.strap / 2, min(bottom, y), x + tpl.strap / 2, max(top, y))
+            straps.append(Strap(strip.name, net, x, target, [column] + pad))
+    return straps
+
+
+def _gap(one, other):
+    """Closest approach of two boxes; zero or less when they touch."""
+    across = max(one[0] - other[2], other[0] - one[2])
+    along = max(one[1] - other[3], other[1] - one[3])
+    if across <= 0 or along <= 0:
+        return max(across, along)
+    return math.hypot(across, along)
+
+
+def _check_straps(sticks, devices, tpl):
+    """Straps of two nets must not touch, also where one crosses a channel or a band.
+
+    Touching Metal1 is one shape to drc, so only lvs would find the short. Straps closer than
+    M1.b are left to drc, because the good sticks cases allow a tail net on c1a below a pair net
+    on c1b at one x, with their via pads 0.13 um apart.
+    """
+    straps = straps_of(sticks, devices, tpl)
+    worst = None
+    for index, one in enumerate(straps):
+        for other in straps[index + 1:]:
+            if one.net == other.net:
+                continue
+            gap = round(min(_gap(a, b) for a in one.boxes for b in other.boxes), 3)
+            if gap <= 0:
+                pair = tuple(sorted((one, other), key=lambda strap: (strap.x, strap.strip, strap.net)))
+                rank = (gap, pair[0].x, pair[1].x, pair[0].strip, pair[1].strip)
+                if worst is None or rank < worst[0]:
+                    worst = (rank, pair)
+    if worst is None:
+        return []
+    _, (one, other) = worst
+    return [f"strip {one.strip}: {one.net} at x = {one.x} um, running to {one.target}, meets "
+            f"{other.net} of strip {other.strip} at x = {other.x} um, running to {other.target}, "
+            f"on Metal1"]
 
 
 # SHOW

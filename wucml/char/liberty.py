@@ -278,12 +278,24 @@ def leakage_deck(cell, corner, root, build):
         lines += [f"vvdd vdd 0 {corner.vdd:g}", "vvss vss 0 0", cell.fixture.strip()]
         sources, held = static_sources(cell, corner, values)
         lines += sources
+        lines += reference_sources(cell, corner)
         lines += [".ends", f"x{index} state{index}"]
         terms = [f"- {volts:g} * i(v.x{index}.{source})" for source, volts in [("vvdd", corner.vdd)] + held]
         prints.append(f"let power{index} = {' '.join(terms)}")
         prints.append(f"print power{index}")
     lines += [".control", "op"] + prints + ["quit", ".endc", ".end", ""]
     return "\n".join(lines), states
+
+
+def reference_sources(cell, corner):
+    """The nominal IREF into a current input, from a supply of its own.
+
+    The reference is left out of the cell's power, as the bias cell's supply vbias is left out
+    of a logic cell's, because a block's IREF source is not in the libraries."""
+    from ..bias import nominal
+    if cell.directions.get("IREF") != "input":
+        return []
+    return [f"vref vref 0 {corner.vdd:g}", f"iiref vref iref {nominal.iref_ua:g}u"]
 
 
 def reference_deck(cell, corner, root, build):
@@ -405,7 +417,7 @@ def characterise(cells, corners, waveform, root, build="build", out="build/char/
     with ThreadPoolExecutor(max_workers=workers) as pool:
         arcs = list(pool.map(lambda job: run_arc(job, waveform, root, build), jobs))
         leakage = {(cell.name, corner.name): pool.submit(run_leakage, cell, corner, root, build, out)
-                   for corner in corners for cell in cells if cell.functions}
+                   for corner in corners for cell in cells}
         leakage = {key: future.result() for key, future in leakage.items()}
         reference = {(cell.name, corner.name): pool.submit(run_reference, cell, corner, root, build, out)
                      for corner in corners for cell in cells if not cell.functions}
@@ -554,15 +566,17 @@ def cell_group(cell, corner, arcs, leakage, capacitance):
         pg = Group("pg_pin", [supply])
         pg.attributes += [Attribute("pg_type", kind), Attribute("voltage_name", supply)]
         group.groups.append(pg)
-    if cell.functions:
-        states = leakage[(cell.name, corner.name)]
-        mean = sum(power for _, power in states) / len(states)
-        group.attributes.append(Attribute("cell_leakage_power", round(mean * 1e9, 3)))
-        for values, power in states:
-            item = Group("leakage_power", [])
-            item.attributes += [Attribute("when", _quoted(when(values))),
-                                Attribute("value", round(power * 1e9, 3))]
-            group.groups.append(item)
+    states = leakage.get((cell.name, corner.name))
+    if not states:
+        raise LibertyError(f"{cell.name} {corner.name}: no leakage was measured")
+    mean = sum(power for _, power in states) / len(states)
+    group.attributes.append(Attribute("cell_leakage_power", round(mean * 1e9, 3)))
+    for values, power in states:
+        item = Group("leakage_power", [])
+        if values:
+            item.attributes.append(Attribute("when", _quoted(when(values))))
+        item.attributes.append(Attribute("value", round(power * 1e9, 3)))
+        group.groups.append(item)
     tables = arc_tables(cell, corner, arcs) if cell.functions else {}
     farads = capacitance.get((cell.name, corner.name), {})
     for port in cell.ports:

@@ -36,6 +36,7 @@ or is stopped leaves the views it found. It writes specify delays only while the
 digest equals the one in `lib/wucml.shapes`, so a changed layout stops it with a message to run
 `make views`. `python -m wucml.char.loop` prints the open-loop gain of the bias loop on the
 extracted netlists (`doc/bias.md`).
+Icarus reads the specify delays only with `-gspecify` (`iverilog -gspecify -o sim verilog/*.v tb.v`).
 
 From Python, a cell's Hdl21 module and its layout as a `klayout.db.Layout` come from the cell
 function and `wucml.stick.to_layout`:

@@ -38,11 +38,25 @@ run in parallel, one folder and one thread each, as many as the cores the proces
 - Leakage is the static power of the cell's supply and input sources in every input state, with
   `when`. For CML this is the tail current times VDD. The libraries of commit 00c0635 give
   251 uW for `cml_buf` and 510 uW for `cml_and2` (two tails) at tt.
+- `cml_bias` has no logic state, so it has one `leakage_power` without `when`. It is the power
+  of its VDD supply, with the nominal 50 uA fed into IREF from a supply of the deck's own. The
+  reference is not counted, just as the bias cell's supply `vbias` is not counted in the logic
+  cells. Our run on the work tree at commit 03c6509 gave 455.0 uW at tt (379 uA) and 365.9 uW
+  at ss (339 uA).
 - Energy is booked on the true output only (Y), as `internal_power` from each input. It is the
   supply energy of the edge beyond the static power, less half of C VDD^2 for each loaded output.
   A CML pair draws a near constant current, so the table is close to minus C VDD^2. With the
   switching energy a power tool adds for both output nets, the sum comes back to the small
   energy the cell really draws.
+
+## Power of a block
+
+A block's power adds up from the libraries and its references. Every logic cell contributes its
+leakage, which is its tail current times VDD, and the energy tables of its edges. Every
+`cml_bias` contributes its static power from VDD (the swing divider, the replica tail and the
+amplifier). The references are outside the libraries: each `cml_bias` takes 50 uA from the
+block's IREF source, which must be added at the voltage of that source's supply (60 uW a bias
+cell at tt when it is fed from VDD).
 
 ## Verilog delays
 
@@ -70,7 +84,11 @@ the differential crossing instead, so their delays are shorter.
 
 signoff's `arcs` check simulates each table again at one grid point, and also capacitance,
 leakage in every state and energy. In the CI run of commit 207bcfd all 77 items passed at
-tt and ss. The IREF capacitance is not simulated again there. `tests/test_liberty.py` compares it
-with a hand sum of the saturated gates on IREF and the nets its resistors join (0.81 of the hand
-sum was measured, and a factor of 2 either way fails). The fault `liberty_delay_halved` halves
-one entry of the committed tt library, and `rebuilt` catches it.
+tt and ss. The IREF capacitance and the leakage of `cml_bias` are not simulated again there,
+because `cml_bias` has the bias bench instead of arcs. `tests/test_liberty.py` compares the
+capacitance with a hand sum of the saturated gates on IREF and the nets its resistors join (0.81
+of the hand sum was measured, and a factor of 2 either way fails). It compares the tt leakage
+with the supply current at the operating point of `python -m wucml.char.loop`, a deck of its own
+that feeds IREF from VDD, less the 50 uA of IREF. The two agreed within 0.001% in our run, and
+the test fails beyond 2%. The fault `liberty_delay_halved` halves one entry of the committed tt
+library, and `rebuilt` catches it.
