@@ -444,3 +444,47 @@ row, and no requirement or limit was eased.
        swing each way, and ``tests/test_latch_study.py`` holds a case with the right period and
        too little swing. The demo1 divider bench and the DFF's toggle bench come with their
        issues.
+
+Round 4 of the plan's review
+----------------------------
+
+One reviewer read the requirements, the plan with its bullets on paths, a measurement of six
+``cml_buf`` in OpenSTA against ngspice, and sign-off's pages on models and the specification. The
+rows are about the timing views of a pair. The plan was changed for every row, and no
+requirement or limit was eased. P1, P3 and P4 come with the work on alike edges and on the latch.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - P2
+     - A library that gave every pin's real 50% time exactly still reads -6.1% and +8.5% from y1
+       to y7 of a chain at tt (y1, after an ideal source, crosses at 0.55 of its swing, y7 at
+       0.63), and -10.3% and +12.8% to y7_N. The figure had only a max, so a signed worst of -21%
+       passed.
+     - high
+     - Paths start and end on ``cml_buf`` outputs in a steady chain (two lead-in buffers, one
+       trailing), end on the pin of the start's sense, and the bench prints the largest
+       magnitude. The stretch row names a comparison at 50%.
+     - The ``paths`` bench (``benches/paths.sp``, ``wucml/char/paths.py``, ``doc/paths.md``).
+       ``tests/test_paths.py`` fails errors of +10.5% and -10.5% and picks the worst from unequal
+       errors in both orders. In the sign-off run at commit 4bc4a06 ``error_pct`` is 153.6% at tt
+       and 125.9% at ss, and ``path_error`` is pending.
+   * - P5
+     - The specify delays (centre entries, 30.6 ps rising and 55.2 ps falling for ``cml_buf`` A to
+       Y at tt) narrow every low pulse by 24.6 ps a stage. In Icarus a 5 GHz clock is gone after
+       three buffers, and 2.5 GHz after eight. A timescale of 1ps/1ps also rounded 30.6 ps to 31.
+     - medium
+     - The Verilog timescale is 1ps/100fs. The specify delays are taken at the chain's operating
+       point, and the paths bench runs the same chain in Icarus and prints the rise less the
+       fall for each stage.
+     - ``tests/test_verilog.py`` (the timescale, and a delay 0.1 ps either side of an edge in
+       Icarus). The ``paths`` bench prints -24.6 ps a stage at tt and -22.2 ps at ss in the
+       sign-off run at commit 4bc4a06, because the delays are still the table's centre entries.
+       Taking them at the chain's operating point is the next issue's work.
+

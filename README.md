@@ -35,8 +35,8 @@ a non-zero exit code. `wucml build` puts a cell's views in place together, so a 
 or is stopped leaves the views it found. It writes specify delays only while the cell's shape
 digest equals the one in `lib/wucml.shapes`, so a changed layout stops it with a message to run
 `make views`. `python -m wucml.char.loop` prints the open-loop gain of the bias loop on the
-extracted netlists (`doc/bias.md`).
-Icarus reads the specify delays only with `-gspecify` (`iverilog -gspecify -o sim verilog/*.v tb.v`).
+extracted netlists (`doc/bias.md`). Icarus reads the specify delays of `verilog/` only when it
+runs with `-gspecify`, as in `iverilog -gspecify -o sim verilog/*.v tb.v`.
 
 From Python, a cell's Hdl21 module and its layout as a `klayout.db.Layout` come from the cell
 function and `wucml.stick.to_layout`:
@@ -68,7 +68,9 @@ of twelve `cml_buf` with a `cml_and2` gate in it, placed and routed by OpenROAD.
 
 Areas are the `area_um2` figures of `signoff run signoff/wucml.toml` at commit 35c9a65. One
 `cml_bias` feeds at most 64 unit cells (`doc/bias.md`). Sign-off runs `benches/bias.sp`,
-`benches/buf.sp`, `benches/and2.sp` and `benches/demo1.sp` on the extracted cells at tt and ss.
+`benches/buf.sp`, `benches/and2.sp` and `benches/demo1.sp` on the extracted cells at tt and ss,
+and `benches/paths.sp`, which times whole paths in OpenSTA on the libraries against ngspice
+(`doc/paths.md`).
 The AND2's first lower-pair drive came from the study `benches/headroom.py` (`doc/headroom.md`).
 `doc/speed.md` holds its redraw for speed at commit 35c9a65 and where every timing row stands
 against its limit. The other decks in `benches/` are design studies, each naming how it is run.

@@ -36,13 +36,14 @@ run in parallel, one folder and one thread each, as many as the cores the proces
   swing, the mean of both edges at 60 ps and 20 fF. The IREF pin of `cml_bias` is a current
   input, so its capacitance comes from its admittance at 10 MHz with 50 uA flowing.
 - Leakage is the static power of the cell's supply and input sources in every input state, with
-  `when`. For CML this is the tail current times VDD. The libraries of commit 00c0635 give
-  251 uW for `cml_buf` and 510 uW for `cml_and2` (two tails) at tt.
+  `when`. For CML this is the tail current times VDD. The libraries of commit 4bc4a06 give
+  251 uW for `cml_buf` and 876 uW for `cml_and2` (its core and a shift stage of 2.5 tails) at
+  tt, and 209 and 728 uW at ss.
 - `cml_bias` has no logic state, so it has one `leakage_power` without `when`. It is the power
   of its VDD supply, with the nominal 50 uA fed into IREF from a supply of the deck's own. The
   reference is not counted, just as the bias cell's supply `vbias` is not counted in the logic
-  cells. Our run on the work tree at commit 03c6509 gave 455.0 uW at tt (379 uA) and 365.9 uW
-  at ss (339 uA).
+  cells. The libraries of commit 4bc4a06 give 455.0 uW at tt (379 uA) and 365.9 uW at ss
+  (339 uA).
 - Energy is booked on the true output only (Y), as `internal_power` from each input. It is the
   supply energy of the edge beyond the static power, less half of C VDD^2 for each loaded output.
   A CML pair draws a near constant current, so the table is close to minus C VDD^2. With the
