@@ -236,8 +236,11 @@ def markdown(t=tpl):
         "(`BS` of `cml_and2`, a shift stage's drain in the tail band and a gate of the pair band).",
         "- Two nets may share a track where their buses stay the Metal2 space apart. The drawing checks "
         "the spans.",
-        "- A strap that crosses another band must pass where that band has no strip. The sticks do not "
-        "hold the drawn positions, so sign-off's DRC and LVS judge this.",
+        "- A strap that crosses another band must pass where that band has no strip. When the sticks "
+        "match the netlist, each diffusion's contact column, strap and via pad are placed with the "
+        "netlist's gate lengths, and Metal1 of two nets that would touch is refused, because DRC sees "
+        "one shape there and only LVS would find the short. Straps closer than the Metal1 space are "
+        "left to sign-off's DRC, and gate contacts are not placed by the sticks.",
         "",
         "## Wells, implants and taps",
         "",
