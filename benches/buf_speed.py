@@ -83,8 +83,8 @@ def micrometres(size):
 
 # ROWS
 Row = namedtuple("Row", "bias drive wired parameters")
-DRAWN = {"pair_w": "8u", "pair_ng": 4, "load_w": "4u", "load_l": "0.13u", "load_ng": 2,
-         "upper_l": "2.4u", "lower_l": "4.8u", "target_l": 0, "edge": "20p"}
+DRAWN = {"pair_w": "8u", "pair_ng": 4, "load_w": "1u", "load_l": "0.13u", "load_ng": 1,
+         "upper_l": "2.55u", "lower_l": "4.8u", "target_l": 0, "edge": "20p"}
 IDEAL_EDGE = "1p"
 PAIRS = {4: 2, 5: 3, 6: 3, 7: 4}      # width (um) and fingers, 2 um a finger at most
 
@@ -96,7 +96,8 @@ def pair(width):
 # The swing is set by cml_bias (a ratio of VDD) unless a row moves it. bias_study rows move the
 # replica's target, as a higher ratio of VDD (upper_l) or as IREF times rppd (target_l). load
 # rows lengthen or narrow the loads of every buffer and keep the replica's own load, so the
-# swing grows by the ratio of the two loads. The lengths were set for 0.32 and 0.34 V at ss.
+# swing grows by the ratio of the two loads. The lengths were set for 0.32 and 0.34 V at ss on
+# the 4 um PMOS load alone, and were not set again for the rppd load.
 CURRENT32 = {**pair(4), "target_l": "11.7u"}
 ROWS = {
     "bare": Row("cml_bias", "drive_chain", False, {}),

@@ -451,7 +451,7 @@ Round 4 of the plan's review
 One reviewer read the requirements, the plan with its bullets on paths, a measurement of six
 ``cml_buf`` in OpenSTA against ngspice, and sign-off's pages on models and the specification. The
 rows are about the timing views of a pair. The plan was changed for every row, and no
-requirement or limit was eased. P1, P3 and P4 come with the work on alike edges and on the latch.
+requirement or limit was eased. P3 comes with the latch.
 
 .. list-table::
    :header-rows: 1
@@ -462,6 +462,20 @@ requirement or limit was eased. P1, P3 and P4 come with the work on alike edges 
      - severity
      - fix
      - covered by
+   * - P1
+     - With arcs from A_N taken under the mirror-image drive, the rising path of six buffers reads
+       350 ps in OpenSTA against 190 ps at the crossing (+84% at tt, +62% at ss), because the
+       falling pin of each pair passes its 50% point 36 ps after its partner and STA keeps the
+       later route.
+     - high
+     - Complement arcs come with a load that makes the two edges of an output alike, and every
+       path is judged as the worst arrival over both start pins. The load was tried first.
+     - ``doc/edges.md``: the rppd load beside a narrow PMOS in every cell and the replica, then
+       the arcs from A_N and B_N. The ``paths`` bench takes the later of both start pins
+       (``tests/test_paths.py``, unequal arrivals in both orders). Complement arcs on the old load,
+       tried on a scratch library of the work tree at commit 1d52f4f, read buf6 rising +86.7% at
+       tt. With the new load every path reads +0.5% to
+       +26.0% in the sign-off run at commit COMMIT, and ``path_error`` stays pending.
    * - P2
      - A library that gave every pin's real 50% time exactly still reads -6.1% and +8.5% from y1
        to y7 of a chain at tt (y1, after an ideal source, crosses at 0.55 of its swing, y7 at
@@ -486,5 +500,26 @@ requirement or limit was eased. P1, P3 and P4 come with the work on alike edges 
      - ``tests/test_verilog.py`` (the timescale, and a delay 0.1 ps either side of an edge in
        Icarus). The ``paths`` bench prints -24.6 ps a stage at tt and -22.2 ps at ss in the
        sign-off run at commit 4bc4a06, because the delays are still the table's centre entries.
-       Taking them at the chain's operating point is the next issue's work.
+       At commit COMMIT they are taken at the operating point of a steady chain, and the chain
+       reads -5.9 ps a stage at tt and -8.9 ps at ss (``doc/edges.md``).
+   * - P3
+     - Setup, hold and CK to Q taken under the mirror-image drive are about 36 ps off for D and CK
+       fed by ``cml_buf`` (the latch's setup 35.8 ps optimistic, the DFF's hold for a falling D
+       likewise), against a 100 ps half period at 5 GHz.
+     - high
+     - The ``paths`` bench takes a register case for every sequential cell as it lands, fed and
+       clocked through ``cml_buf``, with OpenSTA's setup and hold against the ngspice edge where
+       Q first fails, at tt and ss.
+     - Not built: no sequential cell is drawn yet. The register case of ``cml_latch`` comes with
+       the latch (``brief:liberty``).
+   * - P4
+     - Tables taken with a real partner edge, with 'tool:' rows on the arcs items, would leave
+       nearly every delay and slew item of every CML cell ungated, though sign-off's mirror-image
+       drive is its documented convention for legal pairs, not a fault.
+     - high
+     - That remedy is dropped. If the load and the convention both miss, ``path_error`` stays
+       pending with its figures.
+     - Sign-off's arcs check on every CML cell: 125 of 125 items pass with the complement arcs in
+       the sign-off run at commit COMMIT. ``signoff/pending`` holds ``path_error`` with its
+       figures and no 'tool:' row.
 

@@ -125,7 +125,7 @@ def test_build_writes_every_view(built):
         assert (out / path).is_file(), path
     assert (out / "gds/cml_buf.digest").read_text().strip() == digest
     lef = (out / "lef/cml_buf.lef").read_text()
-    assert "SIZE 8.64 BY 11.76" in lef
+    assert "SIZE 9.12 BY 11.76" in lef
     for pin in ("A", "A_N", "Y", "Y_N", "VBN", "VBP", "VDD", "VSS"):
         assert f"PIN {pin}\n" in lef
     assert ".SUBCKT cml_buf" in (out / "cdl/cml_buf.cdl").read_text()
@@ -331,17 +331,20 @@ def buf_sticks(**replace):
     return source
 
 
-def draw_with(text, devices=None):
+def draw_with(text, devices=None, resistors=()):
     from wucml.cells.buf import cml_buf
-    from wucml.netlist import devices as read_devices
+    from wucml.netlist import devices as read_devices, resistors as read_resistors
     layout = new_layout()
-    return draw.draw_logic(layout, parse(text), devices or read_devices(cml_buf()))
+    if devices is None:
+        module = cml_buf()
+        devices, resistors = read_devices(module), read_resistors(module)
+    return draw.draw_logic(layout, parse(text), devices, resistors=resistors)
 
 
 @pytest.mark.parametrize("replace", [
     {"band=tail x=0.50": "band=tail x=0.49"},
-    # the series strip's Activ ends 8.14 um from the left of the 8.64 um cell at x = 6.82
-    {"band=pair x=6.66": "band=pair x=6.83"},
+    # the series strip's Activ ends 8.62 um from the left of the 9.12 um cell at x = 7.30
+    {"band=pair x=6.66": "band=pair x=7.31"},
 ])
 def test_activ_just_inside_the_keepout_fails(replace):
     with pytest.raises(StickError, match="within 0.5 um of the cell's (left|right) side"):
@@ -349,20 +352,20 @@ def test_activ_just_inside_the_keepout_fails(replace):
 
 
 @pytest.mark.parametrize("replace", [{"band=tail x=0.50": "band=tail x=0.50"},
-                                     {"band=pair x=6.66": "band=pair x=6.82"}])
+                                     {"band=pair x=6.66": "band=pair x=7.30"}])
 def test_activ_at_the_keepout_passes(replace):
     draw_with(buf_sticks(**replace))
 
 
 # The sticks take every gate as the shortest; the tail's eight 0.5 um gates end its Activ
 # 7.34 um right of its start, which only the drawing knows.
-@pytest.mark.parametrize("x, good", [(0.80, True), (0.81, False)])
+@pytest.mark.parametrize("x, good", [(1.28, True), (1.29, False)])
 def test_long_gates_against_the_keepout(x, good):
     text = buf_sticks(**{"band=tail x=0.50": f"band=tail x={x:.2f}"})
     if good:
         draw_with(text)
     else:
-        with pytest.raises(draw.DrawError, match="strip tail: its Activ spans x = 0.81 to 8.15 um, within 0.5 um "
+        with pytest.raises(draw.DrawError, match="strip tail: its Activ spans x = 1.29 to 8.63 um, within 0.5 um "
                                                  "of the cell's side"):
             draw_with(text)
 
@@ -445,6 +448,7 @@ def test_strips_with_long_gates_overlap(x, good, second_first):
     ("bad_pair_strip_near_series", "buses A and A_N meet on Metal2"),
 ])
 def test_buses_that_meet_fail(case, error):
-    text = (ROOT / f"tests/cases/sticks/{case}.stick").read_text()
+    import stick_cases
+    read = stick_cases.read_case(stick_cases.CASES / f"{case}.stick")
     with pytest.raises(draw.DrawError, match=error):
-        draw_with(text)
+        draw_with(read.text, read.devices, read.resistors)

@@ -139,6 +139,6 @@ def test_cells_lists_every_cell_with_kind_sites_and_function(capsys):
     assert rows[1:] == [[spec.name, spec.kind, str(spec.sites), cli.function_of(spec)]
                         for spec in catalogue().values()]
     listed = {row[0]: row[1:] for row in rows[1:]}
-    assert listed["cml_buf"] == ["logic", "18", "Y = A, Y_N = ~A"]
+    assert listed["cml_buf"] == ["logic", "19", "Y = A, Y_N = ~A"]
     assert listed["cml_bias"] == ["bias", "70", "VBN and VBP out"]
     assert listed["cml_tap"] == ["tap", "3", "-"]

@@ -222,3 +222,43 @@ def test_gate_on_vdd_is_strapped_to_the_rail():
     x, y = centre.x / 1000, centre.y / 1000
     assert y == pytest.approx(tpl.gate_y)
     assert joined(layout, cell, (x, y), (x, tpl.height))
+
+
+# A load from VDD to an output on c2a stands in the NWell band, its upper head under the VDD rail.
+LOAD = """
+cell load
+sites 13
+strip pull nmos band=pair x=0.50
+  Y A VSS
+resistor load x=3.00 base=c2a bottom=Y top=VDD
+bus A gate
+bus Y c2a
+"""
+
+
+# The PCell's pSD reaches 0.61 um beyond the body, which must keep RPPD_EDGE from the upper edge.
+RPPD_PSD_OVER_BODY = 0.61
+LONGEST_FROM_C2A = round(tpl.height - draw.RPPD_EDGE - tpl.track_y("c2a") - draw.RPPD_HEAD - RPPD_PSD_OVER_BODY, 3)
+
+
+@pytest.mark.parametrize("extra, fits", [(0.0, True), (0.01, False)])
+def test_resistor_from_c2a_reaches_the_rail(extra, fits):
+    length = round(LONGEST_FROM_C2A + extra, 3)
+    load = [rppd("load", "VDD", "Y", length=length, body="VDD")]
+    if not fits:
+        top = tpl.track_y("c2a") + draw.RPPD_HEAD + length + RPPD_PSD_OVER_BODY
+        with pytest.raises(draw.DrawError, match=f"resistor load reaches y = {top:.3f} um, within "
+                                                 f"{draw.RPPD_EDGE} um of the cell's upper edge"):
+            render(LOAD, resistors=load)
+        return
+    layout, cell = render(LOAD, resistors=load)
+    upper = tpl.track_y("c2a") + 2 * draw.RPPD_HEAD + length
+    assert joined(layout, cell, (3.25, upper), (3.25, tpl.height))
+    # this near the rail the head joins it at its full 0.46 um
+    gap = (upper + draw.RPPD_HEAD_SIZE[1] / 2 + tpl.height - tpl.rail_half) / 2
+    assert joined(layout, cell, (3.03, gap), (3.47, gap), (3.25, tpl.height))
+
+
+def test_resistor_in_nwell_needs_its_body_on_vdd():
+    with pytest.raises(draw.DrawError, match="resistor load has its body on VSS, not VDD"):
+        render(LOAD, resistors=[rppd("load", "VDD", "Y", length=LONGEST_FROM_C2A)])

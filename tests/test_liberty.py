@@ -233,8 +233,10 @@ def fake_cell():
 TT = liberty.Corner("tt", "tt", 1.2, 25, "typ", "typ")
 
 
-def fake_arcs(cell, sides=({},), offset=None):
-    """Arc results with delay = slew/4 + load + side offset (ps), so each entry is known."""
+def fake_arcs(cell, sides=({},), offset=None, shift_ps=0.0, fall_slew_ps=0.0):
+    """Arc results with delay = slew/4 + load + side offset (ps), so each entry is known.
+
+    A falling output's slew is fall_slew_ps longer, and A_N crosses its 50% level shift_ps after A."""
     offset = offset or {}
     arcs = []
     for side in sides:
@@ -245,11 +247,14 @@ def fake_arcs(cell, sides=({},), offset=None):
                 for load in liberty.LOADS_FF:
                     delay = (slew / 4 + load + offset.get(when(side), 0)) * 1e-12
                     first, second = ("rise", "fall") if rising else ("fall", "rise")
+                    extra = {"rise": 0.0, "fall": fall_slew_ps * 1e-12}
                     results.append({
                         "load_ff": load,
                         "energy": -load * 1e-15,
-                        "edges": {"Y": {"edge": first, "delay": delay, "slew": 2 * delay},
-                                  "Y_N": {"edge": second, "delay": delay + 1e-12, "slew": 2 * delay}},
+                        "edges": {"Y": {"edge": first, "delay": delay, "slew": 2 * delay + extra[first]},
+                                  "Y_N": {"edge": second, "delay": delay + 1e-12,
+                                          "slew": 2 * delay + extra[second]}},
+                        "crossing": {"A": 0.0, "A_N": shift_ps * 1e-12},
                         "charge": {"A": -4.2e-15, "A_N": -4.5e-15},
                         "swing": 0.3,
                     })
@@ -285,6 +290,23 @@ def test_missing_grid_point_fails():
         liberty.arc_tables(cell, TT, arcs)
 
 
+def test_complement_tables_are_timed_from_its_own_crossing():
+    cell = fake_cell()
+    tables = liberty.arc_tables(cell, TT, fake_arcs(cell, shift_ps=2.0))
+    true, complement = tables[("Y", "A", "rise")], tables[("Y", "A_N", "rise")]
+    assert complement["delay"][2, 1] == pytest.approx((60 / 4 + 10 - 2) * 1e-12)
+    assert np.array_equal(complement["slew"], true["slew"])
+    assert np.array_equal(complement["energy"], true["energy"])
+
+
+def test_missing_complement_crossing_fails():
+    cell = fake_cell()
+    arcs = fake_arcs(cell)
+    del arcs[3][1][2]["crossing"]["A_N"]
+    with pytest.raises(liberty.LibertyError, match="no 50% point of A_N"):
+        liberty.arc_tables(cell, TT, arcs)
+
+
 def test_pin_capacitance_is_charge_over_swing():
     cell = fake_cell()
     farads = liberty.pin_capacitance(cell, TT, fake_arcs(cell))
@@ -292,8 +314,8 @@ def test_pin_capacitance_is_charge_over_swing():
     assert farads["A_N"] == pytest.approx(15e-15)
 
 
-def written_library(cell):
-    arcs = fake_arcs(cell)
+def written_library(cell, **fake):
+    arcs = fake_arcs(cell, **fake)
     leakage = {("cml_buf", "tt"): [({"A": 0}, 2.5e-4), ({"A": 1}, 2.6e-4)]}
     capacitance = {("cml_buf", "tt"): liberty.pin_capacitance(cell, TT, arcs)}
     return liberty.header(TT) + str(liberty.library(TT, [cell], arcs, leakage, capacitance)) + "\n"
@@ -308,28 +330,99 @@ def test_library_reads_back():
     pins = {str(pin.args[0]): pin for pin in group.get_groups("pin")}
     assert sorted(pins) == ["A", "A_N", "VBN", "VBP", "Y", "Y_N"]
     assert pins["A"]["capacitance"] == pytest.approx(0.014)
-    timing = pins["Y_N"].get_group("timing")
-    assert timing["timing_sense"] == "negative_unate"
-    assert len(pins["Y"].get_groups("internal_power")) == 1
+    senses = {(str(pin.args[0]), str(timing["related_pin"]).strip('"')): timing["timing_sense"]
+              for pin in pins.values() for timing in pin.get_groups("timing")}
+    assert senses == {("Y", "A"): "positive_unate", ("Y", "A_N"): "negative_unate",
+                      ("Y_N", "A"): "negative_unate", ("Y_N", "A_N"): "positive_unate"}
+    powers = [str(power["related_pin"]).strip('"') for power in pins["Y"].get_groups("internal_power")]
+    assert powers == ["A", "A_N"]
     assert not pins["Y_N"].get_groups("internal_power")
 
 
-def test_specify_reads_the_centre_of_each_table(tmp_path):
-    cell = fake_cell()
-    lib = parse_liberty(written_library(cell))
-    arcs = specify.delays(lib, "cml_buf")
-    # centre: 60 ps slew, 20 fF; rise of Y from a rising A
-    assert arcs[("A", "Y")] == pytest.approx((60 / 4 + 20, 60 / 4 + 20))
-    assert arcs[("A", "Y_N")] == pytest.approx((60 / 4 + 20 + 1, 60 / 4 + 20 + 1))
+# SPECIFY AT THE CHAIN'S OPERATING POINT
+def grid(values, slews=(10, 20), loads=(1, 3)):
+    return specify.Table(np.array(slews, dtype=float), np.array(loads, dtype=float),
+                         np.array(values, dtype=float), "test")
+
+
+@pytest.mark.parametrize("slew, load, expected", [
+    (10, 1, 1.0), (20, 1, 3.0), (10, 3, 2.0), (20, 3, 5.0),
+    (15, 2, 2.75),                  # the mean of the four corners
+    (12.5, 1.5, 1.0 * 0.5625 + 3.0 * 0.1875 + 2.0 * 0.1875 + 5.0 * 0.0625),
+])
+def test_interpolation_at_and_between_grid_points(slew, load, expected):
+    assert specify.interpolate(grid([[1, 2], [3, 5]]), slew, load) == pytest.approx(expected)
+
+
+def test_interpolation_keeps_to_the_grid_cell_of_the_point():
+    table = grid([[0, 0], [10, 10], [0, 0]], slews=(10, 20, 30))
+    assert specify.interpolate(table, 25, 2) == pytest.approx(5.0)
+    assert specify.interpolate(table, 15, 2) == pytest.approx(5.0)
+
+
+@pytest.mark.parametrize("slew, load", [(9.99, 2), (20.01, 2), (15, 0.99), (15, 3.01)])
+def test_point_just_outside_the_grid_fails(slew, load):
+    with pytest.raises(liberty.LibertyError, match="outside its grid"):
+        specify.interpolate(grid([[1, 2], [3, 5]]), slew, load)
+
+
+def test_fixed_point_of_a_settling_slew():
+    # out = in / 2 + 20 ps at every load, so a chain settles at 40 ps
+    table = grid([[25, 25], [30, 30], [45, 45], [80, 80]], slews=(10, 20, 50, 120))
+    assert specify.fixed_point(table, 2) == pytest.approx(40.0, abs=1e-5)
+
+
+def test_slew_that_swings_for_ever_fails():
+    # out = 130 ps - in: from 60 ps the chain alternates between 60 and 70 ps
+    table = grid([[110, 110], [10, 10]], slews=(20, 120))
+    with pytest.raises(liberty.LibertyError, match="does not settle"):
+        specify.fixed_point(table, 2, start_ps=60)
+
+
+def test_slew_that_grows_past_the_grid_fails():
+    # out = 2 in - 50 ps runs away from its fixed point at 50 ps
+    table = grid([[-10, -10], [190, 190]], slews=(20, 120))
+    with pytest.raises(liberty.LibertyError, match="outside its grid"):
+        specify.fixed_point(table, 2, start_ps=60)
+
+
+def test_specify_takes_each_arc_at_the_operating_point():
+    # load 14 fF (A's capacitance); rising slew s = s/2 + 28 settles at 56 ps, falling at 76 ps
+    lib = parse_liberty(written_library(fake_cell(), shift_ps=2.0, fall_slew_ps=10.0))
+    point = specify.operating_point(lib)
+    assert point == pytest.approx((56.0, 76.0, 14.0), abs=1e-4)
+    arcs = specify.delays(lib, "cml_buf", point=point)
+    rising, falling = 56 / 4 + 14, 76 / 4 + 14
+    assert arcs[("A", "Y")] == pytest.approx((rising, falling), abs=1e-4)
+    assert arcs[("A", "Y_N")] == pytest.approx((falling + 1, rising + 1), abs=1e-4)
+    assert arcs[("A_N", "Y")] == pytest.approx((falling - 2, rising - 2), abs=1e-4)
+    assert arcs[("A_N", "Y_N")] == pytest.approx((rising + 1 - 2, falling + 1 - 2), abs=1e-4)
     with pytest.raises(liberty.LibertyError, match="0 cells"):
-        specify.delays(lib, "cml_and2")
+        specify.delays(lib, "cml_and2", point=point)
 
 
-def test_specify_needs_the_centre_entry():
-    text = written_library(fake_cell()).replace('"0.004, 0.01, 0.02, 0.04, 0.08"',
-                                                '"0.004, 0.01, 0.03, 0.04, 0.08"')
-    with pytest.raises(liberty.LibertyError, match="no entry"):
-        specify.delays(parse_liberty(text), "cml_buf")
+@pytest.mark.parametrize("old, new, message", [
+    ('"0.004, 0.01, 0.02, 0.04, 0.08"', '"0.004, 0.02, 0.01, 0.04, 0.08"', "rise strictly"),
+    ('"0.004, 0.01, 0.02, 0.04, 0.08"', '"0.004, 0.01, 0.02, 0.04"', "values for a"),
+    ("timing_sense : positive_unate", "timing_sense : non_unate", "not unate"),
+    ("capacitance : 0.014;", "", "no capacitance"),
+    ("capacitance : 0.014;", "capacitance : -0.014;", "capacitance of"),
+    ('time_unit : "1ns"', 'time_unit : "1ps"', "units"),
+    ("cell_fall (delay_5x5)", "cell_fell (delay_5x5)", "no cell_fall"),
+])
+def test_garbled_tables_fail(old, new, message):
+    text = written_library(fake_cell())
+    assert old in text
+    with pytest.raises(liberty.LibertyError, match=message):
+        specify.delays(parse_liberty(text.replace(old, new)), "cml_buf")
+
+
+@pytest.mark.parametrize("value", ["nan", "0.0x75"])
+def test_garbled_value_fails(value):
+    text = written_library(fake_cell())
+    assert "0.02750" in text
+    with pytest.raises(liberty.LibertyError, match="non-numbers|cannot be read"):
+        specify.delays(parse_liberty(text.replace("0.02750", value)), "cml_buf")
 
 
 def test_garbled_library_fails(tmp_path):

@@ -44,8 +44,11 @@ def test_devices_skip_resistors():
 def test_bias_cell_lists_both():
     module = bias.cml_bias()
     listed = resistors(module)
-    assert [resistor.name for resistor in listed] == [name for name, _, _ in bias.RESISTORS]
-    assert {resistor.b for resistor in listed} == {"VSS"}
+    assert [resistor.name for resistor in listed] == [name for name, _, _ in bias.RESISTORS] + ["replica_rload"]
+    # the replica's load stands in NWell, the divider and the drop in the substrate
+    bodies = {resistor.name: resistor.b for resistor in listed}
+    assert bodies.pop("replica_rload") == "VDD"
+    assert set(bodies.values()) == {"VSS"}
     assert len(devices(module)) == 15
 
 

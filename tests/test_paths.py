@@ -102,6 +102,18 @@ def test_runs_sta_and_compares(tmp_path):
     assert "set_input_transition -fall 0.102321 [get_ports start_n]" in (tmp_path / "path_buf6.tcl").read_text()
 
 
+def test_each_start_pin_takes_its_own_slew(tmp_path):
+    # buf6 rise: A rises in 49.5193 ps while A_N falls in 102.321 ps; fall: A 100.871, A_N 49.9835
+    measured = read_log(case("run.log").splitlines())
+    run_sta("buf6", CASES / "plain.lib", tmp_path, measured, sta=fake_sta(tmp_path, "sta_buf6.log"))
+    script = (tmp_path / "path_buf6.tcl").read_text()
+    for line in ("set_input_transition -rise 0.049519 [get_ports start]",
+                 "set_input_transition -fall 0.100871 [get_ports start]",
+                 "set_input_transition -fall 0.102321 [get_ports start_n]",
+                 "set_input_transition -rise 0.049984 [get_ports start_n]"):
+        assert line in script
+
+
 def test_complement_library_without_complement_paths_fails(tmp_path):
     measured = read_log(case("run.log").splitlines())
     with pytest.raises(PathError, match="from A_N"):

@@ -12,8 +12,8 @@ from wucml.stick import (StickError, devices_of, euler_order, match_netlist, mat
                           parse, show)
 
 NETLIST = [
-    ("load_y", "pmos", "Y", "VBP", "VDD", "VDD", 4.0, 0.13, 2),
-    ("load_yn", "pmos", "Y_N", "VBP", "VDD", "VDD", 4.0, 0.13, 2),
+    ("load_y", "pmos", "Y", "VBP", "VDD", "VDD", 1.0, 0.13, 1),
+    ("load_yn", "pmos", "Y_N", "VBP", "VDD", "VDD", 1.0, 0.13, 1),
     ("pair_a", "nmos", "Y_N", "A", "T", "VSS", 8.0, 0.13, 4),
     ("pair_an", "nmos", "Y", "A_N", "T", "VSS", 8.0, 0.13, 4),
     ("hold", "nmos", "T", "VDD", "TT", "VSS", 4.0, 0.13, 2),
@@ -75,14 +75,21 @@ def assert_strip_order(order, fingers):
 # PARSE
 
 def test_buffer_strips(sticks):
-    assert (sticks.cell, sticks.sites) == ("cml_buf", 18)
+    assert (sticks.cell, sticks.sites) == ("cml_buf", 19)
     assert [(s.name, s.kind, s.band, s.x) for s in sticks.strips] == [
         ("tail", "nmos", "tail", 0.5),
         ("pair", "nmos", "pair", 1.62),
         ("series", "nmos", "pair", 6.66),
-        ("load", "pmos", "load", 2.64),
+        ("load", "pmos", "load", 3.1),
     ]
     assert [s.line for s in sticks.strips] == [4, 6, 8, 10]
+
+
+def test_buffer_resistors(sticks):
+    assert [(r.name, r.x, r.bottom, r.top, r.base, r.lift, r.body, r.line) for r in sticks.resistors] == [
+        ("rload_yn", 0.7, "Y_N", "VDD", "c2a", 0.08, "VDD", 12),
+        ("rload_y", 7.8, "Y", "VDD", "c2a", 0.08, "VDD", 13),
+    ]
 
 
 def test_buffer_columns(sticks):
@@ -91,7 +98,7 @@ def test_buffer_columns(sticks):
         ("T", "A_N", "Y"), ("Y", "A_N", "T"), ("T", "A_N", "Y"), ("Y", "A_N", "T"),
     ]
     assert sticks.strip("load").columns == [
-        ("VDD", "VBP", "Y_N"), ("Y_N", "VBP", "VDD"), ("VDD", "VBP", "Y"), ("Y", "VBP", "VDD"),
+        ("Y_N", "VBP", "VDD"), ("VDD", "VBP", "Y"),
     ]
     assert sticks.strip("series").columns == [("TT", "VDD", "T"), ("T", "VDD", "TT")]
     assert len(sticks.strip("tail").columns) == 8
@@ -104,13 +111,13 @@ def test_buffer_diffusions_and_gates(sticks):
     assert sticks.strip("pair").gates == ["A"] * 4 + ["A_N"] * 4
     assert sticks.strip("series").diffusions == ["TT", "T", "TT"]
     assert sticks.strip("series").gates == ["VDD", "VDD"]
-    assert sticks.strip("load").diffusions == ["VDD", "Y_N", "VDD", "Y", "VDD"]
+    assert sticks.strip("load").diffusions == ["Y_N", "VDD", "Y"]
 
 
 def test_buffer_buses_and_pins(sticks):
     assert sticks.buses == {"VBN": "vbn", "VBP": "vbp", "TT": "c1a", "T": "c1c", "A": "gate",
-                            "A_N": "gate", "Y": "c2a", "Y_N": "c2b"}
-    assert sticks.pins == {"A": 6, "A_N": 7, "Y_N": 5, "Y": 6}
+                            "A_N": "gate", "Y": "c2a", "Y_N": "c2a"}
+    assert sticks.pins == {"A": 6, "A_N": 7, "Y_N": 7, "Y": 8}
     assert sticks.nets() == ["VSS", "VBN", "TT", "T", "A", "Y_N", "A_N", "Y", "VDD", "VBP"]
 
 
@@ -323,13 +330,13 @@ def test_cells_keep_the_track_rules():
 
 # STRIP PLACES
 
-# the buffer's cell is 8.64 um wide; its series strip of two 0.13 um gates is 1.32 um long
+# the buffer's cell is 9.12 um wide; its series strip of two 0.13 um gates is 1.32 um long
 @pytest.mark.parametrize("old, new, error", [
     ("band=tail x=0.50", "band=tail x=0.50", None),
     ("band=tail x=0.50", "band=tail x=0.49", "strip tail starts at x = 0.49 um, within 0.5 um of the cell's left side"),
-    ("band=pair x=6.66", "band=pair x=6.82", None),
-    ("band=pair x=6.66", "band=pair x=6.83",
-     "strip series reaches x = 8.15 um even with the shortest gates, within 0.5 um of the cell's right side at 8.64 um"),
+    ("band=pair x=6.66", "band=pair x=7.30", None),
+    ("band=pair x=6.66", "band=pair x=7.31",
+     "strip series reaches x = 8.63 um even with the shortest gates, within 0.5 um of the cell's right side at 9.12 um"),
 ])
 def test_strip_against_the_side_keepouts(old, new, error):
     text = buffer((old, new))
@@ -395,8 +402,8 @@ def test_bused_net_is_no_jumper():
 
 def test_show_divider():
     lines = show(parse(DIVIDER)).splitlines()
-    assert "resistor upper (rppd, x = 2.0 um): M below, Y above" in lines
-    assert "resistor lower (rppd, x = 4.88 um): VSS below, N above" in lines
+    assert "resistor upper (rppd, x = 2.0 um, lower head on vbn): M below, Y above" in lines
+    assert "resistor lower (rppd, x = 4.88 um, lower head on vbn): VSS below, N above" in lines
 
 
 @pytest.mark.parametrize("old, new, message", [
@@ -512,14 +519,37 @@ def test_resistor_nets_swapped(order):
 @pytest.mark.parametrize("body", ["VDD", "Y"])
 def test_resistor_body_off_vss(body):
     netlist = [r._replace(b=body) if r.name == "middle" else r for r in DIVIDER_NETLIST]
-    assert match_resistors(parse(DIVIDER), netlist) == [f"resistor middle has its body on {body}, not VSS"]
+    assert match_resistors(parse(DIVIDER), netlist) == [
+        f"resistor middle has its body on {body}, not VSS, the net under a resistor whose lower "
+        f"head is on vbn"]
+
+
+# A resistor whose lower head lies in the NWell band sits on NWell, which is VDD.
+@pytest.mark.parametrize("base, body", [("c2a", "VDD"), ("c2b", "VDD"), ("vbp", "VDD"),
+                                        ("c1c", "VSS"), ("gate", "VSS"), ("vbn", "VSS")])
+def test_resistor_body_follows_its_base(base, body):
+    sticks = parse(DIVIDER.replace("resistor middle x=", f"resistor middle base={base} x="))
+    assert next(r for r in sticks.resistors if r.name == "middle").body == body
+    other = "VSS" if body == "VDD" else "VDD"
+    netlist = [r._replace(b=body) if r.name == "middle" else r for r in DIVIDER_NETLIST]
+    assert match_resistors(sticks, netlist) == []
+    netlist = [r._replace(b=other) if r.name == "middle" else r for r in DIVIDER_NETLIST]
+    assert match_resistors(sticks, netlist) == [
+        f"resistor middle has its body on {other}, not {body}, the net under a resistor whose "
+        f"lower head is on {base}"]
+
+
+@pytest.mark.parametrize("base", ["c3a", "C2A", "VDD"])
+def test_resistor_base_must_be_a_track(base):
+    with pytest.raises(StickError, match="resistor middle: base: unknown track"):
+        parse(DIVIDER.replace("resistor middle x=", f"resistor middle base={base} x="))
 
 
 def test_bias_sticks_match_its_netlist():
     module = bias.cml_bias()
     assert match_netlist(bias.SPEC.sticks, devices(module)) == []
     assert match_resistors(bias.SPEC.sticks, resistors(module)) == []
-    assert len(bias.SPEC.sticks.resistors) == 10
+    assert len(bias.SPEC.sticks.resistors) == 11
 
 
 # DEVICES
@@ -537,8 +567,8 @@ def test_devices_of_buffer(sticks):
     ]
     # same gate, new diffusion pair: a second device
     assert devices_of(sticks.strip("load")) == [
-        {"gate": "VBP", "nets": {"VDD", "Y_N"}, "columns": [0, 1]},
-        {"gate": "VBP", "nets": {"VDD", "Y"}, "columns": [2, 3]},
+        {"gate": "VBP", "nets": {"VDD", "Y_N"}, "columns": [0]},
+        {"gate": "VBP", "nets": {"VDD", "Y"}, "columns": [1]},
     ]
 
 
@@ -636,9 +666,10 @@ def test_fingers_off_by_one(sticks, count):
 
 
 def test_sticks_short_of_a_finger():
-    text = buf.STICKS.replace("VDD VBP Y_N VBP VDD VBP Y VBP VDD", "VDD VBP Y_N VBP VDD VBP Y")
+    text = buf.STICKS.replace("  Y_N VBP VDD VBP Y\n", "  Y_N VBP VDD\n")
+    assert text != buf.STICKS
     assert match_netlist(parse(text), NETLIST) == [
-        "pmos gate VBP between VDD/Y: 1 finger(s) in the sticks, 2 in the netlist",
+        "pmos gate VBP between VDD/Y: 0 finger(s) in the sticks, 1 in the netlist",
     ]
 
 
@@ -810,7 +841,7 @@ def test_cells_have_no_touching_straps():
 
 def test_show_buffer(sticks):
     text = show(sticks)
-    assert text.splitlines()[0] == "cell cml_buf: 18 sites, 4 strips"
+    assert text.splitlines()[0] == "cell cml_buf: 19 sites, 4 strips"
     for line in [
         "strip pair (nmos, band pair, x = 1.62 um)",
         "  columns:",
@@ -822,10 +853,11 @@ def test_show_buffer(sticks):
         "  device: gate VBN, TT/VSS, columns 0-7 (8 fingers)",
         "strip series (nmos, band pair, x = 6.66 um)",
         "  device: gate VDD, T/TT, columns 0-1 (2 fingers)",
-        "  device: gate VBP, VDD/Y, columns 2-3 (2 fingers)",
+        "  device: gate VBP, VDD/Y, columns 1-1 (1 finger)",
+        "resistor rload_y (rppd, x = 7.8 um, lower head on c2a): Y below, VDD above",
         "buses: VBN on vbn, VBP on vbp, TT on c1a, T on c1c, A on gate, A_N on gate, Y on c2a, "
-        "Y_N on c2b",
-        "pins:  A at Metal2 track 6, A_N at Metal2 track 7, Y_N at Metal2 track 5, Y at Metal2 track 6",
+        "Y_N on c2a",
+        "pins:  A at Metal2 track 6, A_N at Metal2 track 7, Y_N at Metal2 track 7, Y at Metal2 track 8",
     ]:
         assert line in text.splitlines()
 
@@ -876,7 +908,7 @@ def test_to_layout_of_buffer():
     cell = layout.cell("cml_buf")
     assert cell is not None
     width = cell.dbbox().width()
-    assert math.isclose(width, wucml.template.tpl.width(18), abs_tol=1e-3)
+    assert math.isclose(width, wucml.template.tpl.width(19), abs_tol=1e-3)
 
 
 def test_to_layout_by_name_and_by_module():

@@ -70,17 +70,25 @@ def test_report_prints_hit_rate(capsys, report):
         assert re.search(rf"^MISSED  {name}: ", out, re.MULTILINE)
 
 
+# show() leaves out a resistor's lift, so the places are compared apart
+def placed(text):
+    return [(r.name, r.x, r.bottom, r.top, r.base, r.lift) for r in stick.parse(text).resistors]
+
+
 def test_buffer_case_is_the_buffer():
     case = stick_cases.read_case(stick_cases.CASES / "good_buf.stick")
+    module = buf.cml_buf()
     assert stick.show(stick.parse(case.text)) == stick.show(stick.parse(buf.STICKS))
-    assert case.devices == [tuple(device) for device in devices(buf.cml_buf())]
-    assert case.resistors == []
+    assert placed(case.text) == placed(buf.STICKS)
+    assert case.devices == [tuple(device) for device in devices(module)]
+    assert case.resistors == resistors(module)
 
 
 def test_bias_case_is_the_bias():
     case = stick_cases.read_case(stick_cases.CASES / "good_bias.stick")
     module = bias.cml_bias()
     assert stick.show(stick.parse(case.text)) == stick.show(stick.parse(bias.STICKS))
+    assert placed(case.text) == placed(bias.STICKS)
     assert case.devices == [tuple(device) for device in devices(module)]
     assert case.resistors == resistors(module)
 

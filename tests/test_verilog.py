@@ -163,9 +163,30 @@ def test_whole_picosecond_precision_rounds_the_tenths(tmp_path):
     assert "FAIL 2" in output
 
 
-def test_delay_for_no_arc_fails():
+# Both inputs of each pair, as in libraries with complement arcs
+PAIRS = {("A", "Y"): ((30.0, 33.0), (40.0, 44.0)), ("A", "Y_N"): ((41.0, 45.0), (31.0, 34.0)),
+         ("A_N", "Y"): ((42.0, 46.0), (32.0, 35.0)), ("A_N", "Y_N"): ((33.0, 36.0), (43.0, 47.0))}
+
+
+def test_specify_text_holds_the_complement_arcs():
+    text = write_verilog("cml_buf", BUFFER_PORTS, BUFFER_FUNCTION, PAIRS)
+    assert "        (A_N => Y) = (42.0:42.0:46.0, 32.0:32.0:35.0);" in text
+    assert "        (A_N => Y_N) = (33.0:33.0:36.0, 43.0:43.0:47.0);" in text
+
+
+def test_complement_arcs_compile_and_run_without_warnings(tmp_path):
+    sources = {
+        "cml_buf.v": write_verilog("cml_buf", BUFFER_PORTS, BUFFER_FUNCTION, PAIRS),
+        "testbench.v": TIMED_TESTBENCH,
+    }
+    output = iverilog_run(tmp_path, sources, flags=("-gspecify", "-Ttyp"))
+    assert "PASS" in output or "FAIL" in output
+
+
+@pytest.mark.parametrize("arc", [("A_N", "Z"), ("Y", "Y_N"), ("VDD", "Y"), ("B_N", "Y")])
+def test_delay_for_no_arc_fails(arc):
     with pytest.raises(ValueError, match="no arc"):
-        write_verilog("cml_buf", BUFFER_PORTS, BUFFER_FUNCTION, {("A_N", "Z"): ((1, 1), (1, 1))})
+        write_verilog("cml_buf", BUFFER_PORTS, BUFFER_FUNCTION, {arc: ((1, 1), (1, 1))})
 
 
 def test_supply_only_module():

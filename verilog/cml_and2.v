@@ -19,11 +19,16 @@ module cml_and2 (
     assign Y = A & B;
     assign Y_N = ~(A & B);
 
-    // Liberty delays at the centre of each table: typ is tt, min and max span tt and ss
+    // Liberty delays at the operating point of a cml_buf chain: typ is tt, min and max
+    // span tt and ss. Both inputs of a pair have delays, so either may time the output.
     specify
-        (A => Y) = (33.7:33.7:37.4, 61.7:61.7:62.2);
-        (A => Y_N) = (27.7:27.7:30.4, 54.6:54.9:54.9);
-        (B => Y) = (42.8:42.8:46.8, 76.8:76.8:81.5);
-        (B => Y_N) = (63.6:63.6:70.3, 91.5:91.5:94.7);
+        (A => Y) = (34.8:34.8:35.0, 41.8:41.8:45.1);
+        (A => Y_N) = (27.9:28.3:28.3, 37.9:37.9:39.9);
+        (A_N => Y) = (34.4:34.4:35.0, 43.1:43.1:45.5);
+        (A_N => Y_N) = (27.8:28.4:28.4, 36.8:36.8:39.5);
+        (B => Y) = (42.7:42.7:43.6, 58.1:58.1:65.4);
+        (B => Y_N) = (65.2:65.2:69.6, 74.9:74.9:79.1);
+        (B_N => Y) = (42.8:42.8:43.7, 60.2:60.2:66.2);
+        (B_N => Y_N) = (66.1:66.1:69.8, 74.4:74.4:78.9);
     endspecify
 endmodule

@@ -17,9 +17,12 @@ module cml_buf (
     assign Y = A;
     assign Y_N = ~A;
 
-    // Liberty delays at the centre of each table: typ is tt, min and max span tt and ss
+    // Liberty delays at the operating point of a cml_buf chain: typ is tt, min and max
+    // span tt and ss. Both inputs of a pair have delays, so either may time the output.
     specify
-        (A => Y) = (30.6:30.6:33.3, 55.2:55.2:55.5);
-        (A => Y_N) = (29.8:29.8:32.5, 54.4:54.4:54.7);
+        (A => Y) = (30.6:31.1:31.1, 37.0:37.0:40.0);
+        (A => Y_N) = (30.1:30.4:30.4, 37.8:37.8:40.0);
+        (A_N => Y) = (30.6:30.8:30.8, 38.2:38.2:40.3);
+        (A_N => Y_N) = (30.1:30.7:30.7, 36.7:36.7:39.6);
     endspecify
 endmodule

@@ -239,6 +239,7 @@ def device_sizes(devices):
 RPPD_HEAD = 0.28
 RPPD_HEAD_SIZE = (0.46, 0.30)
 RPPD_SKIPPED = {(8, 2), (63, 0)}        # the PCell's own pin shapes and labels
+RPPD_EDGE = 0.155                       # half of pSD.b and EXTB.b (0.31 um)
 
 
 def draw_resistor(canvas, resistor, size, buses, base):
@@ -258,13 +259,21 @@ def draw_resistor(canvas, resistor, size, buses, base):
     body = base + RPPD_HEAD
     dbu = canvas.layout.dbu
     move = db.Trans(round(resistor.x / dbu), round(body / dbu))
+    top = None
     for index in canvas.layout.layer_indexes():
         info = canvas.layout.get_info(index)
         if (info.layer, info.datatype) in RPPD_SKIPPED:
             continue
         region = db.Region(device.begin_shapes_rec(index))
         if not region.is_empty():
-            canvas.cell.shapes(index).insert(region.transformed(move))
+            placed = region.transformed(move)
+            canvas.cell.shapes(index).insert(placed)
+            top = max(top, placed.bbox().top * dbu) if top is not None else placed.bbox().top * dbu
+    # the implants meet their mirror image in the flipped row above, so each keeps half of
+    # pSD.b and EXTB.b from the shared edge
+    if top is not None and top > t.height - RPPD_EDGE + 1e-6:
+        raise DrawError(f"{canvas.cell.name}: resistor {resistor.name} reaches y = {top:.3f} um, "
+                        f"within {RPPD_EDGE} um of the cell's upper edge")
     x = round(resistor.x + width / 2, 3)
     heads = {"bottom": (x, round(base, 3)), "top": (x, round(body + length + RPPD_HEAD, 3))}
     half = RPPD_HEAD_SIZE[1] / 2
@@ -279,9 +288,14 @@ def draw_resistor(canvas, resistor, size, buses, base):
         if (side == "top" and target < hy - 1e-6) or (side == "bottom" and target > hy + 1e-6):
             raise DrawError(f"{buses.sticks.cell}: resistor {resistor.name} would run {net} "
                             f"across its own body")
+        reach = t.pad[0] / 2
+        if net in SUPPLIES and abs(target - hy) - half - t.rail_half < t.metal1_space:
+            # a head this near its rail joins it at full width, since a narrow strap would leave
+            # a notch under M1.b on either side
+            reach = RPPD_HEAD_SIZE[0] / 2
         if abs(target - hy) > 1e-6:
-            canvas.box("Metal1", hx - t.pad[0] / 2, min(target, hy - half),
-                       hx + t.pad[0] / 2, max(target, hy + half))
+            canvas.box("Metal1", hx - reach, min(target, hy - half),
+                       hx + reach, max(target, hy + half))
         if net not in SUPPLIES:
             buses.via1(net, hx, target)
     return heads
@@ -322,7 +336,8 @@ def draw_logic(layout, sticks, devices, template=None, resistors=()):
                                 f"{strip.band} band, at x = {other_left} to {other_right} and {left} to {right} um")
         spans.append((strip, left, right))
     listed = {resistor.name: (resistor.w_um, resistor.l_um) for resistor in resistors}
-    heads = {resistor.name: draw_resistor(canvas, resistor, listed[resistor.name], buses, t.vbn_y)
+    heads = {resistor.name: draw_resistor(canvas, resistor, listed[resistor.name], buses,
+                                          t.track_y(resistor.base) + resistor.lift)
              for resistor in sticks.resistors}
     draw_jumpers(canvas, sticks, heads)
     buses.draw()

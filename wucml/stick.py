@@ -46,6 +46,13 @@ class Resistor:
     top: str                        # net at the upper head
     bottom: str                     # net at the lower head
     line: int = 0
+    base: str = "vbn"               # track of the lower head
+    lift: float = 0.0               # the lower head above its track, um, strapped down to it
+
+    @property
+    def body(self):
+        """The net under the body: NWell (VDD) when the lower head lies in the NWell band."""
+        return "VDD" if tpl.track_y(self.base) >= tpl.nwell_bottom else "VSS"
 
 
 @dataclass
@@ -143,7 +150,9 @@ def parse(text, source="<sticks>"):
                 if key not in options:
                     raise StickError(f"{where}: resistor {name} has no {key}=")
             resistors.append(Resistor(name, _number(where, options.pop("x"), float),
-                                      options.pop("top"), options.pop("bottom"), number))
+                                      options.pop("top"), options.pop("bottom"), number,
+                                      options.pop("base", "vbn"),
+                                      _number(where, options.pop("lift", "0"), float)))
             if options:
                 raise StickError(f"{where}: unknown resistor option {sorted(options)[0]!r}")
         elif keyword == "bus":
@@ -333,6 +342,13 @@ def _check_resistors(sticks, source, width):
                              f"outside the {width} um cell")
         if resistor.top == resistor.bottom:
             raise StickError(f"{where}: resistor {resistor.name} has {resistor.top} at both heads")
+        try:
+            tpl.track_y(resistor.base)
+        except ValueError as error:
+            raise StickError(f"{where}: resistor {resistor.name}: base: {error}") from None
+        if not 0 <= resistor.lift < tpl.row_pitch:
+            raise StickError(f"{where}: resistor {resistor.name} is lifted by {resistor.lift} um; "
+                             f"a lift lies from 0 to less than a track ({tpl.row_pitch} um)")
     for net, ends in sticks.jumpers().items():
         sides = {side for side, _ in ends}
         if len(ends) < 2 or len(sides) != 1:
@@ -424,8 +440,9 @@ def match_resistors(sticks, resistors):
             if {one.top, one.bottom} != {other.p, other.n}:
                 problems.append(f"resistor {name} joins {one.bottom}/{one.top} in the sticks, "
                                 f"{other.p}/{other.n} in the netlist")
-            if other.b != "VSS":
-                problems.append(f"resistor {name} has its body on {other.b}, not VSS")
+            if other.b != one.body:
+                problems.append(f"resistor {name} has its body on {other.b}, not {one.body}, "
+                                f"the net under a resistor whose lower head is on {one.base}")
     return problems
 
 
@@ -572,8 +589,8 @@ def show(sticks):
                          f" ({len(group['columns'])} finger{'s' if len(group['columns']) > 1 else ''})")
     for resistor in sticks.resistors:
         lines.append("")
-        lines.append(f"resistor {resistor.name} (rppd, x = {resistor.x} um): "
-                     f"{resistor.bottom} below, {resistor.top} above")
+        lines.append(f"resistor {resistor.name} (rppd, x = {resistor.x} um, lower head on "
+                     f"{resistor.base}): {resistor.bottom} below, {resistor.top} above")
     lines.append("")
     lines.append("buses: " + ", ".join(f"{net} on {track}" for net, track in sticks.buses.items()))
     if sticks.pins:

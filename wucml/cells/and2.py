@@ -4,7 +4,7 @@ from .. import bias, sizing
 from ..draw import draw_logic
 from ..netlist import devices, resistors, rppd
 from ..stick import parse
-from .buf import SIZES as UNIT
+from .buf import LOAD_RESISTOR, SIZES as UNIT
 from .spec import SUPPLY_PORTS, CellSpec, nmos, pmos
 
 STICKS = """
@@ -24,9 +24,11 @@ strip lower_bn nmos band=pair x=12.50
 strip lower_b nmos band=pair x=14.34
   T BS P BS T BS P BS T
 strip upper nmos band=pair x=17.20
-  Y_N A P A Y_N A P A_N Y A_N P A_N Y
-strip load pmos band=load x=17.70
-  VDD VBP Y_N VBP VDD VBP Y VBP VDD
+  Y A_N P A_N Y A_N P A Y_N A P A Y_N
+strip load pmos band=load x=18.22
+  Y VBP VDD VBP Y_N
+resistor rload_y x=11.75 base=c2a lift=0.08 bottom=Y top=VDD
+resistor rload_yn x=21.50 base=c2a lift=0.08 bottom=Y_N top=VDD
 resistor load_bs x=3.23 bottom=C top=BS
 resistor drop x=4.67 bottom=C top=VDD
 resistor load_bsn x=8.61 bottom=C top=BS_N
@@ -41,14 +43,14 @@ bus A gate
 bus A_N gate
 bus BS gate
 bus Y c2a
-bus Y_N c2b
+bus Y_N c2a
 bus BS_N c2b
-pin A 38
-pin A_N 39
+pin A_N 38
+pin A 39
 pin B_N 12
 pin B 13
-pin Y 36
-pin Y_N 37
+pin Y 38
+pin Y_N 39
 """
 
 PORTS = [("A", "input"), ("A_N", "input"), ("B", "input"), ("B_N", "input"),
@@ -92,6 +94,8 @@ def cml_and2(tail=bias.nominal):
         # OUTPUT STAGE
         load_y = pmos(load)(d=Y, g=VBP, s=VDD, b=VDD)
         load_yn = pmos(load)(d=Y_N, g=VBP, s=VDD, b=VDD)
+        rload_y = rppd(*LOAD_RESISTOR)(p=VDD, n=Y, b=VDD)
+        rload_yn = rppd(*LOAD_RESISTOR)(p=VDD, n=Y_N, b=VDD)
         upper_a = nmos(upper)(d=Y_N, g=A, s=P, b=VSS)
         upper_an = nmos(upper)(d=Y, g=A_N, s=P, b=VSS)
         lower_b = nmos(through_b)(d=P, g=BS, s=T, b=VSS)

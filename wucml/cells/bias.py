@@ -4,7 +4,7 @@ from .. import bias, sizing
 from ..draw import draw_logic
 from ..netlist import devices, resistors, rppd
 from ..stick import parse
-from .buf import SIZES as UNIT
+from .buf import LOAD_RESISTOR, SIZES as UNIT
 from .spec import CellSpec, nmos, pmos
 
 STICKS = """
@@ -23,7 +23,8 @@ strip input nmos band=pair x=4.30
 strip sink nmos band=pair x=10.14
   N N VSS N VBP N VSS N N
 strip rload pmos band=load x=2.10
-  R VBP VDD VBP R
+  R VBP VDD
+resistor replica_rload x=0.70 base=c2a lift=0.08 bottom=R top=VDD
 strip source pmos band=load x=3.90
   VBP D1 VDD D1 D1 D1 VDD D1 VBP
 strip mirror pmos band=load x=8.30
@@ -57,10 +58,12 @@ pin IREF 36
 
 PORTS = [("IREF", "input"), ("VBN", "output"), ("VBP", "output"), ("VDD", "inout"), ("VSS", "inout")]
 
-# The replica is the on half of cml_buf: its load, pair device, series device and tail.
-# The resistors are rppd 0.5 um wide. The divider sets the swing target as a ratio of VDD
-# (0.312 V below VDD at tt in benches/chain_tt.sp), and the drop resistors hold the reference drain near the
-# three-device tail node, so the 4:1 mirror is exact there at both corners.
+# The replica is the on half of cml_buf: its load (the PMOS and the rppd beside it), pair device,
+# series device and tail.
+# The resistors are rppd 0.5 um wide. The divider sets the swing target as a ratio of VDD, and the
+# drop resistors hold the reference drain near the three-device tail node, so the 4:1 mirror is
+# exact there at both corners. The upper segments are 2.55 um, not 2.4 um, since the rppd loads
+# lowered the swing at ss and the AND2 kept only 3 mV of it (doc/edges.md).
 SIZES = {
     "reference": sizing.Transistor(4.0, 0.5, 2),
     "amp_tail": sizing.Transistor(2.0, 0.5, 1),
@@ -70,7 +73,7 @@ SIZES = {
     "decap": sizing.Transistor(16.0, 2.0, 8),
 }
 RESISTOR_WIDTH = 0.5
-RESISTOR_LENGTHS = {"filter": 2.0, "drop": 2.38, "upper": 2.4, "lower": 4.8}
+RESISTOR_LENGTHS = {"filter": 2.0, "drop": 2.38, "upper": 2.55, "lower": 4.8}
 RESISTORS = [
     ("filter_a", "IREF", "F1"), ("filter_b", "F1", "VBN"),
     ("drop_a", "IREF", "C1"), ("drop_b", "C1", "C2"), ("drop_c", "C2", "X"),
@@ -106,6 +109,7 @@ def cml_bias(tail=bias.nominal):
 
     # REPLICA
     add("replica_load", pmos(load), d="R", g="VBP", s="VDD", b="VDD")
+    add("replica_rload", rppd(*LOAD_RESISTOR), p="VDD", n="R", b="VDD")
     add("replica_pair", nmos(pair), d="R", g="VDD", s="RT", b="VSS")
     add("replica_series", nmos(series), d="RT", g="VDD", s="RTT", b="VSS")
     add("replica_tail", nmos(unit), d="RTT", g="VBN", s="VSS", b="VSS")

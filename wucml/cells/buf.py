@@ -2,21 +2,23 @@ import hdl21 as h
 
 from .. import bias, sizing
 from ..draw import draw_logic
-from ..netlist import devices, mos
+from ..netlist import devices, mos, resistors, rppd
 from ..stick import parse
 from .spec import SUPPLY_PORTS, CellSpec
 
 STICKS = """
 cell cml_buf
-sites 18
+sites 19
 strip tail nmos band=tail x=0.50
   VSS VBN TT VBN VSS VBN TT VBN VSS VBN TT VBN VSS VBN TT VBN VSS
 strip pair nmos band=pair x=1.62
   T A Y_N A T A Y_N A T A_N Y A_N T A_N Y A_N T
 strip series nmos band=pair x=6.66
   TT VDD T VDD TT
-strip load pmos band=load x=2.64
-  VDD VBP Y_N VBP VDD VBP Y VBP VDD
+strip load pmos band=load x=3.10
+  Y_N VBP VDD VBP Y
+resistor rload_yn x=0.70 base=c2a lift=0.08 bottom=Y_N top=VDD
+resistor rload_y x=7.80 base=c2a lift=0.08 bottom=Y top=VDD
 bus VBN vbn
 bus VBP vbp
 bus TT c1a
@@ -24,11 +26,11 @@ bus T c1c
 bus A gate
 bus A_N gate
 bus Y c2a
-bus Y_N c2b
+bus Y_N c2a
 pin A 6
 pin A_N 7
-pin Y_N 5
-pin Y 6
+pin Y_N 7
+pin Y 8
 """
 
 PORTS = [("A", "input"), ("A_N", "input"), ("Y", "output"), ("Y_N", "output"), *SUPPLY_PORTS]
@@ -45,11 +47,17 @@ PORTS = [("A", "input"), ("A_N", "input"), ("Y", "output"), ("Y_N", "output"), *
 # (0.250 V at ss, 0.374 V at tt in benches/chain_*.sp), because the unit tail's current moves by
 # 6.5% (tt) and 7.3% (ss) between 0.25 V and 0.37 V in the bias bench.
 SIZES = {
-    "load": sizing.Transistor(4.0, 0.13, 2),
+    "load": sizing.Transistor(1.0, 0.13, 1),
     "pair": sizing.Transistor(8.0, 0.13, 4),
     "series": sizing.Transistor(4.0, 0.13, 2),
     "tail": sizing.Transistor(16.0, 0.5, 8),
 }
+# Most of the load current runs in an rppd beside the PMOS, so that the output's two edges are
+# alike (doc/edges.md). The resistor stands in the NWell band from the output's track to the VDD
+# rail. Its lower head is lifted 0.08 um above the track to keep its poly 0.2 um from the pair
+# band's gate bars. Its implant must then keep half of pSD.b from the cell's upper edge, which
+# allows a body of 2.93 um at most, and the body is 2.9 um.
+LOAD_RESISTOR = (0.5, 2.9)
 
 
 def cml_buf(tail=bias.nominal):
@@ -66,6 +74,8 @@ def cml_buf(tail=bias.nominal):
 
         load_y = mos("pmos", load.width, load.length, load.fingers)(d=Y, g=VBP, s=VDD, b=VDD)
         load_yn = mos("pmos", load.width, load.length, load.fingers)(d=Y_N, g=VBP, s=VDD, b=VDD)
+        rload_y = rppd(*LOAD_RESISTOR)(p=VDD, n=Y, b=VDD)
+        rload_yn = rppd(*LOAD_RESISTOR)(p=VDD, n=Y_N, b=VDD)
         pair_a = mos("nmos", pair.width, pair.length, pair.fingers)(d=Y_N, g=A, s=T, b=VSS)
         pair_an = mos("nmos", pair.width, pair.length, pair.fingers)(d=Y, g=A_N, s=T, b=VSS)
         hold = mos("nmos", series.width, series.length, series.fingers)(d=T, g=VDD, s=TT, b=VSS)
@@ -75,7 +85,8 @@ def cml_buf(tail=bias.nominal):
 
 
 def _draw(layout, template):
-    return draw_logic(layout, SPEC.sticks, devices(cml_buf()), template)
+    module = cml_buf()
+    return draw_logic(layout, SPEC.sticks, devices(module), template, resistors(module))
 
 
 SPEC = CellSpec(
@@ -84,7 +95,7 @@ SPEC = CellSpec(
     ports=PORTS,
     module=cml_buf,
     draw=_draw,
-    sites=18,
+    sites=19,
     function={"Y": "A", "Y_N": "~A"},
     sticks=parse(STICKS, "cml_buf sticks"),
 )

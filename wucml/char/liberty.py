@@ -27,6 +27,7 @@ STEP_PS = 5                       # largest transient step
 MOS = {"tt": "mos_tt", "ss": "mos_ss", "ff": "mos_ff", "sf": "mos_sf", "fs": "mos_fs"}
 SECTIONS = {"typ": "typ", "wcs": "wcs", "bcs": "bcs"}
 PROCESS_NUMBER = {"tt": 1, "ss": 1, "ff": 1, "sf": 1, "fs": 1}
+REVERSED = {"positive_unate": "negative_unate", "negative_unate": "positive_unate"}
 
 
 class LibertyError(RuntimeError):
@@ -251,6 +252,7 @@ def arc_deck(job, waveform, root, build):
     probes = [f"v({output.lower()})" for output in outputs] + [f"i(v{job.pin.lower()})", "i(vvdd)"]
     if partner:
         probes.append(f"i(v{partner.lower()})")
+    probes += [f"v({name.lower()})" for name in (job.pin, partner) if name]
     lines += [".control", "set wr_singlescale", "set num_threads=1", f"save {' '.join(probes)}"]
     for index, load in enumerate(LOADS_FF):
         stop = edge_end + (SETTLE_PS + SETTLE_PS_PER_FF * load) * 1e-12
@@ -355,31 +357,45 @@ def run_arc(job, waveform, root, build):
     folder = job.folder / job.name
     text, outputs, input_time, start, _, probes = arc_deck(job, waveform, root, build)
     run_ngspice(folder, job.name, text, root)
+    column = {probe: index for index, probe in enumerate(probes, 1)}
+    partner = job.cell.complement(job.pin)
+    low, high = input_levels(job.cell, job.pin, job.corner)
     results = []
     for index, load in enumerate(LOADS_FF):
         data = measure.read_wrdata(folder / f"{job.name}.{index}.txt", len(probes))
         times = data[:, 0]
         edges = {}
-        for column, output in enumerate(outputs, 1):
+        for output in outputs:
             try:
-                edges[output] = measure.output_edge(times, data[:, column], start, input_time)
+                edges[output] = measure.output_edge(times, data[:, column[f"v({output.lower()})"]],
+                                                    start, input_time)
             except measure.MeasureError as error:
                 raise LibertyError(f"{job.cell.name} {job.corner.name} {job.name} at {load} fF, "
                                    f"{output}: {error}") from None
-        current = data[:, len(outputs) + 1]
-        partner = data[:, len(outputs) + 3] if len(probes) > len(outputs) + 2 else None
-        swing = abs(np.diff(input_levels(job.cell, job.pin, job.corner))[0])
-        power = -job.corner.vdd * data[:, len(outputs) + 2]
+
+        # each input's own 50% point, as simulated, relative to the one the edges are timed from
+        crossing = {}
+        for name in (job.pin, partner):
+            if name:
+                time = measure.crossing(times, data[:, column[f"v({name.lower()})"]], (low + high) / 2, start)
+                if time is None:
+                    raise LibertyError(f"{job.cell.name} {job.corner.name} {job.name} at {load} fF: "
+                                       f"{name} never crossed its 50% level")
+                crossing[name] = time - input_time
+
+        power = -job.corner.vdd * data[:, column["i(vvdd)"]]
         static = 0.5 * (power[0] + power[-1]) * (times[-1] - times[0])
         loads = len(outputs) * 0.5 * load * 1e-15 * job.corner.vdd ** 2
+        charge = {job.pin: measure.charge(times, data[:, column[f"i(v{job.pin.lower()})"]])}
+        if partner:
+            charge[partner] = measure.charge(times, data[:, column[f"i(v{partner.lower()})"]])
         results.append({
             "energy": measure.charge(times, power) - static - loads,
             "load_ff": load,
             "edges": edges,
-            "charge": {job.pin: measure.charge(times, current),
-                       **({job.cell.complement(job.pin): measure.charge(times, partner)}
-                          if partner is not None else {})},
-            "swing": swing,
+            "crossing": crossing,
+            "charge": charge,
+            "swing": abs(high - low),
         })
     return job, results
 
@@ -433,16 +449,20 @@ def arc_tables(cell, corner, arcs):
     for job, results in arcs:
         if job.cell.name != cell.name or job.corner.name != corner.name:
             continue
+        starts = [job.pin] + [name for name in [job.cell.complement(job.pin)] if name]
         for output in results[0]["edges"]:
-            for load_index, result in enumerate(results):
+            for result in results:
                 edge = result["edges"][output]
-                key = (output, job.pin, edge["edge"])
-                entry = tables.setdefault(key, {"states": {}})
-                state = when(job.side) or "-"
-                grid = entry["states"].setdefault(state, {"delay": {}, "slew": {}, "energy": {}})
-                grid["delay"][(job.slew_ps, result["load_ff"])] = edge["delay"]
-                grid["slew"][(job.slew_ps, result["load_ff"])] = edge["slew"]
-                grid["energy"][(job.slew_ps, result["load_ff"])] = result["energy"]
+                point = (job.slew_ps, result["load_ff"])
+                for pin in starts:
+                    if pin not in result.get("crossing", {}):
+                        raise LibertyError(f"{cell.name} {corner.name} {job.name}: no 50% point of {pin}")
+                    entry = tables.setdefault((output, pin, edge["edge"]), {"states": {}})
+                    grid = entry["states"].setdefault(when(job.side) or "-",
+                                                      {"delay": {}, "slew": {}, "energy": {}})
+                    grid["delay"][point] = edge["delay"] - result["crossing"][pin]
+                    grid["slew"][point] = edge["slew"]
+                    grid["energy"][point] = result["energy"]
     for key, entry in tables.items():
         for kind in ("delay", "slew"):
             values = np.zeros((len(SLEWS_PS), len(LOADS_FF)))
@@ -589,29 +609,36 @@ def cell_group(cell, corner, arcs, leakage, capacitance):
             pin.attributes.append(Attribute("capacitance", round(farads[port] * 1e12, 6)))
         if port in cell.functions:
             pin.attributes.append(Attribute("function", _quoted(cell.functions[port].liberty())))
-            for related in cell.functions[port].inputs:
-                pin.groups.append(timing_group(cell, corner, port, related, tables))
+            starts = [(related, start) for related in cell.functions[port].inputs
+                      for start in (related, cell.complement(related)) if start]
+            for related, start in starts:
+                pin.groups.append(timing_group(cell, corner, port, related, tables, start))
             # A pair's supply energy is booked on its true output alone.
             if port == next(iter(cell.functions)):
-                for related in cell.functions[port].inputs:
-                    pin.groups.append(power_group(port, related, tables, cell, corner))
+                for _, start in starts:
+                    pin.groups.append(power_group(port, start, tables, cell, corner))
         group.groups.append(pin)
     return group
 
 
-def timing_group(cell, corner, output, related, tables):
+def timing_group(cell, corner, output, related, tables, start=None):
+    """The arc from a true input, or from its complement (start) with the sense reversed."""
+    start = start or related
     senses = {sense for side, sense in side_states(cell.functions[output], related)}
     if len(senses) != 1:
         raise LibertyError(f"{cell.name}: {output} is not unate in {related}")
+    sense = senses.pop()
+    if start != related:
+        sense = REVERSED[sense]
     timing = Group("timing", [])
-    timing.attributes += [Attribute("related_pin", _quoted(related)),
-                          Attribute("timing_sense", senses.pop()),
+    timing.attributes += [Attribute("related_pin", _quoted(start)),
+                          Attribute("timing_sense", sense),
                           Attribute("timing_type", "combinational")]
     for edge, delay_name, slew_name in (("rise", "cell_rise", "rise_transition"),
                                         ("fall", "cell_fall", "fall_transition")):
-        entry = tables.get((output, related, edge))
+        entry = tables.get((output, start, edge))
         if entry is None:
-            raise LibertyError(f"{cell.name} {corner.name}: no {edge} edge of {output} from {related}")
+            raise LibertyError(f"{cell.name} {corner.name}: no {edge} edge of {output} from {start}")
         timing.groups.append(_table(delay_name, "delay_5x5", entry["delay"] * 1e9))
         timing.groups.append(_table(slew_name, "delay_5x5", entry["slew"] * 1e9))
     return timing

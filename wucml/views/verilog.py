@@ -86,10 +86,11 @@ def write_verilog(cell, ports, function, specify=None):
         lines.append(f"    // {', '.join(analog)}: analog levels, not modelled (high impedance)")
     # DELAYS
     if specify:
-        lines += ["", "    // Liberty delays at the centre of each table: typ is tt, min and max span tt and ss",
+        lines += ["", "    // Liberty delays at the operating point of a cml_buf chain: typ is tt, min and max",
+                  "    // span tt and ss. Both inputs of a pair have delays, so either may time the output.",
                   "    specify"]
         for (related, output), edges in specify.items():
-            if related not in directions or output not in logic:
+            if directions.get(related) != "input" or related in SUPPLIES or output not in logic:
                 raise ValueError(f"{cell}: a delay from {related} to {output} is no arc of the cell")
             texts = [f"{min(edge):.1f}:{edge[0]:.1f}:{max(edge):.1f}" for edge in edges]
             lines.append(f"        ({related} => {output}) = ({texts[0]}, {texts[1]});")

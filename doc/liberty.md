@@ -32,6 +32,12 @@ run in parallel, one folder and one thread each, as many as the cores the proces
 - Delay and transition tables come from each output's edges. Where an input moves the output
   under more than one state of the other inputs, each entry is the slowest state's. The AND2 has
   one such state per input (the other input high), so no table needs `when`.
+- Every input of a pair has arcs, so STA times both nets of the pair. The arcs from a complement
+  input (A_N, B_N) have the true arc's sense reversed and come from the same runs, timed from the
+  complement's own 50% crossing as simulated. Under the mirror-image drive that crossing falls on
+  the true input's, so their tables equal the true arc's. Both inputs carry the same
+  `internal_power`. OpenSTA weights the groups of an output by each input's activity, so the
+  energy is not counted twice.
 - Pin capacitance is the charge the input source delivers over one edge divided by the 0.30 V
   swing, the mean of both edges at 60 ps and 20 fF. The IREF pin of `cml_bias` is a current
   input, so its capacitance comes from its admittance at 10 MHz with 50 uA flowing.
@@ -61,21 +67,30 @@ cell at tt when it is fed from VDD).
 
 ## Verilog delays
 
-`wucml build` writes the specify block from the committed libraries. Each delay is the centre
-entry of its table (60 ps and 20 fF, about one cml_buf input with its wire), with tt as typ and
-min and max spanning tt and ss. `lib/wucml.shapes` lists the shape digest of each cell's GDS as
-it was characterised. When the digest of a new build differs, or the cell is missing, the build
-stops and names `make views`, which first builds every cell untimed (`wucml build all
---untimed`), characterises it again and then builds it with delays.
+`wucml build` writes the specify block from the committed libraries, with tt as typ and min and
+max spanning tt and ss. It has a delay for every arc, from both inputs of each pair. Each delay is
+read at the operating point of a steady chain of `cml_buf` at that corner, the same point for
+every cell:
 
-Centre entries of the libraries of commit 00c0635, in ps (rise, fall of the output):
+- The load on each output is the capacitance of `cml_buf` pin A in that library.
+- The input slew of each edge is the fixed point of `cml_buf`'s A to Y transition table at that
+  load. A rising input takes the rising fixed point and a falling input the falling one, so a
+  negative unate arc reads its rising delay at the falling slew.
+- The tables are interpolated bilinearly as STA does. A slew that does not settle within 200
+  stages, or any point outside the grid, stops the build.
 
-| arc | tt | ss |
-|---|---|---|
-| cml_buf A to Y | 30.6, 55.2 | 33.3, 55.5 |
-| cml_and2 A to Y | 38.4, 66.1 | 42.2, 67.1 |
-| cml_and2 B to Y | 70.1, 92.1 | 75.5, 98.2 |
-| cml_and2 B to Y_N | 70.5, 129.2 | 77.6, 137.5 |
+`python -m wucml.char.specify --lib DIR` prints the operating point and the delays of each
+library in DIR. `lib/wucml.shapes` lists the shape digest of each cell's GDS as it was
+characterised. When the digest of a new build differs, or the cell is missing, the build stops
+and names `make views`, which first builds every cell untimed (`wucml build all --untimed`),
+characterises it again and then builds it with delays.
+
+The libraries of commit 1d52f4f have no such point. Their rising slew settles at 49.03 ps at tt
+and 55.04 ps at ss (loads of 14.125 and 13.392 fF), but the falling transition table gives more
+than its input everywhere on the grid (245.2 ps out for 240 ps in at tt, 247.8 ps at ss), so the
+falling slew of the chain leaves the grid and the timed build stops. (Read with the functions of
+`wucml.char.specify` on `lib/`, work tree on 1d52f4f.) The edges of the output must be made alike
+first.
 
 A single-ended output falls more slowly than it rises, because its 50% point is taken on its own
 swing and the falling edge has a long tail as the load comes out of triode. The spec benches time

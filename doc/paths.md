@@ -76,11 +76,10 @@ Two checks of the figures:
 - ngspice's six stages read 192.4 and 191.7 ps at tt against 190.2 ps for six times the `buf`
   bench's delay, and 205.3 and 204.7 ps at ss against 202.2 ps, within 1.5%.
 
-## What is left
+## After the loads were changed
 
-The cause lies in the cell, not the bench. At the start pins of the bench, a `cml_buf` output
-rises in 45 to 51 ps and falls in 88 to 108 ps (20% to 80% of its own swing, tt, run at commit
-4bc4a06), because the PMOS triode load is near saturation at the low level. A table entry at the falling edge's long slew describes a pair that is slow on both
-sides, while in a chain the partner rises fast. The next issue makes the two edges alike with a
-more linear load, then adds the complement arcs and takes the specify delays at the chain's
-operating point. The register cases (review round 4, P3) join the bench with `cml_latch`.
+The figures above are of the cells at commit 4bc4a06. At commit COMMIT every load has an rppd
+beside a narrow PMOS, so that an output's two edges are alike, and the libraries carry arcs from
+the complement inputs. `error_pct` is then 25.2% at tt and 26.0% at ss, with every path late in
+OpenSTA. `doc/edges.md` gives every path's error before and after. The register cases (review
+round 4, P3) join the bench with `cml_latch`.

@@ -10,14 +10,15 @@ reason. No limit was moved.
 ## Rows
 
 All figures are at ss (1.08 V, 125 C) unless a corner is named. "Now" is the extracted cell in
-the `signoff run signoff/wucml.toml` at commit 35c9a65. The studies are on the schematic with
-lumped wiring, run at the same commit as given under each section below.
+the `signoff run signoff/wucml.toml` at commit COMMIT, after every load gained an rppd beside a
+narrow PMOS (`doc/edges.md`). The studies are on the schematic with lumped wiring, run at commit
+35c9a65 on the cells with the older load, as given under each section below.
 
 | row | limit | now | best measured variant | bound at the unit point |
 |---|---|---|---|---|
-| `buf_delay` | 40 ps | 33.7 ps | 26.5 ps, 4 um pair with the swing set by IREF times rppd | 20.5 ps |
-| `and2_delay_upper` | 50 ps | 37.2 ps | 35 ps (rows with the 6 um upper pair) | about 27 ps, the unit stage |
-| `and2_delay_lower` | 60 ps | 64.8 ps (59.4 ps at tt) | 58 ps, 600 uA shift stage with ideal 200 fF capacitors | 48 ps with an ideal shift; 62 ps for any drive we could draw |
+| `buf_delay` | 40 ps | 32.3 ps | 26.5 ps, 4 um pair with the swing set by IREF times rppd | 20.5 ps |
+| `and2_delay_upper` | 50 ps | 34.8 ps | 34.8 ps, the drawn cell | about 27 ps, the unit stage |
+| `and2_delay_lower` | 60 ps | 62.4 ps (59.8 ps at tt) | 58 ps, 600 uA shift stage with ideal 200 fF capacitors | 48 ps with an ideal shift; about 60 ps for any drive we could draw |
 | `latch_delay_d` | 50 ps | not built | 52.6 ps, ideal shifted clock, 0.248 V held | about 50 ps |
 | `latch_delay_ck` | 60 ps | not built | 61.7 ps with the state lost; 72.0 ps with 0.248 V held | about 70 ps |
 | `dff_delay_ck` | 70 ps | not built | not run | at least the latch's CK to Q, about 70 ps |
@@ -33,8 +34,10 @@ lumped wiring, run at the same commit as given under each section below.
   to spare, and we did not chase it further.
 - `and2_delay_lower`: the core with an ideal shift and the narrow B_N device reads 48 ps with the
   wiring (row `ideal_bn4_wired`), and no shift stage we could draw came within 13 ps of that. The
-  best drawn variant's study row reads 63 ps and its extraction 64.8 ps. The two drawings of the
-  AND2 read up to 2.1 ps slower extracted than their study rows.
+  best drawn variant's study row reads 63 ps and its extraction 64.8 ps with the older load. The
+  rppd load took 2.4 ps off it (62.4 ps), and the 600 uA stage would take 2 to 3 ps more, so about
+  60 ps is what a drawn drive reaches. The two drawings of the AND2 read up to 2.1 ps slower
+  extracted than their study rows.
 - `latch_delay_d` and `latch_delay_ck`: the Q node of a latch carries the hold pair's drains and
   gates besides what a buffer carries, about 34 fF in the 12 um hold pair (a hand estimate, not
   extracted), so its time constant is about 51 ps. With 0.25 V or more held against an opposite D
@@ -228,7 +231,8 @@ pair scale with the pair's width. Every row below keeps the bias loop's own VBN 
   rows, an rppd from VDD sunk by a 4 um / 0.5 um device on VBN) rises at ss and not at tt.
   `doc/bias.md` chose the ratio because it lowers the swing where the AND2's headroom is least,
   so this lever would cost the AND2 headroom at ss that we have not measured.
-- `buf_delay` is met with 6 ps to spare, and the buffer was not redrawn.
+- `buf_delay` was met with 6 ps to spare, so the buffer was not redrawn for speed. It was redrawn
+  for its load (`doc/edges.md`), which took it to 32.3 ps at ss.
 
 ## The latch and the divider
 
