@@ -475,7 +475,7 @@ requirement or limit was eased. P3 comes with the latch.
        (``tests/test_paths.py``, unequal arrivals in both orders). Complement arcs on the old load,
        tried on a scratch library of the work tree at commit 1d52f4f, read buf6 rising +86.7% at
        tt. With the new load every path reads +0.5% to
-       +26.0% in the sign-off run at commit COMMIT, and ``path_error`` stays pending.
+       +26.0% in the sign-off run at commit 605d58a, and ``path_error`` stays pending.
    * - P2
      - A library that gave every pin's real 50% time exactly still reads -6.1% and +8.5% from y1
        to y7 of a chain at tt (y1, after an ideal source, crosses at 0.55 of its swing, y7 at
@@ -500,7 +500,7 @@ requirement or limit was eased. P3 comes with the latch.
      - ``tests/test_verilog.py`` (the timescale, and a delay 0.1 ps either side of an edge in
        Icarus). The ``paths`` bench prints -24.6 ps a stage at tt and -22.2 ps at ss in the
        sign-off run at commit 4bc4a06, because the delays are still the table's centre entries.
-       At commit COMMIT they are taken at the operating point of a steady chain, and the chain
+       At commit 605d58a they are taken at the operating point of a steady chain, and the chain
        reads -5.9 ps a stage at tt and -8.9 ps at ss (``doc/edges.md``).
    * - P3
      - Setup, hold and CK to Q taken under the mirror-image drive are about 36 ps off for D and CK
@@ -520,6 +520,6 @@ requirement or limit was eased. P3 comes with the latch.
      - That remedy is dropped. If the load and the convention both miss, ``path_error`` stays
        pending with its figures.
      - Sign-off's arcs check on every CML cell: 125 of 125 items pass with the complement arcs in
-       the sign-off run at commit COMMIT. ``signoff/pending`` holds ``path_error`` with its
+       the sign-off run at commit 605d58a. ``signoff/pending`` holds ``path_error`` with its
        figures and no 'tool:' row.
 

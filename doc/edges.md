@@ -5,7 +5,7 @@ rppd is 0.5 um wide and 2.9 um long, and the PMOS is 1 um / 0.13 um with one fin
 level the rppd carries most of the tail current and the PMOS the rest. The replica in `cml_bias`
 carries the same pair of devices from VDD to R, so the loop still sets the swing and now trims
 only the PMOS's share. `cml_buf`, `cml_and2` and the replica were redrawn with it at commit
-COMMIT, and every check of the sign-off passes on them.
+605d58a, and every check of the sign-off passes on them.
 
 | device | each output of `cml_buf` and `cml_and2` | replica in `cml_bias` (node R) |
 |---|---|---|
@@ -14,7 +14,7 @@ COMMIT, and every check of the sign-off passes on them.
 
 Before, the load was a 4 um / 0.13 um PMOS (ng = 2) alone. In the `paths` bench at commit 4bc4a06
 Y of a `cml_buf` rose in 49.5 ps and fell in 100.9 ps (20% to 80% of its own swing, tt, the start
-pin of the six-buffer path). At commit COMMIT it rises in 66.2 ps and falls in 53.5 ps, so the
+pin of the six-buffer path). At commit 605d58a it rises in 66.2 ps and falls in 53.5 ps, so the
 rising edge is now the slower one, by 24% where it was 104%.
 
 ## Layout
@@ -127,30 +127,33 @@ What the rows show:
 ## Choice and cost
 
 The study recommended rppd_most_pmos1, the row with the best crossing and loop range to spare. The
-drawn cells take rppd_drawn_pmos1, its rppd shortened to the 2.9 um that the layout allows. On the
-schematic it crosses at 0.532 (tt) and 0.536 (ss), rises in 68.5 ps and falls in 56.3 ps at tt,
-and is 2.2 and 2.4 ps a stage faster than the drawn load. At `res_bcs` a 2.9 um rppd reads about
+drawn cells take rppd_drawn_pmos1, its rppd shortened to the 2.9 um that the layout allows. With
+the raised swing target on the schematic it crosses at 0.530 (tt) and 0.536 (ss), rises in 70.3 ps
+and falls in 55.7 ps at tt (73.5 and 66.3 ps at ss), swings 0.309 V at tt and 0.280 V at ss, and
+is 2.3 and 2.6 ps a stage faster than the old load with the same target (29.8 against 32.1 ps at
+tt, 31.2 against 33.8 ps at ss). VBP sits at 0.563 V at tt and 0.314 V at ss. At `res_bcs` a 2.9 um rppd reads about
 1540 ohm by the model's fit less 9%, so with 0.3 V across it would carry about 195 uA, close to the
 whole tail. There the PMOS turns off and the swing is the tail current times the rppd, near 0.31 V,
 so the loop loses its hold but the swing stays inside its row. We did not run a chain at `res_bcs`.
 
 | settling of VBP after a 10% IREF step | overshoot 1 / 64 cells (%) | settling to 2%, 1 / 64 cells (ns) |
 |---|---|---|
-| rppd_drawn_pmos1, tt | 0 / 0 | 23.5 / 96.4 |
-| rppd_drawn_pmos1, ss | 0 / 0 | 32.2 / 124.4 |
+| rppd_drawn_pmos1, tt | 0 / 0 | 24.5 / 96.1 |
+| rppd_drawn_pmos1, ss | 0 / 0 | 32.6 / 125.1 |
 | drawn, tt | 0 / 0 | 3.7 / 89.4 |
 | drawn, ss | 0 / 0 | 6.4 / 114.6 |
 | rppd_most_pmos1, tt | 0 / 0 | 19.8 / 95.6 |
 | rppd_most_pmos1, ss | 0 / 0 | 20.8 / 112.0 |
 
-The rows rppd_drawn_pmos1 come from `python3 benches/load_study.py --jobs 6 --rows
-drawn,rppd_most_pmos1,rppd_drawn_pmos1 --settle rppd_drawn_pmos1 --settle-corners tt,ss` at commit
-COMMIT, and the others from the study's first run above. The drawn rows agree with `doc/bias.md`
+The rows rppd_drawn_pmos1 and the figures of the paragraph above come from `python3
+benches/load_study.py --jobs 6 --rows drawn,rppd_most_pmos1,rppd_drawn_pmos1 --settle
+rppd_drawn_pmos1 --settle-corners tt,ss` at commit 605d58a, whose copy of `cml_bias` has the raised
+target, and the other rows from the study's first run above, with the older target. The drawn rows agree with `doc/bias.md`
 (6.3 / 93.8 ns at tt and 8.9 / 119.0 ns at ss on the extracted cells) to within 4.5 ns. A single
 cell settles more slowly with the new load. We expect the cause to be the PMOS that the loop
 drives, a quarter as wide, which lowers the loop's gain, but we did not measure the loop. On the
 extracted cells the bias bench reads 130.2 ns at ss with 64 cells in the sign-off run at commit
-COMMIT, inside `bias_settle` (200 ns).
+605d58a, inside `bias_settle` (200 ns).
 
 The cost is area: one site of `cml_buf` and two rppd of 0.5 um by 2.9 um with heads in each cell,
 and one in the replica. The rppd's share of the current follows its spread (11% higher at ss),
@@ -158,7 +161,7 @@ and the PMOS makes up the difference.
 
 ## Extracted, before and after
 
-From the `signoff run signoff/wucml.toml` at commit 4bc4a06 (before) and at commit COMMIT (after):
+From the `signoff run signoff/wucml.toml` at commit 4bc4a06 (before) and at commit 605d58a (after):
 
 | figure | before, tt | before, ss | after, tt | after, ss | limit |
 |---|---|---|---|---|---|

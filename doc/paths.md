@@ -78,7 +78,7 @@ Two checks of the figures:
 
 ## After the loads were changed
 
-The figures above are of the cells at commit 4bc4a06. At commit COMMIT every load has an rppd
+The figures above are of the cells at commit 4bc4a06. At commit 605d58a every load has an rppd
 beside a narrow PMOS, so that an output's two edges are alike, and the libraries carry arcs from
 the complement inputs. `error_pct` is then 25.2% at tt and 26.0% at ss, with every path late in
 OpenSTA. `doc/edges.md` gives every path's error before and after. The register cases (review

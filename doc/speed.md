@@ -10,7 +10,7 @@ reason. No limit was moved.
 ## Rows
 
 All figures are at ss (1.08 V, 125 C) unless a corner is named. "Now" is the extracted cell in
-the `signoff run signoff/wucml.toml` at commit COMMIT, after every load gained an rppd beside a
+the `signoff run signoff/wucml.toml` at commit 605d58a, after every load gained an rppd beside a
 narrow PMOS (`doc/edges.md`). The studies are on the schematic with lumped wiring, run at commit
 35c9a65 on the cells with the older load, as given under each section below.
 
