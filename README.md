@@ -5,8 +5,10 @@ designers of SerDes front-ends who tape out on open shuttles. Each cell is an Hd
 carries a stick diagram. The sticks become layout made of the kit's `sg13_lv_nmos` and
 `sg13_lv_pmos` PCells through klayout.db, and the same source writes CDL, GDS, LEF and Verilog.
 Every logic signal is a differential pair at one CML level: high is VDD and low is VDD minus a
-0.30 V swing. The cells share one template (`doc/template.md`), so they abut in rows that carry
-VDD and VSS on Metal1 and the bias lines VBN and VBP on Metal3.
+0.30 V swing. Each output is loaded by a narrow PMOS on VBP with an rppd from VDD beside it, so
+that its rising and falling edges are alike (`doc/edges.md`). The cells share one template
+(`doc/template.md`), so they abut in rows that carry VDD and VSS on Metal1 and the bias lines VBN
+and VBP on Metal3.
 
 ## Commands
 
@@ -57,16 +59,16 @@ print(m.name, layout.cell(m.name).dbbox())
 | cell | function | sites | area (um2) |
 |---|---|---|---|
 | `cml_bias` | IREF (50 uA) in, VBN and VBP out | 70 | 395.14 |
-| `cml_buf` | Y = A | 18 | 101.61 |
+| `cml_buf` | Y = A | 19 | 107.25 |
 | `cml_and2` | Y = A & B, B through a shift stage inside the cell | 79 | 445.94 |
 | `cml_tap` | substrate and NWell ties | 3 | 16.93 |
 | `cml_fill_1`, `cml_fill_4`, `cml_fill_8` | fill, with density dummies in the wider two | 1, 4, 8 | 5.64, 22.58, 45.16 |
 
-The block `cml_demo1` (116.64 um x 26.04 um, 3037.31 um2, two rows) holds `cml_bias` and a chain
+The block `cml_demo1` (118.56 um x 26.04 um, 3087.30 um2, two rows) holds `cml_bias` and a chain
 of twelve `cml_buf` with a `cml_and2` gate in it, placed and routed by OpenROAD. Its pins are in
 `demo/cml_demo1.pins.md`.
 
-Areas are the `area_um2` figures of `signoff run signoff/wucml.toml` at commit 35c9a65. One
+Areas are the `area_um2` figures of `signoff run signoff/wucml.toml` at commit 605d58a. One
 `cml_bias` feeds at most 64 unit cells (`doc/bias.md`). Sign-off runs `benches/bias.sp`,
 `benches/buf.sp`, `benches/and2.sp` and `benches/demo1.sp` on the extracted cells at tt and ss,
 and `benches/paths.sp`, which times whole paths in OpenSTA on the libraries against ngspice

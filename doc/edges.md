@@ -36,8 +36,9 @@ grew to 118.56 um by 26.04 um.
 The study's drawn row is `rppd_drawn_pmos1` below. The 2.9 um rppd carries more of the current
 than the 3.4 um one that the study first recommended. It lowered the swing at ss enough that the
 AND2 kept only 3 mV above 0.25 V in the state A = B = 1 (0.2532 V in a sign-off run of the work
-tree before the change that follows), so the swing target of `cml_bias` was raised by 5% (its upper
-divider segments from 2.4 um to 2.55 um). The replica now reads 0.313 V at tt and 0.295 V at ss.
+tree before the change that follows). The swing target of `cml_bias` was therefore raised by about
+4% by the rppd's fit, its upper divider segments going from 2.4 um to 2.55 um. The replica now
+reads 0.313 V at tt and 0.295 V at ss.
 
 ## Why the drawn load is lopsided
 

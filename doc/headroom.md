@@ -8,21 +8,22 @@ at VDD, low one swing below). The cell is a row cell of 79 sites (37.92 um by 11
 This note holds the study that chose the first drive of the lower pair, shift200, at commit
 7eaa705. `doc/speed.md` superseded that choice at commit 35c9a65, when the cell was redrawn for the
 lower arc at ss, and it holds the cell's figures now. The Circuit section and the port table
-describe the cell as drawn at commit 35c9a65.
+describe the cell as drawn at commit 605d58a, which gave it the loads of `doc/edges.md`.
 
 | port | direction | use | pin (`lef/cml_and2.lef`) |
 |---|---|---|---|
 | A, A_N | input | upper pair, CML level | Metal2 on the pair band's gate track, x = 17.5 to 20.3 um |
 | B, B_N | input | shift stage, then the lower pair, CML level | Metal2 on the VBN track, x = 0.8 to 11.2 um |
-| Y, Y_N | output | Y = A & B | Metal2, Y on c2a (x = 12.5 to 20.6 um), Y_N on c2b (x = 17.2 to 18.5 um) |
+| Y, Y_N | output | Y = A & B | Metal2 on c2a, Y at x = 11.9 to 18.6 um, Y_N at x = 18.9 to 21.9 um |
 | VBN, VBP | input | tail and load bias from `cml_bias` | the template's Metal3 tracks, full width |
 | VDD, VSS | inout | rails | the template's Metal1 rails, full width |
 
 ## Circuit
 
-- Output stage: the loads and unit tail of `cml_buf` (4 um / 0.13 um PMOS loads on VBP,
-  16 um / 0.5 um tail on VBN), a 6 um / 0.13 um upper pair of 3 fingers a side, and a lower pair
-  between the upper pair's common node P and the tail node T. The lower pair's B device is
+- Output stage: the loads and unit tail of `cml_buf`, a 6 um / 0.13 um upper pair of 3 fingers a
+  side, and a lower pair between the upper pair's common node P and the tail node T. Each output
+  is loaded by a 1 um / 0.13 um PMOS on VBP with an rppd of 0.5 um by 2.9 um beside it from VDD
+  (`doc/edges.md`), and the tail is 16 um / 0.5 um on VBN. The lower pair's B device is
   8 um / 0.13 um (4 fingers) and its B_N device 4 um / 0.13 um (2 fingers). The B_N device goes
   straight to Y. The AND2 needs no series device, because it has three devices in its stack.
 - The B_N device is half the B device so that it lets go of Y early when B rises, while the wide
@@ -49,11 +50,12 @@ one strip of 28 fingers on VBN. That strip holds the core's unit tail (8 fingers
 and then the shift tail (20 fingers, to x = 37.4 um), so the shift pair sits at the left of the
 cell and its tail at the right, joined by S on a Metal2 channel track. The pair band holds the B_N
 half of the lower pair, its B half and the upper pair, from x = 12.5 um to 20.6 um over the core's
-tail, and the loads stand above the upper pair. The three rppd stand between the shift pair's
-halves, C joins their lower heads on Metal1, and the drop's upper head meets VDD. BS reaches the
-lower pair on the gate track and BS_N on the second Metal2 track above the pair band, which it
-shares with Y_N. Both run about 10 um. B and B_N are Metal2 pins on the VBN track, because the
-shift pair's gates lie in the tail band.
+tail. The two load PMOS stand above the upper pair (x = 18.2 um), and the load rppd of Y and Y_N
+stand at x = 11.75 um and 21.5 um, rising from c2a into the NWell band. The three rppd of the shift
+stage stand between the shift pair's halves, C joins their lower heads on Metal1, and the drop's
+upper head meets VDD. BS reaches the lower pair on the gate track and BS_N on the second Metal2
+track above the pair band (c2b). Both run about 10 um. B and B_N are Metal2 pins on the VBN track,
+because the shift pair's gates lie in the tail band.
 
 ## Study
 
@@ -219,14 +221,16 @@ simulated what it does to a latch that samples Y.
 
 ## What is not met
 
-`and2_delay_lower` stays pending. In the `signoff run` at commit 35c9a65 the redrawn cell reads
-64.8 ps at ss and 59.4 ps at tt against the limit of 60 ps (`doc/speed.md`), so the row is met at
-tt and not at ss. At ss the falling edge sets it, and the rising edge takes 62.4 ps. No drive in
-the table above meets 60 ps at ss with the swing in bounds, and `doc/speed.md` gives the levers
-tried since and the bound that the unit operating point sets.
+`and2_delay_lower` stays pending. In the `signoff run` at commit 605d58a the extracted cell reads
+62.4 ps at ss and 59.8 ps at tt against the limit of 60 ps, so the row is met at tt and not at ss.
+At ss the falling edge sets it (62.42 ps), and the rising edge takes 62.39 ps. At tt the rising
+edge sets it, and the falling edge takes 56.5 ps. At commit 35c9a65, before the loads of
+`doc/edges.md`, the cell read 64.8 ps at ss and 59.4 ps at tt (`doc/speed.md`). No drive in the
+table above meets 60 ps at ss with the swing in bounds, and `doc/speed.md` gives the levers tried
+since and the bound that the unit operating point sets.
 
 `cml_demo1` passes its chain through the AND2, enabled by the pins EN and EN_N. Its 13 stages
-average 39.4 ps at ss in the sign-off run at commit 35c9a65, against the `demo1_stage_delay` bound
+average 38.6 ps at ss in the sign-off run at commit 605d58a, against the `demo1_stage_delay` bound
 of 40 ps. Y is the slower wire of the AND2's output pair. It carries the B_N device's drains
-besides 2.5 fF more wiring than Y_N (4.52 against 2.02 fF, `signoff extract` at commit 35c9a65),
-and in `cml_demo1` the pair's true wire lags by 5.9 ps at tt and 7.3 ps at ss (`doc/demo.md`).
+besides 2.2 fF more wiring than Y_N (4.18 against 1.99 fF, `signoff extract` at commit 605d58a),
+and in `cml_demo1` the pair's true wire lags by 7.5 ps at tt and 8.1 ps at ss (`doc/demo.md`).

@@ -85,16 +85,27 @@ characterised. When the digest of a new build differs, or the cell is missing, t
 and names `make views`, which first builds every cell untimed (`wucml build all --untimed`),
 characterises it again and then builds it with delays.
 
-The libraries of commit 1d52f4f have no such point. Their rising slew settles at 49.03 ps at tt
-and 55.04 ps at ss (loads of 14.125 and 13.392 fF), but the falling transition table gives more
+The libraries of commit 1d52f4f had no such point. Their rising slew settled at 49.03 ps at tt
+and 55.04 ps at ss (loads of 14.125 and 13.392 fF), but the falling transition table gave more
 than its input everywhere on the grid (245.2 ps out for 240 ps in at tt, 247.8 ps at ss), so the
-falling slew of the chain leaves the grid and the timed build stops. (Read with the functions of
-`wucml.char.specify` on `lib/`, work tree on 1d52f4f.) The edges of the output must be made alike
-first.
+falling slew of the chain left the grid. (Read with the functions of `wucml.char.specify` on
+`lib/`, work tree on 1d52f4f.) With the loads of `doc/edges.md` the libraries of commit 605d58a
+settle at 76.92 ps rising and 63.90 ps falling at tt (load 14.436 fF) and at 79.06 and 75.16 ps at
+ss (13.671 fF), from `python -m wucml.char.specify --lib lib` at that commit.
 
-A single-ended output falls more slowly than it rises, because its 50% point is taken on its own
-swing and the falling edge has a long tail as the load comes out of triode. The spec benches time
-the differential crossing instead, so their delays are shorter.
+| arc, ps (rise, fall of the output) | tt | ss |
+|---|---|---|
+| cml_buf A to Y | 31.1, 37.0 | 30.6, 40.0 |
+| cml_buf A_N to Y | 30.8, 38.2 | 30.6, 40.3 |
+| cml_and2 A to Y | 34.8, 41.8 | 35.0, 45.1 |
+| cml_and2 B to Y | 42.8, 58.1 | 43.6, 65.4 |
+
+
+With the PMOS load alone, a single-ended output fell more slowly than it rose, because its 50%
+point is taken on its own swing and the falling edge had a long tail as the load came out of
+triode. Since commit 605d58a an rppd beside the PMOS carries most of the current, and the two
+edges are within a quarter of each other (`doc/edges.md`). The spec benches time the
+differential crossing, so their delays differ from the tables' a little.
 
 ## Checks
 
