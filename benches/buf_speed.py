@@ -2,13 +2,13 @@ import argparse
 import math
 import os
 import re
-import shutil
-import subprocess
 import sys
 import tomllib
 from collections import namedtuple
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import study  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "buf_speed.inc"
@@ -30,7 +30,7 @@ WIRED = ("a", "a_n", "y", "y_n", "t", "tt")
 PAIR_NETS = {"a", "a_n", "y", "y_n", "t"}
 
 
-class WiringError(ValueError):
+class WiringError(study.FigureError):     # fails a run in the pool as a figure does
     pass
 
 
@@ -123,40 +123,11 @@ FIGURES = ([f"state {state} {name}" for state in STATES for name in ("swing_v", 
            + ["delay rise", "delay fall"]
            + [f"cap {state} {name}" for state in STATES for name in ("drain_ff", "gate_ff", "miller_ff")])
 HEADS = ("state", "delay", "cap")
-PAIR = re.compile(r"(\w+) = (\S*)")
 FAILURE = re.compile(r"Error:|failed!")
 
 
-class FigureError(ValueError):
-    pass
-
-
 def figures(log):
-    printed = {}
-    for line in log.splitlines():
-        words = line.split()
-        first = PAIR.search(line)
-        if not words or words[0] not in HEADS or first is None:
-            continue
-        head = line[:first.start()].split()
-        for key, value in PAIR.findall(line):
-            name = " ".join(head + [key])
-            if name in printed:
-                raise FigureError(f"figure '{name}' is printed twice")
-            printed[name] = value
-
-    values = {}
-    for name in FIGURES:
-        if name not in printed:
-            raise FigureError(f"figure '{name}' is missing")
-        try:
-            value = float(printed[name])
-        except ValueError:
-            value = math.nan
-        if not math.isfinite(value):
-            raise FigureError(f"figure '{name}' reads '{printed[name]}'")
-        values[name] = value
-    return values
+    return study.figures(log, HEADS, FIGURES)
 
 
 def worse(values):
@@ -233,35 +204,12 @@ def deck(row, corner, folder, wires):
 
 def run(row, corner, ngspice, spiceinit, text):
     folder = RUNS / f"{row}_{corner}"
-    shutil.rmtree(folder, ignore_errors=True)
-    folder.mkdir(parents=True)
-    shutil.copy(spiceinit, folder / ".spiceinit")
     wires = lumped(text, micrometres(parameters(row, {})["pair_w"]))
     if not ROWS[row].wired:
         wires = dict.fromkeys(wires, 0.0)
-    (folder / "buf_speed.sp").write_text(deck(row, corner, folder, wires))
-    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    try:
-        result = subprocess.run([ngspice, "-b", "buf_speed.sp"], cwd=folder, env=environment,
-                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
-                                timeout=TIMEOUT_S)
-    except subprocess.TimeoutExpired:
-        raise FigureError(f"ngspice ran past {TIMEOUT_S} s") from None
-    (folder / "buf_speed.log").write_text(result.stdout)
-
-    if result.returncode != 0:
-        raise FigureError(f"ngspice exited with {result.returncode}")
-    failures = [line.strip() for line in result.stdout.splitlines() if FAILURE.search(line)]
-    if failures:
-        raise FigureError(f"ngspice reports '{failures[0]}'")
-    return figures(result.stdout), wires
-
-
-def attempt(job):
-    try:
-        return job, run(*job), None
-    except (FigureError, WiringError) as error:
-        return job, None, str(error)
+    log = study.run(folder, "buf_speed", deck(row, corner, folder, wires), ngspice, spiceinit,
+                    FAILURE, TIMEOUT_S)
+    return figures(log), wires
 
 
 # TABLE
@@ -277,15 +225,7 @@ def table_line(row, corner, values, wires):
              f"{values['delay rise']:.1f}/{values['delay fall']:.1f}",
              f"{worse(values):.1f}",
              f"{resistance:.0f}", f"{capacitance:.1f}", f"{bound:.1f}", f"{miller:.1f}"]
-    return "| " + " | ".join(cells) + " |"
-
-
-def choose(text, known, what):
-    chosen = text.split(",")
-    unknown = [name for name in chosen if name not in known]
-    if unknown:
-        sys.exit(f"unknown {what}: {', '.join(unknown)} (known: {', '.join(known)})")
-    return chosen
+    return study.line(cells)
 
 
 def main(arguments=None):
@@ -295,37 +235,28 @@ def main(arguments=None):
     parser.add_argument("--corners", default=",".join(CORNERS))
     parser.add_argument("--extracted", type=Path, default=EXTRACTED)
     options = parser.parse_args(arguments)
-    rows = choose(options.rows, ROWS, "row")
-    corners = choose(options.corners, CORNERS, "corner")
+    rows = study.choose(options.rows, ROWS, "row")
+    corners = study.choose(options.corners, CORNERS, "corner")
 
-    ngspice = shutil.which("ngspice")
-    if ngspice is None:
-        sys.exit("ngspice is not on PATH")
-    if "PDK_ROOT" not in os.environ:
-        sys.exit("PDK_ROOT is not set")
-    spiceinit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
-    for needed in (spiceinit, *CELLS):
-        if not needed.is_file():
-            sys.exit(f"{needed} is missing (cells come from make build)")
+    ngspice, spiceinit = study.simulator()
+    study.require((spiceinit, *CELLS), " (cells come from make build)")
     if not options.extracted.is_file():
         sys.exit(f"{options.extracted} is missing (signoff extract --to {options.extracted.parent} "
                  "signoff/wucml.toml cml_buf)")
     text = options.extracted.read_text()
     bounds = limits(LIMITS.read_text())
 
-    jobs = [(row, corner, ngspice, spiceinit, text) for row in rows for corner in corners]
-    with ThreadPoolExecutor(max(1, min(3, options.jobs))) as pool:
-        outcomes = list(pool.map(attempt, jobs))
+    jobs = [(run, row, corner, ngspice, spiceinit, text) for row in rows for corner in corners]
+    outcomes = study.attempts(jobs, min(3, options.jobs))
 
-    errors = [f"{job[0]} {job[1]}: {error}" for job, _, error in outcomes if error]
+    errors = [f"{job[1]} {job[2]}: {error}" for job, _, error in outcomes if error]
     if errors:
         sys.exit("buf_speed study failed\n" + "\n".join(errors))
-    print("| " + " | ".join(HEADER) + " |")
-    print("|" + "---|" * len(HEADER))
-    results = {}
+    lines, results = [], {}
     for job, (values, wires), _ in outcomes:
-        print(table_line(job[0], job[1], values, wires))
-        results.setdefault(job[0], {})[job[1]] = values
+        lines.append(table_line(job[1], job[2], values, wires))
+        results.setdefault(job[1], {})[job[2]] = values
+    print(study.table(HEADER, lines))
     print()
     print("rows inside buf_swing and buf_tail at every corner: "
           + (", ".join(passing(results, bounds)) or "none"))

@@ -1,13 +1,12 @@
 import argparse
-import math
 import os
 import re
-import shutil
-import subprocess
 import sys
 from collections import namedtuple
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import study  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "headroom.inc"
@@ -109,40 +108,11 @@ FIGURES = ([f"state {state} {name}" for state in STATES for name in ("swing_v", 
               "glitch rise", "glitch fall"])
 HEADS = ("state", "arc", "current", "gate", "glitch")
 CHAINS = ("lr", "lf", "ur", "uf", "grise", "gfall")
-PAIR = re.compile(r"(\w+) = (\S*)")
 FAILURE = re.compile(r"^\s*Error\b|failed!")
 
 
-class FigureError(ValueError):
-    pass
-
-
 def figures(log):
-    printed = {}
-    for line in log.splitlines():
-        words = line.split()
-        first = PAIR.search(line)
-        if not words or words[0] not in HEADS or first is None:
-            continue
-        head = line[:first.start()].split()
-        for key, value in PAIR.findall(line):
-            name = " ".join(head + [key])
-            if name in printed:
-                raise FigureError(f"figure '{name}' is printed twice")
-            printed[name] = value
-
-    values = {}
-    for name in FIGURES:
-        if name not in printed:
-            raise FigureError(f"figure '{name}' is missing")
-        try:
-            value = float(printed[name])
-        except ValueError:
-            value = math.nan
-        if not math.isfinite(value):
-            raise FigureError(f"figure '{name}' reads '{printed[name]}'")
-        values[name] = value
-    return values
+    return study.figures(log, HEADS, FIGURES)
 
 
 # RUNS
@@ -160,32 +130,9 @@ def deck(row, corner, folder):
 
 def run(row, corner, ngspice, spiceinit):
     folder = RUNS / f"{row}_{corner}"
-    shutil.rmtree(folder, ignore_errors=True)
-    folder.mkdir(parents=True)
-    shutil.copy(spiceinit, folder / ".spiceinit")
-    (folder / "headroom.sp").write_text(deck(row, corner, folder))
-    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    try:
-        result = subprocess.run([ngspice, "-b", "headroom.sp"], cwd=folder, env=environment,
-                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
-                                timeout=TIMEOUT_S)
-    except subprocess.TimeoutExpired:
-        raise FigureError(f"ngspice ran past {TIMEOUT_S} s") from None
-    (folder / "headroom.log").write_text(result.stdout)
-
-    if result.returncode != 0:
-        raise FigureError(f"ngspice exited with {result.returncode}")
-    failures = [line.strip() for line in result.stdout.splitlines() if FAILURE.search(line)]
-    if failures:
-        raise FigureError(f"ngspice reports '{failures[0]}'")
-    return figures(result.stdout)
-
-
-def attempt(job):
-    try:
-        return job, run(*job), None
-    except FigureError as error:
-        return job, None, str(error)
+    log = study.run(folder, "headroom", deck(row, corner, folder), ngspice, spiceinit, FAILURE,
+                    TIMEOUT_S)
+    return figures(log)
 
 
 # TABLE
@@ -202,20 +149,12 @@ def table_line(row, corner, values):
              f"{extra:.0f}",
              f"{values['gate high_v']:.3f}/{values['gate low_v']:.3f}",
              f"{values['glitch rise']:.3f}/{values['glitch fall']:.3f}"]
-    return "| " + " | ".join(cells) + " |"
+    return study.line(cells)
 
 
 HEADER = ["row", "corner", "swing 00/01/11/10 (V)", "tail (uA)", "tail node (V)",
           "lower arc fall/rise (ps)", "upper arc rise/fall (ps)", "extra current (uA)",
           "lower gate high/low (V)", "glitch with A low, B rise/fall (V)"]
-
-
-def choose(text, known, what):
-    chosen = text.split(",")
-    unknown = [name for name in chosen if name not in known]
-    if unknown:
-        sys.exit(f"unknown {what}: {', '.join(unknown)} (known: {', '.join(known)})")
-    return chosen
 
 
 def main(arguments=None):
@@ -224,30 +163,19 @@ def main(arguments=None):
     parser.add_argument("--rows", default=",".join(ROWS))
     parser.add_argument("--corners", default=",".join(CORNERS))
     options = parser.parse_args(arguments)
-    rows = choose(options.rows, ROWS, "row")
-    corners = choose(options.corners, CORNERS, "corner")
+    rows = study.choose(options.rows, ROWS, "row")
+    corners = study.choose(options.corners, CORNERS, "corner")
 
-    ngspice = shutil.which("ngspice")
-    if ngspice is None:
-        sys.exit("ngspice is not on PATH")
-    if "PDK_ROOT" not in os.environ:
-        sys.exit("PDK_ROOT is not set")
-    spiceinit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
-    for needed in (spiceinit, *CELLS):
-        if not needed.is_file():
-            sys.exit(f"{needed} is missing (cells come from make build)")
+    ngspice, spiceinit = study.simulator()
+    study.require((spiceinit, *CELLS), " (cells come from make build)")
 
-    jobs = [(row, corner, ngspice, spiceinit) for row in rows for corner in corners]
-    with ThreadPoolExecutor(max(1, options.jobs)) as pool:
-        results = list(pool.map(attempt, jobs))
+    jobs = [(run, row, corner, ngspice, spiceinit) for row in rows for corner in corners]
+    results = study.attempts(jobs, options.jobs)
 
-    errors = [f"{job[0]} {job[1]}: {error}" for job, _, error in results if error]
+    errors = [f"{job[1]} {job[2]}: {error}" for job, _, error in results if error]
     if errors:
         sys.exit("headroom study failed\n" + "\n".join(errors))
-    print("| " + " | ".join(HEADER) + " |")
-    print("|" + "---|" * len(HEADER))
-    for job, values, _ in results:
-        print(table_line(job[0], job[1], values))
+    print(study.table(HEADER, [table_line(job[1], job[2], values) for job, values, _ in results]))
 
 
 if __name__ == "__main__":

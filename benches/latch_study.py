@@ -3,11 +3,12 @@ import math
 import os
 import re
 import shutil
-import subprocess
 import sys
 from collections import namedtuple
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import study  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "latch_study.inc"
@@ -52,40 +53,11 @@ FIGURES = ["track low_v", "track high_v", "held swing_v", "start cr_v", "start c
            "gate high_v", "gate low_v",
            "delay d_rise", "delay d_fall", "delay ck_rise", "delay ck_fall"]
 HEADS = ("track", "held", "start", "tail", "gate", "delay")
-PAIR = re.compile(r"(\w+) = (\S*)")
 FAILURE = re.compile(r"^\s*Error\b|failed!|is not available|no such vector", re.IGNORECASE)
 
 
-class FigureError(ValueError):
-    pass
-
-
 def figures(log):
-    printed = {}
-    for line in log.splitlines():
-        words = line.split()
-        first = PAIR.search(line)
-        if not words or words[0] not in HEADS or first is None:
-            continue
-        head = line[:first.start()].split()
-        for key, value in PAIR.findall(line):
-            name = " ".join(head + [key])
-            if name in printed:
-                raise FigureError(f"figure '{name}' is printed twice")
-            printed[name] = value
-
-    values = {}
-    for name in FIGURES:
-        if name not in printed:
-            raise FigureError(f"figure '{name}' is missing")
-        try:
-            value = float(printed[name])
-        except ValueError:
-            value = math.nan
-        if not math.isfinite(value):
-            raise FigureError(f"figure '{name}' reads '{printed[name]}'")
-        values[name] = value
-    return values
+    return study.figures(log, HEADS, FIGURES)
 
 
 # LATCH DECK
@@ -232,15 +204,15 @@ def wave(text):
         try:
             time, value = (float(word) for word in words)
         except ValueError:
-            raise FigureError(f"wave line '{line.strip()}' is not TIME VALUE") from None
+            raise study.FigureError(f"wave line '{line.strip()}' is not TIME VALUE") from None
         if not (math.isfinite(time) and math.isfinite(value)):
-            raise FigureError(f"wave line '{line.strip()}' is not finite")
+            raise study.FigureError(f"wave line '{line.strip()}' is not finite")
         if times and time < times[-1]:
-            raise FigureError(f"wave goes back in time at {time:.4e}")
+            raise study.FigureError(f"wave goes back in time at {time:.4e}")
         times.append(time)
         values.append(value)
     if len(times) < 2:
-        raise FigureError("wave is empty")
+        raise study.FigureError("wave is empty")
     return times, values
 
 
@@ -260,7 +232,7 @@ Division = namedtuple("Division", "divides swing_v period_ps")
 def judge(times, values, period):
     start = times[-1] - JUDGED * period
     if times[0] > start:
-        raise FigureError(f"wave starts at {times[0]:.4e}, after the judged window")
+        raise study.FigureError(f"wave starts at {times[0]:.4e}, after the judged window")
     window = [(time, value) for time, value in zip(times, values) if time >= start]
     judged_times = [time for time, _ in window]
     judged_values = [value for _, value in window]
@@ -283,48 +255,21 @@ def highest(divisions):
 
 
 # RUNS
-def ngspice_run(folder, deck, ngspice, spiceinit):
-    shutil.rmtree(folder, ignore_errors=True)
-    folder.mkdir(parents=True)
-    shutil.copy(spiceinit, folder / ".spiceinit")
-    (folder / "study.sp").write_text(deck)
-    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    try:
-        result = subprocess.run([ngspice, "-b", "study.sp"], cwd=folder, env=environment,
-                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
-                                timeout=TIMEOUT_S)
-    except subprocess.TimeoutExpired:
-        raise FigureError(f"ngspice ran past {TIMEOUT_S} s") from None
-    (folder / "study.log").write_text(result.stdout)
-
-    if result.returncode != 0:
-        raise FigureError(f"ngspice exited with {result.returncode}")
-    failures = [line.strip() for line in result.stdout.splitlines() if FAILURE.search(line)]
-    if failures:
-        raise FigureError(f"ngspice reports '{failures[0]}'")
-    return result.stdout
-
-
 def run_latch(row, corner, ngspice, spiceinit):
     folder = RUNS / f"latch_{row}_{corner}"
-    return figures(ngspice_run(folder, latch_deck(row, corner, folder), ngspice, spiceinit))
+    log = study.run(folder, "study", latch_deck(row, corner, folder), ngspice, spiceinit, FAILURE,
+                    TIMEOUT_S)
+    return figures(log)
 
 
 def run_divider(row, corner, frequency_ghz, ngspice, spiceinit):
     folder = RUNS / f"divider_{row}_{corner}_{frequency_ghz:g}"
-    ngspice_run(folder, divider_deck(row, corner, frequency_ghz, folder), ngspice, spiceinit)
+    study.run(folder, "study", divider_deck(row, corner, frequency_ghz, folder), ngspice, spiceinit,
+              FAILURE, TIMEOUT_S)
     path = folder / WAVE
     if not path.is_file():
-        raise FigureError(f"{WAVE} is missing")
+        raise study.FigureError(f"{WAVE} is missing")
     return judge(*wave(path.read_text()), 1e-9 / frequency_ghz)
-
-
-def attempt(job):
-    function, *arguments = job
-    try:
-        return job, function(*arguments), None
-    except FigureError as error:
-        return job, None, str(error)
 
 
 # TABLES
@@ -346,7 +291,7 @@ def latch_line(row, corner, values):
              f"{min(tails):.0f}-{max(tails):.0f}",
              f"{d_arcs[0]:.1f}/{d_arcs[1]:.1f}", f"{max(d_arcs):.1f}",
              f"{ck_arcs[0]:.1f}/{ck_arcs[1]:.1f}", f"{max(ck_arcs):.1f}"]
-    return "| " + " | ".join(cells) + " |"
+    return study.line(cells)
 
 
 DIVIDER_HEADER = ["row", "corner", "highest dividing clock (GHz)", "swing there (V)",
@@ -360,19 +305,7 @@ def divider_line(row, corner, divisions):
     cells = [row, corner, "none" if top is None else f"{top:g}",
              "-" if top is None else f"{divisions[top].swing_v:.3f}",
              " ".join(f"{frequency:g}" for frequency in failing) or "none"]
-    return "| " + " | ".join(cells) + " |"
-
-
-def table(header, lines):
-    return "\n".join(["| " + " | ".join(header) + " |", "|" + "---|" * len(header), *lines])
-
-
-def choose(text, known, what):
-    chosen = text.split(",")
-    unknown = [name for name in chosen if name not in known]
-    if unknown:
-        sys.exit(f"unknown {what}: {', '.join(unknown)} (known: {', '.join(known)})")
-    return chosen
+    return study.line(cells)
 
 
 def sweep(text):
@@ -389,20 +322,13 @@ def main(arguments=None):
     parser.add_argument("--dividers", default="", help="rows to divide with, none by default")
     parser.add_argument("--sweep", default="2:8:0.5", help="first:last:step in GHz")
     options = parser.parse_args(arguments)
-    rows = choose(options.rows, ROWS, "row") if options.rows else []
-    dividers = choose(options.dividers, ROWS, "row") if options.dividers else []
-    corners = choose(options.corners, CORNERS, "corner")
+    rows = study.choose(options.rows, ROWS, "row") if options.rows else []
+    dividers = study.choose(options.dividers, ROWS, "row") if options.dividers else []
+    corners = study.choose(options.corners, CORNERS, "corner")
     frequencies = sweep(options.sweep)
 
-    ngspice = shutil.which("ngspice")
-    if ngspice is None:
-        sys.exit("ngspice is not on PATH")
-    if "PDK_ROOT" not in os.environ:
-        sys.exit("PDK_ROOT is not set")
-    spiceinit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
-    for needed in (spiceinit, *SOURCES):
-        if not needed.is_file():
-            sys.exit(f"{needed} is missing")
+    ngspice, spiceinit = study.simulator()
+    study.require((spiceinit, *SOURCES))
     # Runs read their own copy of the cells, so that a rebuild does not change them midway.
     CELLS.mkdir(parents=True, exist_ok=True)
     for source in SOURCES:
@@ -411,22 +337,21 @@ def main(arguments=None):
     jobs = [(run_latch, row, corner, ngspice, spiceinit) for row in rows for corner in corners]
     jobs += [(run_divider, row, corner, frequency, ngspice, spiceinit)
              for row in dividers for corner in corners for frequency in frequencies]
-    with ThreadPoolExecutor(min(max(1, options.jobs), JOBS_MOST)) as pool:
-        results = list(pool.map(attempt, jobs))
+    results = study.attempts(jobs, min(options.jobs, JOBS_MOST))
 
     errors = [" ".join(str(part) for part in job[1:-2]) + f": {error}"
               for job, _, error in results if error]
     latch_lines = [latch_line(job[1], job[2], values)
                    for job, values, _ in results if values and job[0] is run_latch]
     if latch_lines:
-        print(table(LATCH_HEADER, latch_lines))
+        print(study.table(LATCH_HEADER, latch_lines))
     divisions = {}
     for job, division, _ in results:
         if division and job[0] is run_divider:
             divisions.setdefault((job[1], job[2]), {})[job[3]] = division
     if divisions:
-        print(table(DIVIDER_HEADER, [divider_line(row, corner, found)
-                                     for (row, corner), found in divisions.items()]))
+        print(study.table(DIVIDER_HEADER, [divider_line(row, corner, found)
+                                           for (row, corner), found in divisions.items()]))
     if errors:
         sys.exit("latch study failed\n" + "\n".join(errors))
 

@@ -1,15 +1,12 @@
 import argparse
-import math
 import os
 import re
-import shutil
-import subprocess
 import sys
 import tomllib
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import study  # noqa: E402
 from buf_speed import CORNERS, EXTRACTED, WiringError, lumped  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -85,40 +82,11 @@ CHAIN = ([f"state {state} {name}" for state in STATES for name in ("swing_v", "t
 LOADS = ("settle1", "settle_many")
 SETTLE = [f"{load} {name}" for load in LOADS for name in ("vbp_v", "overshoot_pct", "settle_ns")]
 HEADS = ("state", "bias", "edge", "resistor", *LOADS)
-PAIR = re.compile(r"(\w+) = (\S*)")
 FAILURE = re.compile(r"Error:|failed!")
 
 
-class FigureError(ValueError):
-    pass
-
-
 def figures(log, wanted):
-    printed = {}
-    for line in log.splitlines():
-        words = line.split()
-        first = PAIR.search(line)
-        if not words or words[0] not in HEADS or first is None:
-            continue
-        head = line[:first.start()].split()
-        for key, value in PAIR.findall(line):
-            name = " ".join(head + [key])
-            if name in printed:
-                raise FigureError(f"figure '{name}' is printed twice")
-            printed[name] = value
-
-    values = {}
-    for name in wanted:
-        if name not in printed:
-            raise FigureError(f"figure '{name}' is missing")
-        try:
-            value = float(printed[name])
-        except ValueError:
-            value = math.nan
-        if not math.isfinite(value):
-            raise FigureError(f"figure '{name}' reads '{printed[name]}'")
-        values[name] = value
-    return values
+    return study.figures(log, HEADS, wanted)
 
 
 # How far the crossing of Y and Y_N lies from half of Y's swing, the worse edge.
@@ -190,25 +158,9 @@ def deck(row, corner, folder, wires, units):
 
 def run(row, corner, units, ngspice, spiceinit, wires):
     folder = RUNS / (f"{row}_{corner}" if units == 0 else f"{row}_{corner}_settle")
-    shutil.rmtree(folder, ignore_errors=True)
-    folder.mkdir(parents=True)
-    shutil.copy(spiceinit, folder / ".spiceinit")
-    (folder / "load_study.sp").write_text(deck(row, corner, folder, wires, units))
-    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    try:
-        result = subprocess.run([ngspice, "-b", "load_study.sp"], cwd=folder, env=environment,
-                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
-                                timeout=TIMEOUT_S)
-    except subprocess.TimeoutExpired:
-        raise FigureError(f"ngspice ran past {TIMEOUT_S} s") from None
-    (folder / "load_study.log").write_text(result.stdout)
-
-    if result.returncode != 0:
-        raise FigureError(f"ngspice exited with {result.returncode}")
-    failures = [line.strip() for line in result.stdout.splitlines() if FAILURE.search(line)]
-    if failures:
-        raise FigureError(f"ngspice reports '{failures[0]}'")
-    return figures(result.stdout, SETTLE if units else CHAIN)
+    log = study.run(folder, "load_study", deck(row, corner, folder, wires, units), ngspice, spiceinit,
+                    FAILURE, TIMEOUT_S)
+    return figures(log, SETTLE if units else CHAIN)
 
 
 # RESISTORS
@@ -231,27 +183,13 @@ def resistor_deck(corner):
 
 
 def run_resistors(corner, ngspice, spiceinit):
-    folder = RUNS / f"resistors_{corner}"
-    shutil.rmtree(folder, ignore_errors=True)
-    folder.mkdir(parents=True)
-    shutil.copy(spiceinit, folder / ".spiceinit")
-    (folder / "resistors.sp").write_text(resistor_deck(corner))
-    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    result = subprocess.run([ngspice, "-b", "resistors.sp"], cwd=folder, env=environment,
-                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, timeout=TIMEOUT_S)
-    (folder / "resistors.log").write_text(result.stdout)
-    failures = [line.strip() for line in result.stdout.splitlines() if FAILURE.search(line)]
+    result = study.simulate(RUNS / f"resistors_{corner}", "resistors", resistor_deck(corner), ngspice,
+                            spiceinit, TIMEOUT_S)
+    failures = study.failures(result.stdout, FAILURE)
     if result.returncode != 0 or failures:
-        raise FigureError(f"resistors {corner}: ngspice exited with {result.returncode}"
-                          + (f", '{failures[0]}'" if failures else ""))
+        raise study.FigureError(f"resistors {corner}: ngspice exited with {result.returncode}"
+                                + (f", '{failures[0]}'" if failures else ""))
     return figures(result.stdout, [f"resistor {row} ohm" for row in resistor_rows()])
-
-
-def attempt(job):
-    try:
-        return job, run(*job), None
-    except FigureError as error:
-        return job, None, str(error)
 
 
 # TABLES
@@ -261,35 +199,23 @@ CHAIN_HEADER = ["row", "corner", "cross rise/fall", "Y slew rise/fall (ps)", "sw
 SETTLE_HEADER = ["row", "corner", "VBP (V)", "overshoot 1/64 (%)", "settling 1/64 (ns)"]
 
 
-def line(cells):
-    return "| " + " | ".join(cells) + " |"
-
-
 def chain_line(row, corner, values):
     resistor, gate = area(row)
-    return line([row, corner,
-                 "/".join(f"{values[f'edge {edge} cross_share']:.3f}" for edge in EDGES),
-                 "/".join(f"{values[f'edge {edge} slew_ps']:.1f}" for edge in EDGES),
-                 "/".join(f"{values[f'state {state} swing_v']:.3f}" for state in STATES),
-                 "/".join(f"{values[f'state {state} tail_ua']:.1f}" for state in STATES),
-                 "/".join(f"{values[f'edge {edge} delay_ps']:.1f}" for edge in EDGES),
-                 f"{values['bias vbp_v']:.3f}",
-                 f"{values['bias replica_v']:.3f}/{values['bias target_v']:.3f}",
-                 f"{resistor:.2f}/{gate:+.2f}"])
+    return study.line([row, corner,
+                       "/".join(f"{values[f'edge {edge} cross_share']:.3f}" for edge in EDGES),
+                       "/".join(f"{values[f'edge {edge} slew_ps']:.1f}" for edge in EDGES),
+                       "/".join(f"{values[f'state {state} swing_v']:.3f}" for state in STATES),
+                       "/".join(f"{values[f'state {state} tail_ua']:.1f}" for state in STATES),
+                       "/".join(f"{values[f'edge {edge} delay_ps']:.1f}" for edge in EDGES),
+                       f"{values['bias vbp_v']:.3f}",
+                       f"{values['bias replica_v']:.3f}/{values['bias target_v']:.3f}",
+                       f"{resistor:.2f}/{gate:+.2f}"])
 
 
 def settle_line(row, corner, values):
-    return line([row, corner, f"{values['settle1 vbp_v']:.3f}",
-                 "/".join(f"{values[f'{load} overshoot_pct']:.2f}" for load in LOADS),
-                 "/".join(f"{values[f'{load} settle_ns']:.1f}" for load in LOADS)])
-
-
-def choose(text, known, what):
-    chosen = [name for name in text.split(",") if name]
-    unknown = [name for name in chosen if name not in known]
-    if unknown:
-        sys.exit(f"unknown {what}: {', '.join(unknown)} (known: {', '.join(known)})")
-    return chosen
+    return study.line([row, corner, f"{values['settle1 vbp_v']:.3f}",
+                       "/".join(f"{values[f'{load} overshoot_pct']:.2f}" for load in LOADS),
+                       "/".join(f"{values[f'{load} settle_ns']:.1f}" for load in LOADS)])
 
 
 def main(arguments=None):
@@ -302,19 +228,13 @@ def main(arguments=None):
     parser.add_argument("--resistors", action="store_true", help="print each row's rppd alone")
     parser.add_argument("--extracted", type=Path, default=EXTRACTED)
     options = parser.parse_args(arguments)
-    rows = choose(options.rows, ROWS, "row")
-    corners = choose(options.corners, CORNERS, "corner")
-    settled = choose(options.settle, ROWS, "row")
-    settle_corners = choose(options.settle_corners, CORNERS, "corner")
+    rows = study.choose(options.rows, ROWS, "row", skip_blank=True)
+    corners = study.choose(options.corners, CORNERS, "corner", skip_blank=True)
+    settled = study.choose(options.settle, ROWS, "row", skip_blank=True)
+    settle_corners = study.choose(options.settle_corners, CORNERS, "corner", skip_blank=True)
 
-    ngspice = shutil.which("ngspice")
-    if ngspice is None:
-        sys.exit("ngspice is not on PATH")
-    if "PDK_ROOT" not in os.environ:
-        sys.exit("PDK_ROOT is not set")
-    spiceinit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
-    if not spiceinit.is_file():
-        sys.exit(f"{spiceinit} is missing")
+    ngspice, spiceinit = study.simulator()
+    study.require((spiceinit,))
     if not options.extracted.is_file():
         sys.exit(f"{options.extracted} is missing (signoff extract --to {options.extracted.parent} "
                  "signoff/wucml.toml cml_buf)")
@@ -325,53 +245,50 @@ def main(arguments=None):
     bounds = limits(*(path.read_text() for path in SPECIFICATIONS))
 
     if options.resistors:
-        print("| row | width x length (um) | " + " | ".join(f"{corner} (ohm)" for corner in corners)
-              + " | current at 0.3 V (uA) | mA per um |")
+        print(study.line(["row", "width x length (um)", *(f"{corner} (ohm)" for corner in corners),
+                          "current at 0.3 V (uA)", "mA per um"]))
         print("|" + "---|" * (len(corners) + 4))
         try:
             measured = {corner: run_resistors(corner, ngspice, spiceinit) for corner in corners}
-        except FigureError as error:
+        except study.FigureError as error:
             sys.exit(str(error))
         for row in resistor_rows():
             values = sizes(row)
             width = micrometres(values["res_w"])
             least = min(measured[corner][f"resistor {row} ohm"] for corner in corners)
-            print(line([row, f"{values['res_w'][:-1]} x {values['res_l'][:-1]}",
-                        *(f"{measured[corner][f'resistor {row} ohm']:.0f}" for corner in corners),
-                        f"{1e6 * 0.3 / least:.0f}", f"{1e3 * 0.3 / least / width:.2f}"]))
+            print(study.line([row, f"{values['res_w'][:-1]} x {values['res_l'][:-1]}",
+                              *(f"{measured[corner][f'resistor {row} ohm']:.0f}" for corner in corners),
+                              f"{1e6 * 0.3 / least:.0f}", f"{1e3 * 0.3 / least / width:.2f}"]))
         return
 
-    jobs = ([(row, corner, 0, ngspice, spiceinit, wires) for row in rows for corner in corners]
-            + [(row, corner, UNITS, ngspice, spiceinit, wires) for row in settled for corner in settle_corners])
-    with ThreadPoolExecutor(max(1, min(JOBS_MAX, options.jobs))) as pool:
-        outcomes = list(pool.map(attempt, jobs))
+    jobs = ([(run, row, corner, 0, ngspice, spiceinit, wires) for row in rows for corner in corners]
+            + [(run, row, corner, UNITS, ngspice, spiceinit, wires)
+               for row in settled for corner in settle_corners])
+    outcomes = study.attempts(jobs, min(JOBS_MAX, options.jobs))
 
-    errors = [f"{job[0]} {job[1]} units={job[2]}: {error}" for job, _, error in outcomes if error]
+    errors = [f"{job[1]} {job[2]} units={job[3]}: {error}" for job, _, error in outcomes if error]
     if errors:
         sys.exit("load_study failed\n" + "\n".join(errors))
 
     results, settling = {}, {}
     for job, values, _ in outcomes:
-        (settling if job[2] else results).setdefault(job[0], {})[job[1]] = values
+        (settling if job[3] else results).setdefault(job[1], {})[job[2]] = values
     if results:
-        print(line(CHAIN_HEADER))
-        print("|" + "---|" * len(CHAIN_HEADER))
-        for row in results:
-            for corner, values in results[row].items():
-                print(chain_line(row, corner, values))
+        print(study.table(CHAIN_HEADER, [chain_line(row, corner, values) for row in results
+                                         for corner, values in results[row].items()]))
         print()
         print("rows inside buf_swing, buf_tail and bias_swing at every corner: "
               + (", ".join(passing(results, bounds)) or "none"))
         print(f"crossing nearest half of the swing: {best(results, bounds) or 'none'}")
     if settling:
-        print()
-        print(line(SETTLE_HEADER))
-        print("|" + "---|" * len(SETTLE_HEADER))
+        lines = []
         for row in settling:
             for corner, values in settling[row].items():
-                print(settle_line(row, corner, values))
                 verdict = "inside" if settles(values, bounds) else "outside"
-                print(f"{row} {corner}: {verdict} bias_settle and bias_overshoot")
+                lines += [settle_line(row, corner, values),
+                          f"{row} {corner}: {verdict} bias_settle and bias_overshoot"]
+        print()
+        print(study.table(SETTLE_HEADER, lines))
 
 
 if __name__ == "__main__":

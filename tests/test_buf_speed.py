@@ -10,6 +10,7 @@ SCRIPT = ROOT / "benches" / "buf_speed.py"
 SPEC = importlib.util.spec_from_file_location("buf_speed", SCRIPT)
 buf_speed = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(buf_speed)
+study = buf_speed.study
 
 LOG = """\
 Circuit: buf_speed current32_pair4 ss
@@ -66,7 +67,7 @@ def test_good_log():
 def test_missing_figure(line):
     name = " ".join(line.split(" =")[0].split())
     assert line in LOG
-    with pytest.raises(buf_speed.FigureError, match=f"'{name}' is missing"):
+    with pytest.raises(study.FigureError, match=f"'{name}' is missing"):
         buf_speed.figures(LOG.replace(line, ""))
 
 
@@ -78,14 +79,8 @@ def test_missing_figure(line):
                                       ("miller_ff = 3.87486", "miller_ff = ")])
 def test_garbled_figure(old, new):
     assert old in LOG
-    with pytest.raises(buf_speed.FigureError, match="reads"):
+    with pytest.raises(study.FigureError, match="reads"):
         buf_speed.figures(LOG.replace(old, new))
-
-
-def test_figure_printed_twice():
-    log = LOG.replace("delay fall = 26.453 ps\n", "delay fall = 26.453 ps\ndelay rise = 20.0 ps\n")
-    with pytest.raises(buf_speed.FigureError, match="'delay rise' is printed twice"):
-        buf_speed.figures(log)
 
 
 # Lines ngspice printed when a device or a measure of the deck was wrong.
@@ -98,6 +93,27 @@ def test_failure_lines(line):
 
 def test_good_log_has_no_failure():
     assert not any(buf_speed.FAILURE.search(line) for line in LOG.splitlines())
+
+
+# A run takes its own folder, deck name, failure lines and hang guard, and its wiring scaled to
+# the row's pair.
+def test_run(monkeypatch, tmp_path):
+    calls = []
+    monkeypatch.setattr(buf_speed, "RUNS", tmp_path)
+    monkeypatch.setattr(study, "run", lambda *arguments: calls.append(arguments) or LOG)
+    values, wires = buf_speed.run("current32_pair4", "ss", "ngspice", "init", EXTRACTED)
+    assert values == buf_speed.figures(LOG)
+    assert wires == buf_speed.lumped(EXTRACTED, 4.0)
+    folder = tmp_path / "current32_pair4_ss"
+    assert calls == [(folder, "buf_speed", buf_speed.deck("current32_pair4", "ss", folder, wires),
+                      "ngspice", "init", buf_speed.FAILURE, buf_speed.TIMEOUT_S)]
+
+
+def test_run_unwired(monkeypatch, tmp_path):
+    monkeypatch.setattr(buf_speed, "RUNS", tmp_path)
+    monkeypatch.setattr(study, "run", lambda *arguments: LOG)
+    _, wires = buf_speed.run("bare", "tt", "ngspice", "init", EXTRACTED)
+    assert set(wires.values()) == {0.0}
 
 
 # WIRING
@@ -142,6 +158,12 @@ def test_net_without_wiring():
 def test_no_cell(text):
     with pytest.raises(buf_speed.WiringError, match="no cml_buf"):
         buf_speed.wiring(text)
+
+
+# A bad extract fails each run with its message and leaves the other rows to run.
+def test_wiring_error_fails_the_run_alone():
+    job = (buf_speed.run, "drawn", "ss", "ngspice", "init", EXTRACTED.replace(".ends cml_buf", ""))
+    assert study.attempt(job) == (job, None, "no cml_buf subcircuit in the extracted netlist")
 
 
 # Capacitors of another cell in the same file stay out of the sums.

@@ -10,6 +10,7 @@ SCRIPT = Path(__file__).resolve().parents[1] / "benches" / "headroom.py"
 SPEC = importlib.util.spec_from_file_location("headroom", SCRIPT)
 headroom = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(headroom)
+study = headroom.study
 
 NEEDED = {"pin8", "pin24", "follower", "shift_pmos", "rc_shift",
           "shift100", "shift200", "shift300", "shift200_bleed", "ideal",
@@ -89,7 +90,7 @@ def test_good_log():
                                   "glitch fall = 0.0088118 V\n"])
 def test_missing_figure(line):
     name = line.split(" =")[0]
-    with pytest.raises(headroom.FigureError, match=f"'{name}' is missing"):
+    with pytest.raises(study.FigureError, match=f"'{name}' is missing"):
         headroom.figures(LOG.replace(line, ""))
 
 
@@ -101,15 +102,8 @@ def test_missing_figure(line):
                                       ("bleed_ua = 7.5E-05", "bleed_ua = inf")])
 def test_garbled_figure(old, new):
     assert old in LOG
-    with pytest.raises(headroom.FigureError, match="reads"):
+    with pytest.raises(study.FigureError, match="reads"):
         headroom.figures(LOG.replace(old, new))
-
-
-def test_figure_printed_twice():
-    log = LOG.replace("glitch fall = 0.0088118 V\n",
-                      "glitch fall = 0.0088118 V\nglitch rise = 0.1 V\n")
-    with pytest.raises(headroom.FigureError, match="'glitch rise' is printed twice"):
-        headroom.figures(log)
 
 
 # Lines ngspice printed when a measure of the deck fell outside the run.

@@ -7,8 +7,9 @@ import pytest
 
 SCRIPT = Path(__file__).resolve().parents[1] / "benches" / "latch_study.py"
 SPEC = importlib.util.spec_from_file_location("latch_study", SCRIPT)
-study = importlib.util.module_from_spec(SPEC)
-SPEC.loader.exec_module(study)
+latch_study = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(latch_study)
+study = latch_study.study
 
 LOG = """\
 Circuit: latch_study h6_t6_c12 ss
@@ -41,8 +42,8 @@ Note: Simulation executed from .control section
 
 # LATCH FIGURES
 def test_good_log():
-    values = study.figures(LOG)
-    assert set(values) == set(study.FIGURES)
+    values = latch_study.figures(LOG)
+    assert set(values) == set(latch_study.FIGURES)
     assert values["held swing_v"] == pytest.approx(0.247503)
     assert values["start cr_v"] == pytest.approx(0.248443)
     assert values["tail held_ua"] == pytest.approx(196.921)
@@ -56,7 +57,7 @@ def test_good_log():
 def test_missing_figure(line):
     name = " ".join(line.split()[:2])
     with pytest.raises(study.FigureError, match=f"'{name}' is missing"):
-        study.figures(LOG.replace(line, ""))
+        latch_study.figures(LOG.replace(line, ""))
 
 
 # A failed measure leaves the value empty, so the unit takes its place.
@@ -67,14 +68,7 @@ def test_missing_figure(line):
 def test_garbled_figure(old, new):
     assert old in LOG
     with pytest.raises(study.FigureError, match="reads"):
-        study.figures(LOG.replace(old, new))
-
-
-def test_figure_printed_twice():
-    log = LOG.replace("delay d_fall = 52.5958 ps\n",
-                      "delay d_fall = 52.5958 ps\ndelay d_rise = 50 ps\n")
-    with pytest.raises(study.FigureError, match="'delay d_rise' is printed twice"):
-        study.figures(log)
+        latch_study.figures(LOG.replace(old, new))
 
 
 # Lines ngspice printed when the CK to Q measure found no edge of Q.
@@ -84,17 +78,17 @@ def test_figure_printed_twice():
     "Warning from checkvalid: vector ck_rise is not available or has zero length.",
     "Error: &ck_rise_ps: no such variable."])
 def test_failure_lines(line):
-    assert study.FAILURE.search(line)
+    assert latch_study.FAILURE.search(line)
 
 
 def test_good_log_has_no_failure():
-    assert not any(study.FAILURE.search(line) for line in LOG.splitlines())
+    assert not any(latch_study.FAILURE.search(line) for line in LOG.splitlines())
 
 
 # LATCH TABLE
 def test_latch_line():
-    cells = study.latch_line("h6_t6_c12", "ss", study.figures(LOG)).strip("| ").split(" | ")
-    assert len(cells) == len(study.LATCH_HEADER)
+    cells = latch_study.latch_line("h6_t6_c12", "ss", latch_study.figures(LOG)).strip("| ").split(" | ")
+    assert len(cells) == len(latch_study.LATCH_HEADER)
     assert cells == ["h6_t6_c12", "ss", "0.975/0.649", "0.279", "0.248", "0.248", "197-197",
                      "52.6/52.6", "52.6", "72.0/72.0", "72.0"]
 
@@ -111,9 +105,9 @@ def test_latch_line_worst_in_either_order(first, second, column, expected):
                      "track low_v": (0.25, 0.251), "start cr_v": (0.15, 0.151),
                      "tail track_ua": (179, 221)}[first]
     for pair in ((worse, better), (better, worse)):
-        values = study.figures(LOG)
+        values = latch_study.figures(LOG)
         values[first], values[second] = pair
-        cells = study.latch_line("row", "ss", values).strip("| ").split(" | ")
+        cells = latch_study.latch_line("row", "ss", values).strip("| ").split(" | ")
         assert cells[column] == expected
 
 
@@ -122,7 +116,7 @@ PERIOD = 200e-12
 
 
 def sine(amplitude, output_period=2 * PERIOD, offset=0.0, step=2e-12):
-    count = round(study.CYCLES * PERIOD / step)
+    count = round(latch_study.CYCLES * PERIOD / step)
     times = [index * step for index in range(count + 1)]
     values = [offset + amplitude * math.sin(2 * math.pi * time / output_period + 0.3)
               for time in times]
@@ -134,8 +128,8 @@ def as_text(times, values):
 
 
 def test_wave_reads_wrdata():
-    times, values = study.wave(as_text(*sine(0.2)))
-    assert len(times) == len(values) == study.CYCLES * 100 + 1
+    times, values = latch_study.wave(as_text(*sine(0.2)))
+    assert len(times) == len(values) == latch_study.CYCLES * 100 + 1
     assert values[0] == pytest.approx(0.2 * math.sin(0.3))
 
 
@@ -147,11 +141,11 @@ def test_wave_reads_wrdata():
                                            (" 2e-12 0.1\n 1e-12 0.1\n", "back in time")])
 def test_wave_garbled(text, message):
     with pytest.raises(study.FigureError, match=message):
-        study.wave(text)
+        latch_study.wave(text)
 
 
 def test_divides():
-    division = study.judge(*sine(0.2), PERIOD)
+    division = latch_study.judge(*sine(0.2), PERIOD)
     assert division.divides
     assert division.swing_v == pytest.approx(0.2, abs=1e-4)
     assert division.period_ps == pytest.approx(400, abs=0.5)
@@ -159,26 +153,26 @@ def test_divides():
 
 @pytest.mark.parametrize("amplitude, divides", [(0.101, True), (0.099, False)])
 def test_swing_limit(amplitude, divides):
-    assert study.judge(*sine(amplitude), PERIOD).divides is divides
+    assert latch_study.judge(*sine(amplitude), PERIOD).divides is divides
 
 
 @pytest.mark.parametrize("ratio, divides", [(1.09, True), (0.91, True), (1.11, False),
                                             (0.89, False), (0.5, False), (2.0, False)])
 def test_period_limit(ratio, divides):
-    assert study.judge(*sine(0.2, 2 * PERIOD * ratio), PERIOD).divides is divides
+    assert latch_study.judge(*sine(0.2, 2 * PERIOD * ratio), PERIOD).divides is divides
 
 
 # The swing is the lesser excursion from zero, whichever side it is on.
 @pytest.mark.parametrize("offset", [0.1, -0.1])
 def test_swing_least_side(offset):
-    division = study.judge(*sine(0.199, offset=offset), PERIOD)
+    division = latch_study.judge(*sine(0.199, offset=offset), PERIOD)
     assert division.swing_v == pytest.approx(0.099, abs=1e-4)
     assert not division.divides
 
 
 def test_stuck_output():
     times, _ = sine(0.2)
-    division = study.judge(times, [0.3] * len(times), PERIOD)
+    division = latch_study.judge(times, [0.3] * len(times), PERIOD)
     assert not division.divides
     assert math.isnan(division.period_ps)
 
@@ -186,44 +180,60 @@ def test_stuck_output():
 def test_short_wave():
     times, values = sine(0.2)
     with pytest.raises(study.FigureError, match="after the judged window"):
-        study.judge(times[-100:], values[-100:], PERIOD)
+        latch_study.judge(times[-100:], values[-100:], PERIOD)
 
 
 def test_missing_wave(monkeypatch, tmp_path):
-    monkeypatch.setattr(study, "RUNS", tmp_path)
-    monkeypatch.setattr(study, "ngspice_run", lambda *arguments: "")
+    monkeypatch.setattr(latch_study, "RUNS", tmp_path)
+    monkeypatch.setattr(study, "run", lambda *arguments: "")
     with pytest.raises(study.FigureError, match="divider.txt is missing"):
-        study.run_divider("h12_t8_c8", "ss", 4.0, "ngspice", tmp_path / ".spiceinit")
+        latch_study.run_divider("h12_t8_c8", "ss", 4.0, "ngspice", tmp_path / ".spiceinit")
+
+
+def test_divider_reads_its_wave(monkeypatch, tmp_path):
+    folder = tmp_path / "divider_h12_t8_c8_ss_5"
+
+    def run(*arguments):
+        assert arguments[:2] == (folder, "study")
+        (folder / latch_study.WAVE).write_text(as_text(*sine(0.2)))
+        return ""
+
+    monkeypatch.setattr(latch_study, "RUNS", tmp_path)
+    monkeypatch.setattr(study, "run", run)
+    folder.mkdir()
+    division = latch_study.run_divider("h12_t8_c8", "ss", 5.0, "ngspice", "init")
+    assert division.divides
+    assert division.period_ps == pytest.approx(400, abs=0.5)
 
 
 # DIVIDER TABLE
 def division(divides, swing=0.2):
-    return study.Division(divides, swing, 400.0)
+    return latch_study.Division(divides, swing, 400.0)
 
 
 @pytest.mark.parametrize("order", [(2.0, 4.5, 5.0), (5.0, 4.5, 2.0)])
 def test_highest(order):
     outcomes = {2.0: division(True, 0.3), 4.5: division(True, 0.15), 5.0: division(False, 0.05)}
     divisions = {frequency: outcomes[frequency] for frequency in order}
-    assert study.highest(divisions) == 4.5
-    assert study.divider_line("row", "ss", divisions) == "| row | ss | 4.5 | 0.150 | 5 |"
+    assert latch_study.highest(divisions) == 4.5
+    assert latch_study.divider_line("row", "ss", divisions) == "| row | ss | 4.5 | 0.150 | 5 |"
 
 
 def test_highest_none():
     divisions = {2.0: division(False), 3.0: division(False)}
-    assert study.highest(divisions) is None
-    assert study.divider_line("row", "tt", divisions) == "| row | tt | none | - | 2 3 |"
+    assert latch_study.highest(divisions) is None
+    assert latch_study.divider_line("row", "tt", divisions) == "| row | tt | none | - | 2 3 |"
 
 
 def test_sweep():
-    assert study.sweep("2:8:0.5") == [2 + 0.5 * index for index in range(13)]
-    assert study.sweep("4:4:1") == [4.0]
+    assert latch_study.sweep("2:8:0.5") == [2 + 0.5 * index for index in range(13)]
+    assert latch_study.sweep("4:4:1") == [4.0]
 
 
 # DECKS
 def subcircuit_parameters():
     parameters, name = {}, None
-    for line in study.BENCH.read_text().splitlines():
+    for line in latch_study.BENCH.read_text().splitlines():
         words = line.split()
         if words[:1] == [".subckt"]:
             name = words[1]
@@ -238,22 +248,22 @@ def subcircuit_parameters():
 
 def test_rows():
     parameters = subcircuit_parameters()
-    for name, row in study.ROWS.items():
+    for name, row in latch_study.ROWS.items():
         assert row.clock in ("clock_pin", "clock_ideal"), name
         assert set(row.parameters) == parameters["latch_core"] | parameters[row.clock], name
         assert row.parameters["wire"] == "5f"
         for pair in ("hold", "track", "clock"):
             width = float(row.parameters[f"{pair}_w"].rstrip("u"))
-            assert width / row.parameters[f"{pair}_ng"] <= study.FINGER_UM, name
+            assert width / row.parameters[f"{pair}_ng"] <= latch_study.FINGER_UM, name
 
 
 def test_latch_deck():
-    folder = study.RUNS / "latch_h12_t8_c8_ss"
-    lines = study.latch_deck("h12_t8_c8", "ss", folder).splitlines()
+    folder = latch_study.RUNS / "latch_h12_t8_c8_ss"
+    lines = latch_study.latch_deck("h12_t8_c8", "ss", folder).splitlines()
     assert lines[0] == "latch_study h12_t8_c8 ss"
     assert ".lib cornerMOSlv.lib mos_ss" in lines
     assert ".include ../cells/cml_buf.cdl" in lines
-    for chain in study.CHAINS:
+    for chain in latch_study.CHAINS:
         assert (f"xclock_{chain} ck_{chain} ck_n_{chain} cks_{chain} cks_n_{chain} "
                 f"vdd clock_pin") in lines
     assert "set num_threads=1" in lines
@@ -261,11 +271,11 @@ def test_latch_deck():
 
 
 def test_divider_deck():
-    folder = study.RUNS / "divider_h6_t6_c12_tt_5"
-    lines = study.divider_deck("h6_t6_c12", "tt", 5.0, folder).splitlines()
+    folder = latch_study.RUNS / "divider_h6_t6_c12_tt_5"
+    lines = latch_study.divider_deck("h6_t6_c12", "tt", 5.0, folder).splitlines()
     assert lines[0] == "latch_study divider h6_t6_c12 tt 5.0 GHz"
     assert ".param period=2.000000e-10 edge=20p" in lines
     assert "xclock ck ck_n cks cks_n vdd clock_ideal" in lines
     assert any(line.startswith(".ic v(xdivider.sq)=") for line in lines)
-    assert f".tran 2p {study.CYCLES * 200e-12:.6e}" in lines
+    assert f".tran 2p {latch_study.CYCLES * 200e-12:.6e}" in lines
     assert lines[-1] == ".end"

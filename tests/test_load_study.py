@@ -1,5 +1,6 @@
 import importlib.util
 import re
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -9,6 +10,7 @@ SCRIPT = ROOT / "benches" / "load_study.py"
 SPEC = importlib.util.spec_from_file_location("load_study", SCRIPT)
 load_study = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(load_study)
+study = load_study.study
 
 CHAIN_LOG = """\
 Circuit: load_study rppd_most_pmos1 ss units=0
@@ -56,21 +58,21 @@ def test_good_settle_log():
                                   "state low swing_v = 0.28339 tail_ua = 192.794\n"])
 def test_missing_chain_figure(line):
     assert line in CHAIN_LOG
-    with pytest.raises(load_study.FigureError, match="is missing"):
+    with pytest.raises(study.FigureError, match="is missing"):
         load_study.figures(CHAIN_LOG.replace(line, ""), load_study.CHAIN)
 
 
 def test_missing_settle_figure():
     log = SETTLE_LOG.replace("settle_many vbp_v = 0.171476 overshoot_pct = 0 settle_ns = 111.96\n", "")
-    with pytest.raises(load_study.FigureError, match="'settle_many vbp_v' is missing"):
+    with pytest.raises(study.FigureError, match="'settle_many vbp_v' is missing"):
         load_study.figures(log, load_study.SETTLE)
 
 
 # A chain log holds no settling figures, nor a settling log chain figures.
 def test_wrong_kind_of_log():
-    with pytest.raises(load_study.FigureError, match="is missing"):
+    with pytest.raises(study.FigureError, match="is missing"):
         load_study.figures(CHAIN_LOG, load_study.SETTLE)
-    with pytest.raises(load_study.FigureError, match="is missing"):
+    with pytest.raises(study.FigureError, match="is missing"):
         load_study.figures(SETTLE_LOG, load_study.CHAIN)
 
 
@@ -82,19 +84,13 @@ def test_wrong_kind_of_log():
                                       ("delay_ps = 31.3826", "delay_ps = ")])
 def test_garbled_chain_figure(old, new):
     assert old in CHAIN_LOG
-    with pytest.raises(load_study.FigureError, match="reads"):
+    with pytest.raises(study.FigureError, match="reads"):
         load_study.figures(CHAIN_LOG.replace(old, new), load_study.CHAIN)
 
 
 def test_garbled_settle_figure():
-    with pytest.raises(load_study.FigureError, match="'settle1 settle_ns' reads"):
+    with pytest.raises(study.FigureError, match="'settle1 settle_ns' reads"):
         load_study.figures(SETTLE_LOG.replace("settle_ns = 20.8303", "settle_ns = "), load_study.SETTLE)
-
-
-def test_figure_printed_twice():
-    log = CHAIN_LOG + "edge rise slew_ps = 10 cross_share = 0.5 delay_ps = 30\n"
-    with pytest.raises(load_study.FigureError, match="printed twice"):
-        load_study.figures(log, load_study.CHAIN)
 
 
 @pytest.mark.parametrize("line", ["Error: no such device or model name n.xdut.xbogus",
@@ -106,6 +102,21 @@ def test_failure_lines(line):
 
 def test_good_logs_have_no_failure():
     assert not any(load_study.FAILURE.search(line) for line in (CHAIN_LOG + SETTLE_LOG).splitlines())
+
+
+# A chain run and a settling run take their own folders and figures.
+@pytest.mark.parametrize("units, log, name", [(0, CHAIN_LOG, "rppd_half_ss"),
+                                               (64, SETTLE_LOG, "rppd_half_ss_settle")])
+def test_run(units, log, name, monkeypatch, tmp_path):
+    calls = []
+    wires = {f"wire_{net}": 1e-15 for net in ("a", "a_n", "y", "y_n", "t", "tt")}
+    monkeypatch.setattr(load_study, "RUNS", tmp_path)
+    monkeypatch.setattr(study, "run", lambda *arguments: calls.append(arguments) or log)
+    values = load_study.run("rppd_half", "ss", units, "ngspice", "init", wires)
+    assert values == load_study.figures(log, load_study.SETTLE if units else load_study.CHAIN)
+    folder = tmp_path / name
+    assert calls == [(folder, "load_study", load_study.deck("rppd_half", "ss", folder, wires, units),
+                      "ngspice", "init", load_study.FAILURE, load_study.TIMEOUT_S)]
 
 
 # SKEW, LIMITS AND THE PICK
@@ -353,7 +364,35 @@ def test_resistor_deck():
     assert sum(line.startswith("echo") for line in lines) == len(rows)
 
 
-def test_resistor_figure_missing():
+def resistors_with(monkeypatch, log, code=0):
+    calls = []
+    result = subprocess.CompletedProcess(["ngspice"], code, log)
+    monkeypatch.setattr(study, "simulate", lambda *arguments: calls.append(arguments) or result)
+    return load_study.run_resistors("ss", "ngspice", "init"), calls
+
+
+def test_resistors(monkeypatch, tmp_path):
+    monkeypatch.setattr(load_study, "RUNS", tmp_path)
+    rows = load_study.resistor_rows()
+    log = "".join(f"resistor {row} ohm = {1000 + index}\n" for index, row in enumerate(rows))
+    values, calls = resistors_with(monkeypatch, log)
+    assert list(values) == [f"resistor {row} ohm" for row in rows]
+    assert values[f"resistor {rows[1]} ohm"] == 1001
+    assert calls == [(tmp_path / "resistors_ss", "resistors", load_study.resistor_deck("ss"), "ngspice",
+                      "init", load_study.TIMEOUT_S)]
+
+
+# The resistors' run names its corner, its exit code and the first failure line together.
+@pytest.mark.parametrize("code, log, message", [
+    (1, "", "resistors ss: ngspice exited with 1$"),
+    (0, "Error: no such device or model name rppd\n", "resistors ss: ngspice exited with 0, 'Error: no such"),
+    (2, "x failed!\n", "resistors ss: ngspice exited with 2, 'x failed!'")])
+def test_resistors_failed(code, log, message, monkeypatch):
+    with pytest.raises(study.FigureError, match=message):
+        resistors_with(monkeypatch, log, code)
+
+
+def test_resistor_figure_missing(monkeypatch):
     log = "resistor rppd_third ohm = 4505.98\n"
-    with pytest.raises(load_study.FigureError, match="'resistor rppd_half ohm' is missing"):
-        load_study.figures(log, [f"resistor {row} ohm" for row in load_study.resistor_rows()])
+    with pytest.raises(study.FigureError, match="'resistor rppd_half ohm' is missing"):
+        resistors_with(monkeypatch, log)

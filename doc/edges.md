@@ -61,8 +61,8 @@ swing and tail just before each edge, the delay between the crossings of the inp
 output pair, VBP, and the replica's drop against its target. ss runs with `res_wcs`, so the rppd
 sits at its high end there. `--settle ROWS` runs a second deck for the settling of VBP after a
 10% IREF step at 50 ns, with one buffer and with 64 buffers (`m=64`) on two biases, measured as in
-`benches/bias.sp`. `tests/test_load_study.py` holds the cases for the parsers, the limits and the
-pick.
+`benches/bias.sp`. `tests/test_load_study.py` holds the cases for its limits and its pick, and
+`tests/test_study.py` those for the parser that the studies share.
 
 The rppd lengths come from the kit's model (0.3 V across, `python3 benches/load_study.py
 --resistors` on the work tree's benches/load_study.py at commit 1d52f4f). At 0.5 um the fit at tt

@@ -180,6 +180,14 @@ its wiring:
 
 `tests/test_headroom.py` holds the row shift500_drawn to the sizes of `wucml/cells/and2.py`.
 
+Since commit 605d58a the study's core carries the load of `doc/edges.md`, as the cells do, and the
+figures in the table above, taken with the older load, were not run again. With the new load the
+row shift500_drawn reads 60.4 ps falling and 61.8 ps rising at ss and 55.3 and 60.1 ps at tt,
+against 62.4, 62.4, 56.5 and 59.8 ps extracted at commit 605d58a, so the two still agree within
+2 ps. The core with an ideal shift (ideal_bn4_wired) reads 44 and 49 ps at ss. (`python3
+benches/headroom.py --rows shift500_drawn,ideal_bn4_wired --corners tt,ss --jobs 4` on the work
+tree that became commit NEXT.)
+
 ### Levers rejected
 
 - **Feed-forward capacitors** (review round 3, S4). An ideal 200 fF from each pin to its shifted
@@ -266,6 +274,8 @@ shift stage. The held swing is Q - Q_N 1 ns after D flips against the state with
   swing of h8_t8_c8 (0.172 V here, 0.194 V there).
 - CK to Q depends on how long the state settled before the edge. With 0.3 ns in place of 1 ns,
   h8_t8_c8 read 68.4 ps at ss.
+- Since commit 605d58a the study's latch carries the load of `doc/edges.md`. The figures above,
+  taken with the older load, were not run again.
 - Not run: a shift stage inside the latch, topologies with more than one tail, the DFF and the
   extracted latch. `cml_latch` is drawn and benched in its own issue, and its figures replace
   these.
