@@ -186,7 +186,7 @@ row shift500_drawn reads 60.4 ps falling and 61.8 ps rising at ss and 55.3 and 6
 against 62.4, 62.4, 56.5 and 59.8 ps extracted at commit 605d58a, so the two still agree within
 2 ps. The core with an ideal shift (ideal_bn4_wired) reads 44 and 49 ps at ss. (`python3
 benches/headroom.py --rows shift500_drawn,ideal_bn4_wired --corners tt,ss --jobs 4` on the work
-tree that became commit NEXT.)
+tree that became commit 11a8b06.)
 
 ### Levers rejected
 
