@@ -20,9 +20,9 @@ module cml_buf (
     // Liberty delays at the operating point of a cml_buf chain: typ is tt, min and max
     // span tt and ss. Both inputs of a pair have delays, so either may time the output.
     specify
-        (A => Y) = (30.6:31.1:31.1, 37.0:37.0:40.0);
-        (A => Y_N) = (30.1:30.4:30.4, 37.8:37.8:40.0);
-        (A_N => Y) = (30.6:30.8:30.8, 38.2:38.2:40.3);
-        (A_N => Y_N) = (30.1:30.7:30.7, 36.7:36.7:39.6);
+        (A => Y) = (28.7:29.5:29.5, 33.6:33.6:35.9);
+        (A => Y_N) = (28.4:28.7:28.7, 35.3:35.3:37.5);
+        (A_N => Y) = (28.9:29.1:29.1, 35.7:35.7:37.9);
+        (A_N => Y_N) = (28.3:29.1:29.1, 33.3:33.3:35.6);
     endspecify
 endmodule
