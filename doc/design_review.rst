@@ -474,8 +474,9 @@ requirement or limit was eased. P3 comes with the latch.
        the arcs from A_N and B_N. The ``paths`` bench takes the later of both start pins
        (``tests/test_paths.py``, unequal arrivals in both orders). Complement arcs on the old load,
        tried on a scratch library of the work tree at commit 1d52f4f, read buf6 rising +86.7% at
-       tt. With the new load every path reads +0.5% to
-       +26.0% in the sign-off run at commit 605d58a, and ``path_error`` stays pending.
+       tt. With the new load every path reads +0.5% to +26.0% in the sign-off run at commit
+       605d58a, and -6.1% to +16.0% at commit f618857 with the driver waveform measured again.
+       ``path_error`` stays pending.
    * - P2
      - A library that gave every pin's real 50% time exactly still reads -6.1% and +8.5% from y1
        to y7 of a chain at tt (y1, after an ideal source, crosses at 0.55 of its swing, y7 at
@@ -501,7 +502,8 @@ requirement or limit was eased. P3 comes with the latch.
        Icarus). The ``paths`` bench prints -24.6 ps a stage at tt and -22.2 ps at ss in the
        sign-off run at commit 4bc4a06, because the delays are still the table's centre entries.
        At commit 605d58a they are taken at the operating point of a steady chain, and the chain
-       reads -5.9 ps a stage at tt and -8.9 ps at ss (``doc/edges.md``).
+       reads -5.9 ps a stage at tt and -8.9 ps at ss, and -4.1 and -6.4 ps at commit f618857
+       (``doc/edges.md``).
    * - P3
      - Setup, hold and CK to Q taken under the mirror-image drive are about 36 ps off for D and CK
        fed by ``cml_buf`` (the latch's setup 35.8 ps optimistic, the DFF's hold for a falling D

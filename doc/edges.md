@@ -196,11 +196,32 @@ tables at the operating point of a steady chain of `cml_buf` (`doc/liberty.md`).
 | demo1 | rise | -25.6% | -26.5% | +15.1% | +13.9% |
 | demo1 | fall | +153.6% | +125.9% | +18.1% | +18.3% |
 
-`paths.error_pct` fell from 153.6% to 25.2% at tt and from 125.9% to 26.0% at ss, against the
-10% of `path_error`, which stays pending. Before, the rising paths were from A alone, since the
-libraries had no complement arcs. Every path now reads late in OpenSTA, and every falling path
-takes its arrival from A_N. In Icarus the rising delay of each stage of the chain is now 5.9 ps
-shorter than the falling one at tt and 8.9 ps at ss, where it was 24.6 and 22.2 ps.
+`paths.error_pct` fell from 153.6% to 25.2% at tt and from 125.9% to 26.0% at ss. Before, the
+rising paths were from A alone, since the libraries had no complement arcs. Every path then read
+late in OpenSTA, and every falling path took its arrival from A_N. In Icarus the rising delay of
+each stage of the chain became 5.9 ps shorter than the falling one at tt and 8.9 ps at ss, where it
+was 24.6 and 22.2 ps.
+
+The declared driver waveform of `signoff/wucml.toml` was a `cml_buf` output of the old load. It
+was measured again on the new cells with `python -m wucml.char.waveform` (Y rises in 73.8 ps and
+falls in 64.6 ps into 10 fF at tt, and the edge has far less of a slow tail), and the libraries
+were characterised with it at commit f618857. Sign-off's liberty and arcs checks pass on them.
+
+| path | edge | error at tt | error at ss |
+|---|---|---|---|
+| buf6 | rise | +11.3% | +8.8% |
+| buf6 | fall | +14.5% | +13.4% |
+| and2_a | rise | -0.1% | -6.1% |
+| and2_a | fall | +15.6% | +16.0% |
+| and2_b | rise | +10.4% | +8.4% |
+| and2_b | fall | +12.7% | +9.2% |
+| demo1 | rise | +6.7% | +4.8% |
+| demo1 | fall | +9.0% | +8.7% |
+
+`error_pct` is 15.6% at tt and 16.0% at ss in the sign-off run at commit f618857, and `path_error`
+stays pending. The Verilog delays at the chain's operating point are now 29.5 ps rising and
+33.6 ps falling for `cml_buf` A to Y at tt, and Icarus reads the rise 4.1 ps shorter than the
+fall a stage at tt and 6.4 ps at ss.
 
 ## What is left to the characterising convention
 
@@ -210,9 +231,10 @@ chain, since the partner of a falling pin rose twice as fast. With the new load 
 an output are within 24% of each other at tt, and the tables describe a chain well enough that the
 errors all have one sign. What remains is the later-of-two rule of STA over the pair's two pins,
 which takes the slower pin's table at every stage, and the crossing of the pair at 0.53 of the
-swing instead of half. We did not try separate rise and fall slew thresholds, `slew_derate_from_library`
-or another declared waveform in this issue, and we did not split the remaining 25% between those
-causes.
+swing instead of half. Of the convention's levers we tried the declared waveform, measured again
+on the new cells, which took the error from 26% to 16%. We did not try separate rise and fall
+slew thresholds or `slew_derate_from_library`, and we did not split the remaining 16% between the
+later-of-two rule and the crossing.
 
 ## Not run
 

@@ -16,7 +16,7 @@ supply that is measured is the cell's alone. Both outputs of a pair carry the sa
 
 | item | value |
 |---|---|
-| input edge | the `[models] waveform` of `signoff/wucml.toml`, a cml_buf output into 10 fF at tt, rising and falling edges averaged |
+| input edge | the `[models] waveform` of `signoff/wucml.toml`, a cml_buf output into 10 fF at tt, rising and falling edges averaged, written by `python -m wucml.char.waveform` |
 | input levels | VDD - 0.30 V and VDD, true and complement moving together |
 | thresholds | delay at 50% of the input and of each output's own swing, slew from 20% to 80% |
 | slew index | 15, 30, 60, 120, 240 ps (20 to 80%) |
@@ -89,16 +89,17 @@ The libraries of commit 1d52f4f had no such point. Their rising slew settled at 
 and 55.04 ps at ss (loads of 14.125 and 13.392 fF), but the falling transition table gave more
 than its input everywhere on the grid (245.2 ps out for 240 ps in at tt, 247.8 ps at ss), so the
 falling slew of the chain left the grid. (Read with the functions of `wucml.char.specify` on
-`lib/`, work tree on 1d52f4f.) With the loads of `doc/edges.md` the libraries of commit 605d58a
-settle at 76.92 ps rising and 63.90 ps falling at tt (load 14.436 fF) and at 79.06 and 75.16 ps at
-ss (13.671 fF), from `python -m wucml.char.specify --lib lib` at that commit.
+`lib/`, work tree on 1d52f4f.) With the loads of `doc/edges.md` and the driver waveform measured
+again, the libraries of commit f618857 settle at 76.81 ps rising and 54.42 ps falling at tt (load
+14.440 fF) and at 80.24 and 60.06 ps at ss (13.674 fF), from `python -m wucml.char.specify --lib
+lib` at that commit.
 
 | arc, ps (rise, fall of the output) | tt | ss |
 |---|---|---|
-| cml_buf A to Y | 31.1, 37.0 | 30.6, 40.0 |
-| cml_buf A_N to Y | 30.8, 38.2 | 30.6, 40.3 |
-| cml_and2 A to Y | 34.8, 41.8 | 35.0, 45.1 |
-| cml_and2 B to Y | 42.8, 58.1 | 43.6, 65.4 |
+| cml_buf A to Y | 29.5, 33.6 | 28.8, 35.9 |
+| cml_buf A_N to Y | 29.1, 35.7 | 28.9, 37.9 |
+| cml_and2 A to Y | 32.8, 37.6 | 32.8, 40.3 |
+| cml_and2 B to Y | 40.6, 53.3 | 40.9, 59.2 |
 
 
 With the PMOS load alone, a single-ended output fell more slowly than it rose, because its 50%

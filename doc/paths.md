@@ -81,5 +81,6 @@ Two checks of the figures:
 The figures above are of the cells at commit 4bc4a06. At commit 605d58a every load has an rppd
 beside a narrow PMOS, so that an output's two edges are alike, and the libraries carry arcs from
 the complement inputs. `error_pct` is then 25.2% at tt and 26.0% at ss, with every path late in
-OpenSTA. `doc/edges.md` gives every path's error before and after. The register cases (review
+OpenSTA. With the driver waveform measured again on those cells (commit f618857) it is 15.6% and
+16.0%. `doc/edges.md` gives every path's error at each step. The register cases (review
 round 4, P3) join the bench with `cml_latch`.
