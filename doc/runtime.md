@@ -4,6 +4,29 @@ CI must end within 60 minutes, also on a machine with 2 cores. We time each step
 (the command `.ci/run` calls) on a clean clone with an empty HOME, once on all 8 cores of the
 development machine and once under `taskset -c 0,1`. Each issue renews this table.
 
+## Commit 433903a
+
+Both runs were made on 2026-12-20 from a clean clone of commit 433903a with a new empty HOME, one
+after the other, in the same way as at commit 35c9a65 below, each from a shell that left SIGINT at
+its default. The loads now carry an rppd, the libraries have complement arcs, and the sign-off
+runs the `paths` bench at tt and ss.
+
+| step | 8 cores (s) | 2 cores (s) | target on 2 cores |
+|---|---|---|---|
+| `make setup`, two venvs | 109.7 | 107.5 | 4 min |
+| `make build`, seven cells | 3.6 | 4.3 | 1 min |
+| `make liberty`, extraction and Liberty pass at tt and ss | 85.8 | 291.3 | 15 min, with the spec benches |
+| `make demo`, `cml_demo1` tiled, routed and merged | 13.9 | 13.0 | 6 min |
+| `make pytest`, 1150 tests | 94.9 | 91.3 | |
+| `make sticks`, stick-case report | 2.4 | 2.4 | |
+| `make char`, `wucml char cml_buf --corners tt,ss` | 51.5 | 47.5 | |
+| `signoff run`, whole | 113.2 | 265.3 | 25 min |
+| total | 475.0 | 822.6 | 55 min |
+
+The total on 2 cores is 13.7 minutes. The `paths` bench and the 48 more arcs items that the
+complement arcs bring fit inside the sign-off's time of commit 35c9a65 on 2 cores (285 s), because
+the spec benches and the arcs check run side by side and the rppd loads did not slow them.
+
 ## Commit 35c9a65
 
 Both runs were made on 2026-12-20 from a clean clone of commit 35c9a65 with a new empty HOME, one
