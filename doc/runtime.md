@@ -24,8 +24,8 @@ runs the `paths` bench at tt and ss.
 | total | 475.0 | 822.6 | 55 min |
 
 The total on 2 cores is 13.7 minutes. The `paths` bench and the 48 more arcs items that the
-complement arcs bring fit inside the sign-off's time of commit 35c9a65 on 2 cores (285 s), because
-the spec benches and the arcs check run side by side and the rppd loads did not slow them.
+complement arcs bring did not lengthen the sign-off on 2 cores against commit 35c9a65 (265 s
+against 285 s). We did not profile the runs to see why.
 
 ## Commit 35c9a65
 
