@@ -77,11 +77,9 @@ fingers.
 
 The open-loop gain is measured by `python -m wucml.char.loop` on the netlists of `signoff
 extract`, with the replica load's gate broken from VBP (an inductor closes the loop for the
-operating point and a capacitor injects the test signal). The run below was made at commit
-e915511 with the netlists that sign-off extracts for it. It is of the old replica, whose load was
-a 4 um / 0.13 um PMOS alone, and it was not run again with the new replica of commit 605d58a, so
-the loop's phase margin with the new replica was not measured. The new load changes both the
-replica gain and the load on VBP.
+operating point and a capacitor injects the test signal). The first table was made at commit
+e915511 with the netlists that sign-off extracts for it, on the old replica, whose load was a
+4 um / 0.13 um PMOS alone.
 
 | corner | cells | crossover (MHz) | phase margin (deg) | DC loop gain | replica gain | input gm (mS) | hand crossover (MHz) |
 |---|---|---|---|---|---|---|---|
@@ -89,6 +87,25 @@ replica gain and the load on VBP.
 | tt | 64 | 66 | 82 | 45 | 3.00 | 0.197 | 46 |
 | ss | 1 | 96 | 80 | 14 | 2.00 | 0.138 | 74 |
 | ss | 64 | 33 | 89 | 14 | 2.00 | 0.138 | 22 |
+
+The second table is of the replica of commit 605d58a, whose load is a 1 um / 0.13 um PMOS with an
+rppd beside it (`doc/edges.md`), from `python -m wucml.char.loop` at commit b4a4850 on the netlists
+that `make liberty` extracted there.
+
+| corner | cells | crossover (MHz) | phase margin (deg) | DC loop gain | replica gain | input gm (mS) | hand crossover (MHz) |
+|---|---|---|---|---|---|---|---|
+| tt | 1 | 14 | 106 | 3 | 0.19 | 0.208 | 11 |
+| tt | 64 | 9 | 106 | 3 | 0.19 | 0.208 | 7 |
+| ss | 1 | 11 | 110 | 3 | 0.23 | 0.144 | 9 |
+| ss | 64 | 8 | 110 | 3 | 0.23 | 0.144 | 6 |
+
+The loop is now far from its stability limit, but its DC gain fell from 45 (tt) and 14 (ss) to 3.
+The rppd carries most of the load current and VBP moves only the narrow PMOS's share, so the
+replica gain fell from 2 to 3 down to 0.2. A gain of 3 leaves a quarter of any error of the
+replica's drop uncorrected, so the swing now follows the rppd's spread more than the target. At tt
+and ss the replica still reads 0.313 V and 0.295 V, inside `bias_swing`, but other corners of the
+rppd were not run. The crossover of 8 to 14 MHz is also why one cell now settles in 25.6 ns at tt
+where it took 6.3 ns.
 
 The hand crossover is gm times the replica gain over 2 pi C. C is the decap plus two loads a
 cell, each the gate area times Cox from the kit's oxide thickness (2.24 nm NMOS, 1.97 nm PMOS)

@@ -238,6 +238,8 @@ later-of-two rule and the crossing.
 
 ## Not run
 
-- The loop's phase margin (`python -m wucml.char.loop`) with the new replica, corners other than
-  tt and ss, `res_bcs` in a chain, and mismatch.
+- Corners other than tt and ss, `res_bcs` in a chain, and mismatch. The loop was measured after
+  the change (`doc/bias.md`): its phase margin rose to 106 to 110 degrees, but its DC gain fell
+  from 45 and 14 to 3, because VBP now moves only the PMOS's share of the load current. That is
+  the load's real cost besides area, and the swing at other rppd corners was not run.
 - The latch with the new load; it is drawn with it in its own issue.
