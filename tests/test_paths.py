@@ -15,7 +15,7 @@ def case(name):
 
 
 def log_without(text):
-    return [line for line in case("run.log").splitlines() if text not in line]
+    return [line for line in case("run.txt").splitlines() if text not in line]
 
 
 def fake_sta(tmp_path, log):
@@ -31,7 +31,7 @@ def result(error_pct, path="buf6", edge="rise"):
 
 # NGSPICE LOG
 def test_reads_every_path_and_edge():
-    measured = read_log(case("run.log").splitlines())
+    measured = read_log(case("run.txt").splitlines())
     assert len(measured) == 8
     assert measured[("buf6", "fall")].delay_ps == 191.68
     assert measured[("demo1", "rise")].slew_ps == {"A": 51.1904, "A_N": 107.385}
@@ -45,26 +45,26 @@ def test_missing_measure_fails(text):
 
 @pytest.mark.parametrize("value", ["$&delay_ps", "nan", "-3.2", "0"])
 def test_failed_measure_fails(value):
-    lines = [line.replace("192.357", value) for line in case("run.log").splitlines()]
+    lines = [line.replace("192.357", value) for line in case("run.txt").splitlines()]
     with pytest.raises(PathError):
         read_log(lines)
 
 
 def test_garbled_path_line_fails():
     with pytest.raises(PathError, match="not a path line"):
-        read_log(case("run.log").splitlines() + ["path buf6 rise delay 1.0"])
+        read_log(case("run.txt").splitlines() + ["path buf6 rise delay 1.0"])
 
 
 # OPENSTA REPORT
 def test_reads_arrivals_and_no_complement_paths():
-    arrivals = read_sta(case("sta_buf6.log"))
+    arrivals = read_sta(case("sta_buf6.txt"))
     assert arrivals[("A", "rise")] == 0.1495 and arrivals[("A", "fall")] == 0.4297
     assert arrivals[("A_N", "rise")] is None
 
 
 @pytest.mark.parametrize("edge, pin, arrival", [("rise", "A", 0.07), ("fall", "A_N", 0.075)])
 def test_later_start_pin_in_both_orders(edge, pin, arrival):
-    assert worst_arrival(read_sta(case("sta_complement.log")), edge, complements=True) == (pin, arrival)
+    assert worst_arrival(read_sta(case("sta_complement.txt")), edge, complements=True) == (pin, arrival)
 
 
 @pytest.mark.parametrize("first, second", [(0.12, 0.15), (0.15, 0.12)])
@@ -75,7 +75,7 @@ def test_later_start_pin_unequal_arrivals(first, second):
 
 def test_missing_complement_path_fails_once_the_library_has_complement_arcs():
     with pytest.raises(PathError, match="no rise path from A_N"):
-        worst_arrival(read_sta(case("sta_buf6.log")), "rise", complements=True)
+        worst_arrival(read_sta(case("sta_buf6.txt")), "rise", complements=True)
 
 
 @pytest.mark.parametrize("old, new", [
@@ -88,15 +88,15 @@ def test_missing_complement_path_fails_once_the_library_has_complement_arcs():
     ("No paths found.\nPATHS REPORT A fall", "Error: unknown port start\nPATHS REPORT A fall"),
 ])
 def test_garbled_report_fails(old, new):
-    text = case("sta_buf6.log")
+    text = case("sta_buf6.txt")
     assert old in text
     with pytest.raises(PathError):
         read_sta(text.replace(old, new, 1))
 
 
 def test_runs_sta_and_compares(tmp_path):
-    measured = read_log(case("run.log").splitlines())
-    rise, fall = run_sta("buf6", CASES / "plain.lib", tmp_path, measured, sta=fake_sta(tmp_path, "sta_buf6.log"))
+    measured = read_log(case("run.txt").splitlines())
+    rise, fall = run_sta("buf6", CASES / "plain.lib", tmp_path, measured, sta=fake_sta(tmp_path, "sta_buf6.txt"))
     assert (rise.sta_ps, fall.sta_ps) == pytest.approx((149.5, 429.7))
     assert rise.error_pct == pytest.approx(100 * (149.5 - 192.357) / 192.357)
     assert "set_input_transition -fall 0.102321 [get_ports start_n]" in (tmp_path / "path_buf6.tcl").read_text()
@@ -104,8 +104,8 @@ def test_runs_sta_and_compares(tmp_path):
 
 def test_each_start_pin_takes_its_own_slew(tmp_path):
     # buf6 rise: A rises in 49.5193 ps while A_N falls in 102.321 ps; fall: A 100.871, A_N 49.9835
-    measured = read_log(case("run.log").splitlines())
-    run_sta("buf6", CASES / "plain.lib", tmp_path, measured, sta=fake_sta(tmp_path, "sta_buf6.log"))
+    measured = read_log(case("run.txt").splitlines())
+    run_sta("buf6", CASES / "plain.lib", tmp_path, measured, sta=fake_sta(tmp_path, "sta_buf6.txt"))
     script = (tmp_path / "path_buf6.tcl").read_text()
     for line in ("set_input_transition -rise 0.049519 [get_ports start]",
                  "set_input_transition -fall 0.100871 [get_ports start]",
@@ -115,19 +115,19 @@ def test_each_start_pin_takes_its_own_slew(tmp_path):
 
 
 def test_complement_library_without_complement_paths_fails(tmp_path):
-    measured = read_log(case("run.log").splitlines())
+    measured = read_log(case("run.txt").splitlines())
     with pytest.raises(PathError, match="from A_N"):
-        run_sta("buf6", CASES / "complement.lib", tmp_path, measured, sta=fake_sta(tmp_path, "sta_buf6.log"))
+        run_sta("buf6", CASES / "complement.lib", tmp_path, measured, sta=fake_sta(tmp_path, "sta_buf6.txt"))
 
 
 def test_missing_library_fails(tmp_path):
-    measured = read_log(case("run.log").splitlines())
+    measured = read_log(case("run.txt").splitlines())
     with pytest.raises(PathError, match="no library"):
-        run_sta("buf6", CASES / "missing.lib", tmp_path, measured, sta=fake_sta(tmp_path, "sta_buf6.log"))
+        run_sta("buf6", CASES / "missing.lib", tmp_path, measured, sta=fake_sta(tmp_path, "sta_buf6.txt"))
 
 
 def test_missing_sta_fails(tmp_path):
-    measured = read_log(case("run.log").splitlines())
+    measured = read_log(case("run.txt").splitlines())
     with pytest.raises(PathError, match="not on PATH"):
         run_sta("buf6", CASES / "plain.lib", tmp_path, measured, sta=str(tmp_path / "no_sta"))
 
@@ -182,7 +182,7 @@ def test_missing_block_subcircuit_fails():
 
 # ICARUS
 def test_reads_rise_minus_fall_per_stage():
-    skews = read_icarus(case("icarus.log"))
+    skews = read_icarus(case("icarus.txt"))
     assert list(skews) == list(range(1, 10))
     assert skews[9] == pytest.approx(-24.6)
 
@@ -195,7 +195,7 @@ def test_reads_rise_minus_fall_per_stage():
 ])
 def test_missing_icarus_output_fails(old, new):
     with pytest.raises(PathError):
-        read_icarus(case("icarus.log").replace(old, new))
+        read_icarus(case("icarus.txt").replace(old, new))
 
 
 def test_missing_icarus_fails(tmp_path):
